@@ -1,0 +1,67 @@
+* hamstack ac: differential small-signal response of the whole driver
+.include $ROOT/cells/hs_driver.spice
+
+* SUPPLY AND REFERENCES
+vsup vcc 0 {vdd}
+iiref vcc iref_src 200u
+riref vcc iref_src 2meg
+viref iref_src iref 0
+iisw vcc isw_src 1m
+risw vcc isw_src 2meg
+visw isw_src isw 0
+
+* SOURCE
+* 1 V differential EMF, so the gain reads from the EMF to the differential output
+vemfp emfp 0 dc 0 ac 0.5
+vemfn emfn 0 dc 0 ac 0.5 180
+rsrcp emfp srcp 50
+rsrcn emfn srcn 50
+ccplp srcp inp 10n
+ccpln srcn inn 10n
+
+* DRIVER
+xdut vcc 0 inp inn outp outn iref isw hs_driver
+
+* PAD AND MODULATOR
+cpadp outp 0 50f
+rmodp outp modp 50
+cmodp modp 0 100f
+cpadn outn 0 50f
+rmodn outn modn 50
+cmodn modn 0 100f
+
+.control
+set num_threads=1
+op
+
+* OPERATING POINT CHECK
+* A failed operating point would pass on silently as a transient one, so the tail
+* current and the output common mode are checked before any figure is printed.
+let tail_ma = i(visw)*1e3
+let outcm = (v(outp)+v(outn))/2
+let ok_op = (tail_ma gt 0.9) & (tail_ma lt 1.1) & (outcm gt v(vcc)-1.5) & (outcm lt v(vcc)-0.5)
+set op_good = 0
+if ok_op
+  set op_good = 1
+end
+
+ac dec 50 10meg 50g
+let gain = db(v(outp)-v(outn))
+let g0 = -999
+let bw = -1
+let gpk = -999
+meas ac g0 find gain at=100meg
+let g3 = g0 - 3
+meas ac bw when gain=g3 fall=1
+meas ac gpk max gain from=100meg to=50g
+if $op_good & (bw > 0) & (g0 > -100) & (gpk > -100)
+  let bw_ghz = bw/1e9
+  let peaking_db = gpk - g0
+  echo "bw_ghz = $&bw_ghz"
+  echo "gain_db = $&g0"
+  echo "peaking_db = $&peaking_db"
+else
+  echo "ac bench: operating point or a measure failed"
+end
+.endc
+.end

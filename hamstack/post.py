@@ -1,0 +1,146 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from hamstack import MeasureError
+from hamstack.eye import level_swing, measure_eye
+from hamstack.netlist import read_devices
+from hamstack.power import pin_current, supply_power
+from hamstack.step import measure_step
+from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
+from hamstack.stress import check_stacks, parse_stack, vce_on_minimum, vce_peak, vce_spread
+from hamstack.waves import read_table
+
+
+def pair(text):
+    names = [name.strip() for name in text.split(",")]
+    if len(names) != 2 or not all(names):
+        raise argparse.ArgumentTypeError(f"{text!r} must name two columns, positive first")
+    return names
+
+
+def difference(table, names):
+    return table.column(names[0]) - table.column(names[1])
+
+
+def run_directory(args):
+    if args.dir is not None:
+        return Path(args.dir)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
+
+
+# EYE BENCH
+def eye_figures(args):
+    folder = run_directory(args)
+    stacks = [parse_stack(text) for text in args.stack]
+    if len(stacks) != 2:
+        raise MeasureError(f"the eye needs two --stack options, one a side, got {len(stacks)}")
+    devices = read_devices(folder / "run.sp")
+    check_stacks(stacks, devices)
+    table = read_table(folder / "eye.txt")
+    bits = prbs7()
+
+    eye = measure_eye(table.time, difference(table, args.out), bits)
+    start = T_START + eye.latency + SETTLED_BITS[0] * UI
+    stop = T_START + eye.latency + (SETTLED_BITS[-1] + 1) * UI
+    peak = vce_peak(table, devices)
+    spread = vce_spread(table, stacks, start, stop)
+    on_minimum = vce_on_minimum(table, stacks, start, stop)
+    input_swing, _ = level_swing(table.time, difference(table, args.inputs), bits)
+
+    figures = [
+        ("eye_height_v", eye.height),
+        ("eye_width_ui", eye.width),
+        ("crossing_pct", eye.crossing_pct),
+        ("bit_errors", eye.bit_errors),
+        ("vce_peak_v", peak.value),
+        ("vce_peak_time_ns", peak.time * 1e9),
+        ("vce_spread_v", spread.value),
+        ("vce_on_min_v", on_minimum.value),
+        ("input_swing_mv", input_swing * 1e3),
+        ("power_mw", supply_power(table, args.vcc, args.supply, start, stop) * 1e3),
+        ("iref_ua", pin_current(table, args.iref, start, stop) * 1e6),
+        ("isw_ua", pin_current(table, args.isw, start, stop) * 1e6),
+        ("latency_ps", eye.latency * 1e12),
+    ]
+    notes = [
+        ("vce_peak_device", peak.device),
+        ("vce_peak_nodes", f"{peak.collector} {peak.emitter}"),
+        ("vce_spread_stack", spread.stack),
+        ("vce_on_min_stack", on_minimum.stack),
+    ]
+    if peak.parallel:
+        notes.insert(1, ("vce_peak_parallel", " ".join(peak.parallel)))
+    return figures, notes
+
+
+# STEP BENCH
+def step_figures(args):
+    table = read_table(run_directory(args) / "step.txt")
+    step = measure_step(table.time, difference(table, args.out))
+    figures = [
+        ("overshoot_pct", step.overshoot_pct),
+        ("ring_pct", step.ring_pct),
+        ("rise_ps", step.rise * 1e12),
+        ("fall_ps", step.fall * 1e12),
+        ("swing_v", step.swing),
+    ]
+    return figures, []
+
+
+def format_figure(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="python3 -m hamstack.post",
+                                   description="Measure a deck's waveforms and print name = number lines.")
+    benches = main.add_subparsers(dest="bench", required=True)
+
+    eye = benches.add_parser("eye", help="PRBS7 eye, device stress, power and pin currents")
+    eye.add_argument("--dir", help="run folder with eye.txt and run.sp (default $SIGNOFF_DIR)")
+    eye.add_argument("--out", type=pair, default=["outp", "outn"])
+    eye.add_argument("--in", dest="inputs", type=pair, default=["inp", "inn"])
+    eye.add_argument("--vcc", default="vcc")
+    eye.add_argument("--supply", default="i(vsup)")
+    eye.add_argument("--iref", default="i(viref)")
+    eye.add_argument("--isw", default="i(visw)")
+    eye.add_argument("--stack", action="append", required=True,
+                     help="top collector to bottom emitter, e.g. outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail")
+    eye.set_defaults(measure=eye_figures)
+
+    step = benches.add_parser("step", help="step response of the output")
+    step.add_argument("--dir", help="run folder with step.txt (default $SIGNOFF_DIR)")
+    step.add_argument("--out", type=pair, default=["outp", "outn"])
+    step.set_defaults(measure=step_figures)
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures, notes = args.measure(args)
+    except MeasureError as error:
+        print(f"hamstack.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    # print nothing unless every figure is a real number
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"hamstack.post {args.bench}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, text in notes:
+        print(f"# {name} = {text}")
+    for name, value in figures:
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

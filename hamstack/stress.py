@@ -1,0 +1,99 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from hamstack import MeasureError
+from hamstack.waves import window
+
+STACK_NODES = 4
+LEVELS = ("top", "middle", "bottom")
+
+
+@dataclass
+class Peak:
+    device: str
+    parallel: list
+    collector: str
+    emitter: str
+    value: float
+    time: float
+
+
+@dataclass
+class Spread:
+    stack: str
+    value: float
+    peaks: list
+
+
+@dataclass
+class OnMinimum:
+    stack: str
+    value: float
+    time: float
+
+
+def device_groups(devices):
+    """Devices keyed by (collector, emitter) in netlist order; parallel ones share the first name."""
+    groups = {}
+    for device in devices:
+        groups.setdefault((device.collector, device.emitter), []).append(device.name)
+    return groups
+
+
+def vce_peak(table, devices):
+    if not devices:
+        raise MeasureError("the netlist holds no npn13G2")
+    worst = None
+    for (collector, emitter), names in device_groups(devices).items():
+        vce = table.voltage(collector) - table.voltage(emitter)
+        index = int(np.argmax(vce))
+        if worst is None or vce[index] > worst.value:
+            worst = Peak(names[0], names[1:], collector, emitter, float(vce[index]), float(table.time[index]))
+    return worst
+
+
+def parse_stack(text):
+    nodes = [node.strip().lower() for node in text.split(",")]
+    if len(nodes) != STACK_NODES or not all(nodes):
+        raise MeasureError(f"stack {text!r} must name {STACK_NODES} nodes, top collector to bottom emitter")
+    return nodes
+
+
+def check_stacks(stacks, devices):
+    pairs = {(device.collector, device.emitter) for device in devices}
+    for stack in stacks:
+        for level, (collector, emitter) in zip(LEVELS, zip(stack[:-1], stack[1:])):
+            if (collector, emitter) not in pairs:
+                raise MeasureError(f"no npn13G2 in the netlist runs from {collector} to {emitter} "
+                                   f"({level} of stack {stack[0]})")
+
+
+def level_vce(table, stack, start, stop):
+    for collector, emitter in zip(stack[:-1], stack[1:]):
+        vce = table.voltage(collector) - table.voltage(emitter)
+        yield window(table.time, vce, start, stop)
+
+
+def vce_spread(table, stacks, start, stop):
+    """Worst stack by spread of the peak Vce over its three levels in the settled window."""
+    table.require(start, stop, "the settled window")
+    worst = None
+    for stack in stacks:
+        peaks = [float(vce.max()) for _, vce in level_vce(table, stack, start, stop)]
+        spread = max(peaks) - min(peaks)
+        if worst is None or spread > worst.value:
+            worst = Spread(stack[0], spread, peaks)
+    return worst
+
+
+def vce_on_minimum(table, stacks, start, stop):
+    """Least Vce of the switching pair, the bottom level of every stack, in the settled window."""
+    table.require(start, stop, "the settled window")
+    worst = None
+    for stack in stacks:
+        times, vce = list(level_vce(table, stack, start, stop))[-1]
+        index = int(np.argmin(vce))
+        if worst is None or vce[index] < worst.value:
+            worst = OnMinimum(stack[0], float(vce[index]), float(times[index]))
+    return worst

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from hamstack import MeasureError
+from hamstack.eye import LATENCY_STEPS_PER_UI, level_swing, measure_eye
+from hamstack.stimulus import DIFF_LEVEL, RAMP, SETTLED_BITS, T_START, UI, prbs7, prbs7_points
+
+SETTLED = len(SETTLED_BITS)
+
+
+def ramp_waveform(bits, early, late, amplitude):
+    """+-amplitude bits with rising edges moved early and falling edges late, built from the bits alone."""
+    times, values = [0.0], [-amplitude]
+    current = -amplitude
+    for index, bit in enumerate(bits):
+        level = amplitude if bit else -amplitude
+        if level != current:
+            start = T_START + index * UI + (-early if level > current else late)
+            times += [start, start + RAMP]
+            values += [current, level]
+            current = level
+    times.append(30e-9)
+    values.append(current)
+    return np.array(times), np.array(values)
+
+
+# KNOWN EYE
+def test_height_width_crossing_of_known_eye(synthetic_eye):
+    eye_model = synthetic_eye(taps=(0.4, 0.1), latency=150e-12)
+    eye = measure_eye(eye_model.time, eye_model.output(), prbs7())
+
+    # zeros are preceded by 32 ones and 31 zeros over the settled bits, ones by 32 of each
+    main, post = 0.4, 0.1
+    assert eye.height == pytest.approx(2 * (main - post), rel=0.01)
+    assert eye.width == pytest.approx(1 - post / main * RAMP / (2 * UI), rel=0.01)
+    assert eye.crossing_pct == pytest.approx(100 * (main - post / 63) / (2 * main - post / 63), rel=0.01)
+    assert eye.one_level == pytest.approx(main, rel=0.01)
+    assert eye.zero_level == pytest.approx(-main + post / 63, rel=0.01)
+    assert eye.bit_errors == 0
+    assert eye.latency == pytest.approx(150e-12 + RAMP / 2, abs=UI / LATENCY_STEPS_PER_UI)
+
+
+def test_height_scales_with_amplitude(synthetic_eye):
+    small = synthetic_eye(taps=(0.2, 0.05), latency=300e-12, stop=28.5e-9)
+    eye = measure_eye(small.time, small.output(), prbs7())
+    assert eye.height == pytest.approx(0.3, rel=0.01)
+    assert eye.latency == pytest.approx(300e-12 + RAMP / 2, abs=UI / LATENCY_STEPS_PER_UI)
+
+
+def test_raised_crossing():
+    # rising edges 5 ps early and falling edges 5 ps late lift the crossing by 100 x 5 / RAMP points
+    shift = 5e-12
+    corners, values = ramp_waveform(prbs7(), shift, shift, 0.6)
+    time = np.union1d(np.arange(0.0, 28e-9, 2e-12), corners[corners < 28e-9])
+    eye = measure_eye(time, np.interp(time, corners, values), prbs7())
+    assert eye.crossing_pct == pytest.approx(50 + 100 * shift / RAMP, rel=0.01)
+    assert eye.height == pytest.approx(1.2, rel=0.01)
+    assert eye.bit_errors == 0
+
+
+def test_lowered_crossing():
+    shift = 4e-12
+    corners, values = ramp_waveform(prbs7(), -shift, -shift, 0.6)
+    time = np.union1d(np.arange(0.0, 28e-9, 2e-12), corners[corners < 28e-9])
+    eye = measure_eye(time, np.interp(time, corners, values), prbs7())
+    assert eye.crossing_pct == pytest.approx(50 - 100 * shift / RAMP, rel=0.01)
+
+
+# SWAPPED POLARITY
+def test_swapped_polarity_gets_every_bit_wrong(synthetic_eye):
+    eye_model = synthetic_eye(taps=(0.4, 0.1))
+    eye = measure_eye(eye_model.time, -eye_model.output(), prbs7())
+    assert eye.bit_errors == SETTLED
+    assert eye.height < 0
+    assert eye.height == pytest.approx(-2 * (0.4 + 0.1), rel=0.01)
+    assert eye.width == 0.0
+
+
+# CLOSED EYE
+def test_closed_eye_reports_negative_height(synthetic_eye):
+    # a third tap 3 UI late closes the eye while the main tap still sets the latency
+    eye_model = synthetic_eye(taps=(0.3, 0.2, 0.0, 0.15))
+    eye = measure_eye(eye_model.time, eye_model.output(), prbs7())
+    assert eye.height == pytest.approx(2 * (0.3 - 0.2 - 0.15), rel=0.01)
+    assert eye.latency == pytest.approx(150e-12 + RAMP / 2, abs=UI / LATENCY_STEPS_PER_UI)
+    assert eye.width == 0.0
+
+
+# INPUT LEVELS
+def test_input_swing_and_its_sign():
+    corners, emf = prbs7_points()
+    time = np.union1d(np.arange(0.0, 28e-9, 2e-12), corners + 3e-12)
+    pins = np.interp(time - 3e-12, corners, emf) / 2
+    swing, _ = level_swing(time, pins, prbs7())
+    assert swing == pytest.approx(DIFF_LEVEL, rel=0.01)
+    swapped, _ = level_swing(time, -pins, prbs7())
+    assert swapped == pytest.approx(-DIFF_LEVEL, rel=0.01)
+
+
+# LIMITS OF THE WAVEFORM
+def test_waveform_ending_early_fails(synthetic_eye):
+    eye_model = synthetic_eye(stop=20e-9)
+    with pytest.raises(MeasureError, match="before the last settled bit"):
+        measure_eye(eye_model.time, eye_model.output(), prbs7())
+
+
+def test_latency_beyond_the_table_fails(synthetic_eye):
+    # the table stops 1 UI after the last settled bit, so a 3 UI latency cannot be found
+    stop = T_START + (SETTLED_BITS[-1] + 2) * UI
+    eye_model = synthetic_eye(latency=3 * UI, stop=stop)
+    with pytest.raises(MeasureError, match="too early"):
+        measure_eye(eye_model.time, eye_model.output(), prbs7())
+
+
+def test_flat_output_fails():
+    time = np.linspace(0.0, 30e-9, 3001)
+    with pytest.raises(MeasureError, match="does not correlate"):
+        measure_eye(time, np.full_like(time, 0.2), prbs7())

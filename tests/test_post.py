@@ -1,0 +1,243 @@
+import os
+import shutil
+from functools import partial
+
+import numpy as np
+import pytest
+
+from conftest import (CASES, GENERATED, STEP_TIME, SyntheticEye, edges, first_order, overshoot, second_order,
+                      write_table)
+from hamstack.stimulus import RAMP, UI, prbs7_points
+
+STACKS = ["--stack", "outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail",
+          "--stack", "outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail"]
+EYE_FIGURES = ["eye_height_v", "eye_width_ui", "crossing_pct", "bit_errors", "vce_peak_v", "vce_peak_time_ns",
+               "vce_spread_v", "vce_on_min_v", "input_swing_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
+
+
+def eye_columns():
+    """Every column the stack netlist needs, with known levels."""
+    model = SyntheticEye(taps=(0.4, 0.1), latency=150e-12)
+    time = model.time
+    flat = np.ones_like(time)
+    output = model.output()
+    corners, emf = prbs7_points()
+
+    columns = {"time": time, "v(outp)": 2.8 + output / 2, "v(outn)": 2.8 - output / 2,
+               "v(inp)": 1.5 + np.interp(time - 3e-12, corners, emf) / 4,
+               "v(inn)": 1.5 - np.interp(time - 3e-12, corners, emf) / 4,
+               "v(vcc)": 3.3 * flat, "i(vsup)": -0.12 * flat, "i(viref)": 200e-6 * flat, "i(visw)": 1e-3 * flat,
+               "v(xdut.swp)": 2.0 * flat, "v(xdut.swn)": 2.0 * flat, "v(xdut.tail)": 0.9 * flat}
+    columns["v(xdut.xtail.em)"] = 0.2 - 0.88 * np.exp(-((time - 5e-9) / 0.1e-9) ** 2)
+    for side, sign, (top, middle, bottom) in (("p", 1, (1.25, 1.0, 0.75)), ("n", -1, (1.2, 1.05, 0.8))):
+        columns[f"v(xdut.xout.x1{side})"] = 0.9 + bottom * flat
+        columns[f"v(xdut.xout.x2{side})"] = 0.9 + (bottom + middle) * flat
+        columns[f"v(out{side})"] = 0.9 + (bottom + middle + top) * flat + sign * output / 2
+    return columns
+
+
+@pytest.fixture(scope="module")
+def eye_case():
+    folder = GENERATED / "eye_case"
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(CASES / "stack", folder)
+    write_table(folder / "eye.txt", eye_columns())
+    return folder
+
+
+def copy_case(source, target):
+    shutil.rmtree(target)
+    shutil.copytree(source, target)
+    return target
+
+
+def assert_failed(result):
+    assert result.returncode != 0
+    assert result.stdout == "", f"figures printed on failure: {result.stdout!r}"
+    assert result.stderr.strip()
+
+
+# EYE BENCH
+def test_eye_figures(eye_case, post, parse_figures, parse_notes):
+    result = post("eye", "--dir", eye_case, *STACKS)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert list(values) == EYE_FIGURES
+
+    assert values["eye_height_v"] == pytest.approx(0.6, rel=0.01)
+    assert values["eye_width_ui"] == pytest.approx(1 - 0.25 * RAMP / (2 * UI), rel=0.01)
+    assert values["crossing_pct"] == pytest.approx(100 * (0.4 - 0.1 / 63) / (0.8 - 0.1 / 63), rel=0.01)
+    assert values["bit_errors"] == 0
+    assert values["latency_ps"] == pytest.approx((150e-12 + RAMP / 2) * 1e12, abs=UI / 64 * 1e12)
+    assert values["vce_peak_v"] == pytest.approx(1.58, abs=1e-3)
+    assert values["vce_peak_time_ns"] == pytest.approx(5.0, abs=0.002)
+    # the top level carries half the differential output on top of its 1.25 V
+    assert values["vce_spread_v"] == pytest.approx(1.25 + 0.25 - 0.75, abs=1e-3)
+    assert values["vce_on_min_v"] == pytest.approx(0.75, abs=1e-3)
+    assert values["input_swing_mv"] == pytest.approx(500, rel=0.01)
+    assert values["power_mw"] == pytest.approx(396, rel=0.01)
+    assert values["iref_ua"] == pytest.approx(200, rel=0.01)
+    assert values["isw_ua"] == pytest.approx(1000, rel=0.01)
+
+    notes = parse_notes(result.stdout)
+    assert notes["vce_peak_device"] == "xdut.xtail.xqm"
+    assert notes["vce_spread_stack"] == "outp"
+    assert notes["vce_on_min_stack"] == "outp"
+
+
+def test_eye_reads_signoff_dir(eye_case, post, parse_figures):
+    environment = dict(os.environ, SIGNOFF_DIR=str(eye_case))
+    result = post("eye", *STACKS, environment=environment)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["bit_errors"] == 0
+
+
+def test_eye_without_folder_fails(post):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    assert_failed(post("eye", *STACKS, environment=environment))
+
+
+def test_swapped_outputs_get_every_bit_wrong(eye_case, post, parse_figures):
+    result = post("eye", "--dir", eye_case, "--out", "outn,outp", *STACKS)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert values["bit_errors"] == 254
+    assert values["eye_height_v"] < 0
+    assert values["eye_width_ui"] == 0
+
+
+def rewrite(path, change):
+    path.write_text(change(path.read_text()))
+
+
+def cut_mid_row(text):
+    return text[:-25]
+
+
+def short_last_row(text):
+    lines = text.splitlines()
+    return "\n".join(lines[:-1] + [" ".join(lines[-1].split()[:-3])]) + "\n"
+
+
+def garble(text):
+    lines = text.splitlines()
+    fields = lines[5000].split()
+    fields[1] = "1.5O000000e+00"
+    lines[5000] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def not_a_number(text):
+    lines = text.splitlines()
+    fields = lines[7000].split()
+    fields[1] = "nan"
+    lines[7000] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def drop_column(name):
+    def change(text):
+        lines = text.splitlines()
+        index = lines[0].split().index(name)
+        rows = [" ".join(field for position, field in enumerate(line.split()) if position != index)
+                for line in lines]
+        return "\n".join(rows) + "\n"
+    return change
+
+
+def keep_header(text):
+    return text.splitlines()[0] + "\n"
+
+
+def empty(text):
+    return ""
+
+
+def negate_column(name):
+    def change(text):
+        lines = text.splitlines()
+        index = lines[0].split().index(name)
+        rows = [lines[0]]
+        for line in lines[1:]:
+            fields = line.split()
+            fields[index] = f"{-float(fields[index]):.8e}"
+            rows.append(" ".join(fields))
+        return "\n".join(rows) + "\n"
+    return change
+
+
+BROKEN_EYE = {
+    "cut_mid_row": cut_mid_row,
+    "short_last_row": short_last_row,
+    "garbled": garble,
+    "not_a_number": not_a_number,
+    "missing_device_column": drop_column("v(xdut.xtail.em)"),
+    "missing_stack_column": drop_column("v(xdut.xout.x1n)"),
+    "missing_output_column": drop_column("v(outn)"),
+    "missing_supply_column": drop_column("i(vsup)"),
+    "header_only": keep_header,
+    "empty": empty,
+    "supply_sign": negate_column("i(vsup)"),
+    "iref_sign": negate_column("i(viref)"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_EYE))
+def test_broken_eye_table_prints_no_figure(eye_case, generated, post, case):
+    folder = copy_case(eye_case, generated)
+    rewrite(folder / "eye.txt", BROKEN_EYE[case])
+    assert_failed(post("eye", "--dir", folder, *STACKS))
+
+
+def test_missing_eye_table(eye_case, generated, post):
+    folder = copy_case(eye_case, generated)
+    (folder / "eye.txt").unlink()
+    assert_failed(post("eye", "--dir", folder, *STACKS))
+
+
+def test_missing_netlist(eye_case, generated, post):
+    folder = copy_case(eye_case, generated)
+    (folder / "run.sp").unlink()
+    assert_failed(post("eye", "--dir", folder, *STACKS))
+
+
+def test_one_stack_is_not_enough(eye_case, post):
+    assert_failed(post("eye", "--dir", eye_case, *STACKS[:2]))
+
+
+def test_stack_off_the_netlist(eye_case, post):
+    stacks = STACKS[:3] + ["outn,xdut.xout.x2n,xdut.xout.x1p,xdut.tail"]
+    assert_failed(post("eye", "--dir", eye_case, *stacks))
+
+
+# STEP BENCH
+def step_columns(rise, fall):
+    values = edges(STEP_TIME, -0.8, 0.9, rise, fall)
+    return {"time": STEP_TIME, "v(outp)": 2.5 + values / 2, "v(outn)": 2.5 - values / 2}
+
+
+def test_step_figures(generated, post, parse_figures):
+    rise = partial(second_order, damping=0.3, frequency=3.5e9)
+    fall = partial(first_order, tau=25e-12)
+    write_table(generated / "step.txt", step_columns(rise, fall))
+    result = post("step", "--dir", generated)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert list(values) == ["overshoot_pct", "ring_pct", "rise_ps", "fall_ps", "swing_v"]
+    assert values["overshoot_pct"] == pytest.approx(overshoot(0.3), rel=0.01)
+    assert values["fall_ps"] == pytest.approx(25 * np.log(4), rel=0.01)
+    assert values["swing_v"] == pytest.approx(1.7, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["cut_mid_row", "garbled", "missing_output_column"])
+def test_broken_step_table_prints_no_figure(generated, post, case):
+    rise = partial(first_order, tau=15e-12)
+    write_table(generated / "step.txt", step_columns(rise, rise))
+    change = {"cut_mid_row": cut_mid_row, "garbled": garble, "missing_output_column": drop_column("v(outp)")}[case]
+    rewrite(generated / "step.txt", change)
+    assert_failed(post("step", "--dir", generated))
+
+
+def test_missing_step_table(generated, post):
+    assert_failed(post("step", "--dir", generated))

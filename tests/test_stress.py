@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from hamstack import MeasureError
+from hamstack.netlist import Device
+from hamstack.stress import check_stacks, parse_stack, vce_on_minimum, vce_peak, vce_spread
+from hamstack.waves import Table, WaveError
+
+TIME = np.linspace(0.0, 10e-9, 10001)
+
+
+def bump(peak, centre, base=0.8, width=0.2e-9):
+    return base + (peak - base) * np.exp(-((TIME - centre) / width) ** 2)
+
+
+def device(name, collector, emitter):
+    return Device(name, collector, "b", emitter, "0", "10")
+
+
+def table(columns, reverse=False):
+    names = list(columns)
+    if reverse:
+        names.reverse()
+    return Table.from_columns({"time": TIME, **{name: columns[name] for name in names}})
+
+
+# WORST DEVICE
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("swap_peaks", [False, True])
+def test_worst_device_either_order(reverse, swap_peaks):
+    first, second = (1.4, 1.2) if swap_peaks else (1.2, 1.4)
+    columns = {"c1": bump(first, 3e-9), "e1": np.zeros_like(TIME),
+               "c2": bump(second, 7e-9) + 0.5, "e2": np.full_like(TIME, 0.5)}
+    devices = [device("xq1", "c1", "e1"), device("xq2", "c2", "e2")]
+    if reverse:
+        devices.reverse()
+    peak = vce_peak(table(columns, reverse), devices)
+    expected = ("xq1", 3e-9) if swap_peaks else ("xq2", 7e-9)
+    assert peak.device == expected[0]
+    assert peak.value == pytest.approx(1.4, abs=1e-6)
+    assert peak.time == pytest.approx(expected[1], abs=2e-12)
+
+
+def test_vce_is_collector_minus_emitter():
+    columns = {"c": np.full_like(TIME, 2.0), "e": bump(1.5, 5e-9, base=0.2)}
+    peak = vce_peak(table(columns), [device("xq", "c", "e")])
+    assert peak.value == pytest.approx(1.8, abs=1e-6)
+    assert peak.time == pytest.approx(0.0)
+
+
+def test_parallel_devices_report_the_first_name():
+    columns = {"c": bump(1.3, 4e-9)}
+    peak = vce_peak(table(columns), [device("xq_a", "c", "0"), device("xq_b", "c", "0")])
+    assert (peak.device, peak.parallel) == ("xq_a", ["xq_b"])
+
+
+def test_missing_device_column():
+    columns = {"c1": bump(1.2, 3e-9)}
+    with pytest.raises(WaveError, match="no column 'e1'"):
+        vce_peak(table(columns), [device("xq1", "c1", "e1")])
+
+
+def test_no_devices():
+    with pytest.raises(MeasureError, match="no npn13G2"):
+        vce_peak(table({"c": TIME}), [])
+
+
+# STACKS
+STACK_P = ["outp", "x2p", "x1p", "tail"]
+STACK_N = ["outn", "x2n", "x1n", "tail"]
+
+
+def stack_columns(peaks_p, peaks_n, bottom_minimum_p, bottom_minimum_n):
+    """Node voltages that give each level its own Vce peak inside 2 to 8 ns and a known bottom minimum."""
+    columns = {"tail": np.full_like(TIME, 0.3)}
+    for side, peaks, minimum in (("p", peaks_p, bottom_minimum_p), ("n", peaks_n, bottom_minimum_n)):
+        top, middle, bottom = peaks
+        bottom_vce = bump(bottom, 4e-9) + bump(minimum, 6e-9) - 0.8
+        middle_vce = bump(middle, 5e-9)
+        top_vce = bump(top, 6e-9) + bump(1.6, 9.5e-9, width=0.1e-9) - 0.8
+        columns[f"x1{side}"] = columns["tail"] + bottom_vce
+        columns[f"x2{side}"] = columns[f"x1{side}"] + middle_vce
+        columns[f"out{side}"] = columns[f"x2{side}"] + top_vce
+    return columns
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("swap_sides", [False, True])
+def test_spread_picks_worst_side_either_order(reverse, swap_sides):
+    wide, narrow = (1.2, 1.0, 0.9), (1.1, 1.05, 1.0)
+    peaks_p, peaks_n = (narrow, wide) if swap_sides else (wide, narrow)
+    data = table(stack_columns(peaks_p, peaks_n, 0.6, 0.7), reverse)
+    stacks = [STACK_N, STACK_P] if reverse else [STACK_P, STACK_N]
+    spread = vce_spread(data, stacks, 2e-9, 8e-9)
+    assert spread.stack == ("outn" if swap_sides else "outp")
+    assert spread.value == pytest.approx(0.3, abs=1e-4)
+    assert spread.peaks == pytest.approx(list(wide), abs=1e-4)
+
+
+def test_spread_ignores_peaks_outside_the_window():
+    data = table(stack_columns((1.2, 1.0, 0.9), (1.1, 1.05, 1.0), 0.6, 0.7))
+    spread = vce_spread(data, [STACK_P, STACK_N], 2e-9, 8e-9)
+    peak = vce_peak(data, [device("xq3p", "outp", "x2p"), device("xq3n", "outn", "x2n")])
+    assert spread.value == pytest.approx(0.3, abs=1e-4)
+    assert peak.value == pytest.approx(1.6, abs=1e-4)
+    assert peak.time == pytest.approx(9.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_on_minimum_either_order(reverse):
+    data = table(stack_columns((1.0, 1.0, 1.0), (1.0, 1.0, 1.0), 0.7, 0.55), reverse)
+    stacks = [STACK_N, STACK_P] if reverse else [STACK_P, STACK_N]
+    minimum = vce_on_minimum(data, stacks, 2e-9, 8e-9)
+    assert minimum.stack == "outn"
+    assert minimum.value == pytest.approx(0.55, abs=1e-4)
+    assert minimum.time == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_stack_must_match_devices():
+    devices = [device("xq3", "outp", "x2p"), device("xq2", "x2p", "x1p"), device("xq1", "x1p", "tail")]
+    check_stacks([STACK_P], devices)
+    with pytest.raises(MeasureError, match="from x1p to xtail"):
+        check_stacks([["outp", "x2p", "x1p", "xtail"]], devices)
+
+
+def test_stack_needs_four_nodes():
+    assert parse_stack("OUTP, x2p,x1p,tail") == STACK_P
+    with pytest.raises(MeasureError, match="must name 4 nodes"):
+        parse_stack("outp,x2p,tail")
