@@ -153,10 +153,16 @@ def measure_eye(time, values, bits):
     return Eye(latency, phase, height, width, crossing_pct, errors, one_level, zero_level, polarity)
 
 
-def level_swing(time, values, bits):
-    """Mean of the ones minus mean of the zeros at the bit centres, after the own latency."""
+def input_levels(time, values, bits):
+    """Mean of the ones and mean of the zeros at the bit centres, after the own latency."""
     bits = np.asarray(bits)
     latency, _ = find_latency(time, values, bits)
     ones = bits[SETTLED_BITS] == 1
     centre = sample(time, values, centre_times(latency, 0.0))
-    return float(centre[ones].mean() - centre[~ones].mean()), latency
+    return float(centre[ones].mean()), float(centre[~ones].mean()), latency
+
+
+def level_swing(time, values, bits):
+    """Mean of the ones minus mean of the zeros at the bit centres, after the own latency."""
+    one_level, zero_level, latency = input_levels(time, values, bits)
+    return one_level - zero_level, latency

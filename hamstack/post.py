@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from hamstack import MeasureError
-from hamstack.eye import level_swing, measure_eye
+from hamstack.eye import input_levels, measure_eye
 from hamstack.netlist import read_devices
 from hamstack.power import pin_current, supply_power
 from hamstack.step import measure_step
@@ -50,7 +50,7 @@ def eye_figures(args):
     peak = vce_peak(table, devices)
     spread = vce_spread(table, stacks, start, stop)
     on_minimum = vce_on_minimum(table, stacks, start, stop)
-    input_swing, _ = level_swing(table.time, difference(table, args.inputs), bits)
+    input_one, input_zero, _ = input_levels(table.time, difference(table, args.inputs), bits)
 
     figures = [
         ("eye_height_v", eye.height),
@@ -61,7 +61,8 @@ def eye_figures(args):
         ("vce_peak_time_ns", peak.time * 1e9),
         ("vce_spread_v", spread.value),
         ("vce_on_min_v", on_minimum.value),
-        ("input_swing_mv", input_swing * 1e3),
+        ("input_swing_mv", (input_one - input_zero) * 1e3),
+        ("input_offset_mv", (input_one + input_zero) / 2 * 1e3),
         ("power_mw", supply_power(table, args.vcc, args.supply, start, stop) * 1e3),
         ("iref_ua", pin_current(table, args.iref, start, stop) * 1e6),
         ("isw_ua", pin_current(table, args.isw, start, stop) * 1e6),

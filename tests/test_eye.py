@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hamstack import MeasureError
-from hamstack.eye import LATENCY_STEPS_PER_UI, level_swing, measure_eye
+from hamstack.eye import LATENCY_STEPS_PER_UI, input_levels, level_swing, measure_eye
 from hamstack.stimulus import DIFF_LEVEL, RAMP, SETTLED_BITS, T_START, UI, prbs7, prbs7_points
 
 SETTLED = len(SETTLED_BITS)
@@ -95,6 +95,20 @@ def test_input_swing_and_its_sign():
     assert swing == pytest.approx(DIFF_LEVEL, rel=0.01)
     swapped, _ = level_swing(time, -pins, prbs7())
     assert swapped == pytest.approx(-DIFF_LEVEL, rel=0.01)
+
+
+def test_input_offset_of_a_frozen_level():
+    corners, emf = prbs7_points()
+    time = np.union1d(np.arange(0.0, 28e-9, 2e-12), corners + 3e-12)
+    pins = np.interp(time - 3e-12, corners, emf) / 2
+    one_level, zero_level, _ = input_levels(time, pins, prbs7())
+    assert (one_level + zero_level) / 2 == pytest.approx(0.0, abs=0.005 * DIFF_LEVEL)
+
+    # a source that starts on a bit level leaves that level frozen on the coupling capacitors
+    frozen = pins + DIFF_LEVEL / 2
+    one_level, zero_level, _ = input_levels(time, frozen, prbs7())
+    assert (one_level + zero_level) / 2 == pytest.approx(DIFF_LEVEL / 2, rel=0.01)
+    assert one_level - zero_level == pytest.approx(DIFF_LEVEL, rel=0.01)
 
 
 # LIMITS OF THE WAVEFORM

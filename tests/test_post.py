@@ -12,7 +12,7 @@ from hamstack.stimulus import RAMP, UI, prbs7_points
 STACKS = ["--stack", "outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail",
           "--stack", "outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail"]
 EYE_FIGURES = ["eye_height_v", "eye_width_ui", "crossing_pct", "bit_errors", "vce_peak_v", "vce_peak_time_ns",
-               "vce_spread_v", "vce_on_min_v", "input_swing_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
+               "vce_spread_v", "vce_on_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
 
 
 def eye_columns():
@@ -76,6 +76,7 @@ def test_eye_figures(eye_case, post, parse_figures, parse_notes):
     assert values["vce_spread_v"] == pytest.approx(1.25 + 0.25 - 0.75, abs=1e-3)
     assert values["vce_on_min_v"] == pytest.approx(0.75, abs=1e-3)
     assert values["input_swing_mv"] == pytest.approx(500, rel=0.01)
+    assert values["input_offset_mv"] == pytest.approx(0, abs=5)
     assert values["power_mw"] == pytest.approx(396, rel=0.01)
     assert values["iref_ua"] == pytest.approx(200, rel=0.01)
     assert values["isw_ua"] == pytest.approx(1000, rel=0.01)

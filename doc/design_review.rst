@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were drawn, by reviewers who had only the
+specification and the plan. Each finding below was shown by a worked case. We keep the
+findings here with the fix and the run that now covers each one. Runs are named by bench,
+corner and figure of ``signoff/hamstack.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The 10 nF input coupling holds its charge for about 1 us. A source that starts on a
+       bit level freezes a 250 mV differential offset into the run, so the zeros sit at 0 V and
+       the step bench sees half a step.
+     - high
+     - The source EMF is 1 Vpp differential and sits at zero differential for the operating
+       point and the first 100 ps.
+     - ``eye`` at every corner, ``input_swing_mv`` and ``input_offset_mv``; row
+       ``input_levels``; the stimulus tests in ``tests/test_stimulus.py`` and the frozen-level
+       case in ``tests/test_eye.py``.
+   * - DR2
+     - At turn-on the top cascode must raise its Vbe from microamps while B3 still holds its
+       off level, which put 1.52 to 1.58 V on it at fast_cold and 4.7 V.
+     - high
+     - A 1 mA keep-alive sink (HV NMOS) at each switch collector keeps both cascodes on. The
+       B3 capacitors are sized against the base charge.
+     - ``eye`` at every corner at 4.7 V, ``vce_peak_v`` with the device and time of the peak;
+       row ``vce_peak``.
+   * - DR3
+     - With untrimmed 2/3 and 1/3 ratios the switching pair's on-state Vce fell to 0.31 to
+       0.36 V at slow_cold and 4.3 V, and trimming the ratios with ground-referenced bases put
+       1.7 V on the top device.
+     - high
+     - Keep-alive current, trimmed ratios, and VX3 and VX2 taken from strings between VCC and
+       a Vt replica. The ratios were trimmed further after simulation (k3 = 0.575, k2 = 0.24),
+       because the on-off Vbe step is 0.14 to 0.18 V rather than 0.1 V.
+     - ``eye`` at slow_cold and slow_hot, ``vce_on_min_v``; row ``switch_on_state``.
+   * - DR4
+     - The two dividers shunt each output with 750 ohm, so 35 mA gave 2.79 V of eye at
+       fast_cold.
+     - medium
+     - TAIL raised to 37.5 mA and the swing computed with the dividers in parallel.
+     - ``eye`` at fast_cold, ``eye_height_v``; row ``eye_height``.
+   * - DR5
+     - With the modulator's series 100 fF and 50 ohm and the earlier poles at 30 to 40 GHz
+       the chain gave 8.5 to 9.1 GHz at slow_hot.
+     - high
+     - Output node capacitance budgeted, earlier poles above 60 GHz. The pre-driver's
+       degeneration carries 0.49 pF, which places a zero near 16 GHz.
+     - ``ac`` at slow_hot, ``bw_ghz``; row ``bandwidth``.
+   * - DR6
+     - Both switches carry half the tail at each crossing, so TAIL dips by about 67 mV, below
+       an npn mirror's 0.4 V floor.
+     - medium
+     - TAIL at least 0.43 V at every crossing. hs_tail is an LV NMOS cascode mirror that
+       holds 2 % down to 0.40 V.
+     - ``tail_dc`` at every corner, ``tail_error_pct``; row ``tail_compliance``.
+   * - DR7
+     - A 100 kohm resistor across each reference source added 18 % to IREF.
+     - medium
+     - 2 Mohm in parallel with each reference source in every testbench.
+     - ``eye`` at every corner, ``iref_ua`` and ``isw_ua``.
+   * - DR8
+     - The stress line left out the range of Vt, the spread allowance and the larger slow
+       swing, which gave 1.51 V at slow_cold and 4.7 V.
+     - medium
+     - The peak is budgeted as (OUT_off - Vt,min)/3 plus the turn-on step, a third of the
+       overshoot and half the spread. Vt rises with VCC.
+     - ``eye`` at every corner at 4.7 V, ``vce_peak_v``; row ``vce_peak``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - One string from VCC to Vt + Vbe cannot give VX3 and VX2 their VCC share and their
+       temperature slope at once. B3 must carry a whole cascode Vbe and would get a fifth of it,
+       which moves the off-state split by 65 mV over temperature.
+     - high
+     - Two strings from VCC, ending at Vt + 3 Vbe (VX3) and Vt + 1.5 Vbe (VX2) with the
+       diodes at the keep-alive density, tapped at (2/3 - k3)/(1 - k3) and
+       (1/3 - k2)/(1 - k2) of the way up to VCC.
+     - ``benches/blocks/bias_tt.sp`` and its corner copies (VX errors against the target);
+       ``eye`` at every corner at 4.7 V, ``vce_peak_v`` and ``vce_spread_v``.
+   * - R2-2
+     - A buffered bias rail with poor phase margin is not seen by the step bench, because the
+       data step hardly loads it and its ringing is common-mode.
+     - medium
+     - Every bias buffer is an open-loop follower. The beta helper on VBN and each follower
+       get a load step of their own.
+     - ``bias_step`` at every corner, ``settle_ns``; row ``bias_settling``.
+   * - R2-3
+     - The inputs work only when AC coupled. A DC-coupled CML source would pull the inputs to
+       about 3.25 V and saturate the pre-driver.
+     - medium
+     - The pin table states that INP and INN must be AC coupled, with the least capacitance.
+     - The pin table of the README. No testbench, because a DC-coupled source is outside the
+       stated use.

@@ -16,3 +16,45 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: 9.07 GHz for the output stage alone at slow_hot, before the pre-driver's poles.
 - Cause: the compensated B3 divider (75 fF and 80 fF) adds about 45 fF to each output node.
 - Fix: the B3 divider's capacitors were halved in area (37 fF and 40 fF). Its high-frequency ratio rises from 0.58 to 0.64, which costs 20 mV of peak Vce at the top cascode and gives 9.6 GHz for the stage alone.
+
+## Bandwidth of the whole chain at the slow corners
+- Seen: `ac` gave 8.88 GHz at slow_cold and 8.49 GHz at slow_hot against 9 GHz (`signoff sim signoff/hamstack.toml ac`), with 10.1 GHz at tt.
+- Cause: the pre-driver and followers sit at 47 GHz at slow_hot, and together with the output node they lose about 1.1 GHz.
+- Fix: 0.49 pF across the pre-driver's emitter degeneration. The zero near 16 GHz gives 10.5 GHz at slow_hot and 13.1 GHz at tt with 0.08 to 0.19 dB of peaking. The pre-driver is switched fully at large signal, so the step bench's overshoot did not move (0.33 % at tt). A 0.35 pF capacitor gave only 9.5 GHz at slow_hot.
+
+## Pre-driver short of full switching (hs_predrv)
+- Seen: 463 mVpp at the pre-driver output instead of 500 mVpp, with 20 ohm of degeneration per side (`benches/blocks/front_tt.sp`, tt).
+- Cause: the pair's own ohmic emitter resistance, 7.1 ohm at Nx=4, adds to the degeneration, so about 0.16 V of the 0.25 V input peak was lost across resistance.
+- Fix: 10 ohm per side, which gives 495 mVpp and 99.8 % of the tail on one side.
+
+## Sink currents low (hs_predrv, hs_lvlshift)
+- Seen: 5.5 mA instead of 6 mA from the pre-driver's tail source.
+- Cause: emitter resistors sized by hand with an assumed Vbe.
+- Fix: resistor lengths set from a simulation against the testbench's VBN.
+
+## Tail mirror out of its 2 % window (hs_tail)
+- Seen: a plain LV NMOS mirror moved by -4 % to +4.8 % over TAIL = 0.40 to 1.0 V, even at L = 2 um (`benches/blocks/tail_tt.sp`).
+- Cause: output conductance of a single device at 37.5 mA.
+- Fix: a wide-swing cascode mirror. A 200 ohm resistor between ISW and the main gates holds both main devices near 0.27 V Vds, which gives 0.82 % at tt and 0.67 % at slow_cold. An npn mirror was rejected by hand calculation, because its self-heating moves Vbe by tens of mV over the sweep and it saturates near 0.3 V.
+
+## Reference device saturated (hs_bias)
+- Seen: Q0, the IREF diode, at about 1.6 V Vce once the beta helper was added.
+- Cause: with the helper its collector sits two Vbe above its 0.3 V emitter.
+- Fix: 2 kohm in its collector (RC0), which drops 0.4 V.
+
+## Mirror cascode starved at slow_hot (hs_bias)
+- Seen: S0 at 0.39 V Vce at ss, 85 C, 4.3 V.
+- Cause: its 10 um HV NMOS cascode needed about 1.8 V of Vgs.
+- Fix: the cascode widened to 40 um.
+
+## VPD follower near its limit (hs_bias)
+- Seen: 1.42 V Vce at ff/bcs, 85 C, 4.7 V with a 30 ohm collector resistor.
+- Fix: 33 ohm, which leaves 0.81 V at tt and 4.3 V.
+
+## Vt slope against VCC (hs_bias)
+- Seen: Vt rose by 0.25 V per volt of VCC instead of 0.2.
+- Fix: the resistor from VCC and the one below the diodes of the VPD reference were retuned (2.31 kohm and 406 ohm).
+
+## Testbench failures
+- The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
+- In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
