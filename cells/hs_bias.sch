@@ -100,32 +100,32 @@ C {lab_pin.sym} 0 490 0 1 {name=l47 lab=VKA}
 C {lab_pin.sym} 0 550 0 1 {name=l48 lab=GND}
 T {1 pF} -60 570 0 0 0.2 0.2 {}
 T {VPD} -60 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RS w=2e-6 l=17.552e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RS w=2e-6 l=21.0e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l49 lab=VCC}
 C {lab_pin.sym} 0 810 0 1 {name=l50 lab=NB}
 T {VCC share, sets the Vt slope} -60 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 420 780 0 0 {name=D3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 420 780 0 0 {name=D3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 440 750 0 1 {name=l51 lab=NB}
 C {lab_pin.sym} 400 780 0 0 {name=l52 lab=NB}
 C {lab_pin.sym} 440 810 0 1 {name=l53 lab=n2}
 C {lab_pin.sym} 440 780 0 1 {name=l54 lab=GND}
-T {for the VPD follower} 360 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 780 0 0 {name=D2 model=npn13G2 spiceprefix=X Nx=1}
+T {for the VPD follower; Nx=10, so the three diodes give Vt a slope of -0.1 to -0.4 mV/K and TAIL keeps 0.43 V at the cold crossings} 360 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 840 780 0 0 {name=D2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 860 750 0 1 {name=l55 lab=n2}
 C {lab_pin.sym} 820 780 0 0 {name=l56 lab=n2}
 C {lab_pin.sym} 860 810 0 1 {name=l57 lab=n1}
 C {lab_pin.sym} 860 780 0 1 {name=l58 lab=GND}
 T {for the level shifter} 780 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1260 780 0 0 {name=D1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1260 780 0 0 {name=D1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1280 750 0 1 {name=l59 lab=n1}
 C {lab_pin.sym} 1240 780 0 0 {name=l60 lab=n1}
 C {lab_pin.sym} 1280 810 0 1 {name=l61 lab=NR}
 C {lab_pin.sym} 1280 780 0 1 {name=l62 lab=GND}
 T {for the switching pair} 1200 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RV w=4e-6 l=5.986e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RV w=4e-6 l=11.0e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 750 0 1 {name=l63 lab=NR}
 C {lab_pin.sym} 1680 810 0 1 {name=l64 lab=GND}
-T {sets Vt} 1620 830 0 0 0.2 0.2 {}
+T {sets Vt, 0.54 V at 4.3 V} 1620 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 780 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2120 750 0 1 {name=l65 lab=nFC}
 C {lab_pin.sym} 2080 780 0 0 {name=l66 lab=NB}
@@ -201,11 +201,11 @@ C {lab_pin.sym} 2100 1530 0 1 {name=l105 lab=VTREP}
 C {lab_pin.sym} 2100 1590 0 1 {name=l106 lab=GND}
 T {QR2 at 1.8 mA beside both strings} 2040 1610 0 0 0.2 0.2 {}
 T {VX3} -60 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R3A w=4e-6 l=25.75e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R3A w=4e-6 l=20.418e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 1 {name=l107 lab=VCC}
 C {lab_pin.sym} 0 1850 0 1 {name=l108 lab=VX3}
 T {VCC share, sets the slope} -60 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R3B w=20e-6 l=3.086e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R3B w=20e-6 l=6.904e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1790 0 1 {name=l109 lab=VX3}
 C {lab_pin.sym} 420 1850 0 1 {name=l110 lab=nS3}
 T {trims the level} 360 1870 0 0 0.2 0.2 {}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 860 1790 0 1 {name=l111 lab=nS3}
 C {lab_pin.sym} 820 1820 0 0 {name=l112 lab=nS3}
 C {lab_pin.sym} 860 1850 0 1 {name=l113 lab=nS3b}
 C {lab_pin.sym} 860 1820 0 1 {name=l114 lab=GND}
-T {Nx=10, 0.11 mA per unit, about 100 ohm at VX3} 780 1870 0 0 0.2 0.2 {}
+T {Nx=10, 0.11 mA per unit} 780 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1260 1820 0 0 {name=DX3B model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1280 1790 0 1 {name=l115 lab=nS3b}
 C {lab_pin.sym} 1240 1820 0 0 {name=l116 lab=nS3b}
@@ -226,11 +226,11 @@ C {lab_pin.sym} 1700 1790 0 1 {name=l119 lab=nS3c}
 C {lab_pin.sym} 1660 1820 0 0 {name=l120 lab=nX3B}
 C {lab_pin.sym} 1700 1850 0 1 {name=l121 lab=VTREP}
 C {lab_pin.sym} 1700 1820 0 1 {name=l122 lab=GND}
-T {1.26 Vbe in place of a third diode, so the string's temperature slope matches 3 Vbe at keep-alive} 1620 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 1820 0 0 {name=RXT w=1e-6 l=3.788e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {1.32 Vbe in place of a third diode, so the string's temperature slope matches 3 Vbe at keep-alive} 1620 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 1820 0 0 {name=RXT w=1e-6 l=4.685e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 1790 0 1 {name=l143 lab=nS3c}
 C {lab_pin.sym} 2520 1850 0 1 {name=l144 lab=nX3B}
-T {ratio 1.26} 2460 1870 0 0 0.2 0.2 {}
+T {ratio 1.32} 2460 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 1820 0 0 {name=RXB w=1e-6 l=15.21e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 1790 0 1 {name=l145 lab=nX3B}
 C {lab_pin.sym} 2940 1850 0 1 {name=l146 lab=VTREP}
@@ -240,20 +240,20 @@ C {lab_pin.sym} 2100 1790 0 1 {name=l123 lab=VX3}
 C {lab_pin.sym} 2100 1850 0 1 {name=l124 lab=GND}
 T {4.5 pF} 2040 1870 0 0 0.2 0.2 {}
 T {VX2} -60 1980 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R2A w=2e-6 l=18.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R2A w=2e-6 l=12.601e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2050 0 1 {name=l125 lab=VCC}
 C {lab_pin.sym} 0 2110 0 1 {name=l126 lab=VX2}
 T {VCC share, sets the slope} -60 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=R2B w=20e-6 l=4.524e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 2080 0 0 {name=R2B w=20e-6 l=5.725e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l127 lab=VX2}
 C {lab_pin.sym} 420 2110 0 1 {name=l128 lab=nT2}
-T {takes 0.18 V, QM Vce under 1.4 V} 360 2130 0 0 0.2 0.2 {}
+T {takes 0.25 V, QM Vce under 1.4 V} 360 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 2080 0 0 {name=QM0 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 860 2050 0 1 {name=l129 lab=nT2}
 C {lab_pin.sym} 820 2080 0 0 {name=l130 lab=nMB}
 C {lab_pin.sym} 860 2110 0 1 {name=l131 lab=VTREP}
 C {lab_pin.sym} 860 2080 0 1 {name=l132 lab=GND}
-T {4 x Nx=10, 70 uA per unit, near keep-alive} 780 2130 0 0 0.2 0.2 {}
+T {4 x Nx=10, 65 uA per unit, near keep-alive} 780 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1260 2080 0 0 {name=QM1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1280 2050 0 1 {name=l133 lab=nT2}
 C {lab_pin.sym} 1240 2080 0 0 {name=l134 lab=nMB}
@@ -272,14 +272,14 @@ C {lab_pin.sym} 3340 2080 0 0 {name=l152 lab=nMB}
 C {lab_pin.sym} 3380 2110 0 1 {name=l153 lab=VTREP}
 C {lab_pin.sym} 3380 2080 0 1 {name=l154 lab=GND}
 T {as QM0} 3300 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 2080 0 0 {name=RMT w=1e-6 l=24.72e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 2080 0 0 {name=RMT w=2e-6 l=6.312e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l137 lab=nT2}
 C {lab_pin.sym} 1680 2110 0 1 {name=l138 lab=nMB}
-T {sets VX2, 1.65 Vbe} 1620 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 2080 0 0 {name=RMB w=1e-6 l=38.421e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {sets VX2, 1.69 Vbe} 1620 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 2080 0 0 {name=RMB w=2e-6 l=9.374e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 2050 0 1 {name=l139 lab=nMB}
 C {lab_pin.sym} 2100 2110 0 1 {name=l140 lab=VTREP}
-T {0.08 mA divider current} 2040 2130 0 0 0.2 0.2 {}
+T {0.6 mA, so the QM base current in RMT moves VX2 little over beta} 2040 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 2080 0 0 {name=CX2 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 2050 0 1 {name=l141 lab=VX2}
 C {lab_pin.sym} 2520 2110 0 1 {name=l142 lab=GND}

@@ -70,30 +70,30 @@ C {lab_pin.sym} 580 -100 0 0 {name=l34 lab=VKA}
 C {lab_pin.sym} 620 -70 0 1 {name=l35 lab=GND}
 C {lab_pin.sym} 620 -100 0 1 {name=l36 lab=GND}
 
-T {dividers: k3 = 0.575 and k2 = 0.24 of the swing, 1.5 kohm each} -560 -760 0 0 0.2 0.2 {}
-T {C across each arm with the cascode's Ccb keeps the ratio flat past 20 GHz} -560 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R31P w=2e-6 l=4.63e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {dividers: k3 = 0.53 and k2 = 0.21 of the swing, 1.5 kohm each} -560 -760 0 0 0.2 0.2 {}
+T {C across each arm with the cascode's Ccb holds the ratio at high frequency. B3's pair is half size, so its ratio rises to 0.64 there, for bandwidth. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} -560 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R31P w=2e-6 l=5.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -630 0 1 {name=l37 lab=OUTP}
 C {lab_pin.sym} -200 -570 0 1 {name=l38 lab=B3P}
 C {sg13g2_pr/cap_cmim.sym} -100 -600 0 0 {name=C31P model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -630 0 1 {name=l39 lab=B3P}
 C {lab_pin.sym} -100 -570 0 1 {name=l40 lab=OUTP}
-C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=R32P w=2e-6 l=6.37e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=R32P w=2e-6 l=5.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 1 {name=l41 lab=B3P}
 C {lab_pin.sym} -200 -420 0 1 {name=l42 lab=VX3}
 C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C32P model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -480 0 1 {name=l43 lab=B3P}
 C {lab_pin.sym} -100 -420 0 1 {name=l44 lab=VX3}
-C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R21P w=2e-6 l=8.50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R21P w=2e-6 l=8.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -630 0 1 {name=l45 lab=OUTP}
 C {lab_pin.sym} -400 -570 0 1 {name=l46 lab=B2P}
 C {sg13g2_pr/cap_cmim.sym} -300 -600 0 0 {name=C21P model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -630 0 1 {name=l47 lab=B2P}
 C {lab_pin.sym} -300 -570 0 1 {name=l48 lab=OUTP}
-C {sg13g2_pr/rppd.sym} -400 -450 0 0 {name=R22P w=2e-6 l=2.50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -450 0 0 {name=R22P w=2e-6 l=2.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -480 0 1 {name=l49 lab=B2P}
 C {lab_pin.sym} -400 -420 0 1 {name=l50 lab=VX2}
-C {sg13g2_pr/cap_cmim.sym} -300 -450 0 0 {name=C22P model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -450 0 0 {name=C22P model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -480 0 1 {name=l51 lab=B2P}
 C {lab_pin.sym} -300 -420 0 1 {name=l52 lab=VX2}
 
@@ -151,29 +151,29 @@ C {lab_pin.sym} 1980 -100 0 0 {name=r34 lab=VKA}
 C {lab_pin.sym} 2020 -70 0 1 {name=r35 lab=GND}
 C {lab_pin.sym} 2020 -100 0 1 {name=r36 lab=GND}
 
-T {dividers: k3 = 0.575 and k2 = 0.24 of the swing, 1.5 kohm each} 840 -760 0 0 0.2 0.2 {}
-T {C across each arm with the cascode's Ccb keeps the ratio flat past 20 GHz} 840 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -600 0 0 {name=R31N w=2e-6 l=4.63e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {dividers: k3 = 0.53 and k2 = 0.21 of the swing, 1.5 kohm each} 840 -760 0 0 0.2 0.2 {}
+T {C across each arm with the cascode's Ccb holds the ratio at high frequency. B3's pair is half size, so its ratio rises to 0.64 there, for bandwidth. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} 840 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -600 0 0 {name=R31N w=2e-6 l=5.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -630 0 1 {name=r37 lab=OUTN}
 C {lab_pin.sym} 1200 -570 0 1 {name=r38 lab=B3N}
 C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=C31N model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -630 0 1 {name=r39 lab=B3N}
 C {lab_pin.sym} 1300 -570 0 1 {name=r40 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R32N w=2e-6 l=6.37e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R32N w=2e-6 l=5.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -480 0 1 {name=r41 lab=B3N}
 C {lab_pin.sym} 1200 -420 0 1 {name=r42 lab=VX3}
 C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=C32N model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 0 1 {name=r43 lab=B3N}
 C {lab_pin.sym} 1300 -420 0 1 {name=r44 lab=VX3}
-C {sg13g2_pr/rppd.sym} 1000 -600 0 0 {name=R21N w=2e-6 l=8.50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -600 0 0 {name=R21N w=2e-6 l=8.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -630 0 1 {name=r45 lab=OUTN}
 C {lab_pin.sym} 1000 -570 0 1 {name=r46 lab=B2N}
 C {sg13g2_pr/cap_cmim.sym} 1100 -600 0 0 {name=C21N model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -630 0 1 {name=r47 lab=B2N}
 C {lab_pin.sym} 1100 -570 0 1 {name=r48 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R22N w=2e-6 l=2.50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R22N w=2e-6 l=2.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 1 {name=r49 lab=B2N}
 C {lab_pin.sym} 1000 -420 0 1 {name=r50 lab=VX2}
-C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=C22N model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=C22N model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -480 0 1 {name=r51 lab=B2N}
 C {lab_pin.sym} 1100 -420 0 1 {name=r52 lab=VX2}

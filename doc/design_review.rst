@@ -64,7 +64,8 @@ First review
      - medium
      - TAIL at least 0.43 V at every crossing. hs_tail is an LV NMOS cascode mirror that
        holds 2 % down to 0.40 V.
-     - ``tail_dc`` at every corner, ``tail_error_pct``; row ``tail_compliance``.
+     - ``tail_dc`` at every corner, ``tail_error_pct``; row ``tail_compliance``. ``eye`` at
+       every corner, ``tail_min_v``; row ``tail_headroom``.
    * - DR7
      - A 100 kohm resistor across each reference source added 18 % to IREF.
      - medium

@@ -10,7 +10,7 @@ from hamstack.netlist import read_devices
 from hamstack.power import pin_current, supply_power
 from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
-from hamstack.stress import check_stacks, parse_stack, vce_on_minimum, vce_peak, vce_spread
+from hamstack.stress import check_stacks, parse_stack, tail_minimum, vce_on_minimum, vce_peak, vce_spread
 from hamstack.waves import read_table
 
 
@@ -50,6 +50,7 @@ def eye_figures(args):
     peak = vce_peak(table, devices)
     spread = vce_spread(table, stacks, start, stop)
     on_minimum = vce_on_minimum(table, stacks, start, stop)
+    tail_low = tail_minimum(table, stacks, start, stop)
     input_one, input_zero, _ = input_levels(table.time, difference(table, args.inputs), bits)
 
     figures = [
@@ -61,6 +62,7 @@ def eye_figures(args):
         ("vce_peak_time_ns", peak.time * 1e9),
         ("vce_spread_v", spread.value),
         ("vce_on_min_v", on_minimum.value),
+        ("tail_min_v", tail_low),
         ("input_swing_mv", (input_one - input_zero) * 1e3),
         ("input_offset_mv", (input_one + input_zero) / 2 * 1e3),
         ("power_mw", supply_power(table, args.vcc, args.supply, start, stop) * 1e3),

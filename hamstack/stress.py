@@ -97,3 +97,13 @@ def vce_on_minimum(table, stacks, start, stop):
         if worst is None or vce[index] < worst.value:
             worst = OnMinimum(stack[0], float(vce[index]), float(times[index]))
     return worst
+
+
+def tail_minimum(table, stacks, start, stop):
+    """Least voltage of the pair's common emitter node, the shared bottom of the stacks, in the settled window."""
+    bottoms = {stack[-1] for stack in stacks}
+    if len(bottoms) != 1:
+        raise MeasureError(f"the stacks end on different nodes: {' '.join(sorted(bottoms))}")
+    table.require(start, stop, "the settled window")
+    _, tail = window(table.time, table.voltage(bottoms.pop()), start, stop)
+    return float(tail.min())

@@ -12,7 +12,7 @@ from hamstack.stimulus import RAMP, UI, prbs7_points
 STACKS = ["--stack", "outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail",
           "--stack", "outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail"]
 EYE_FIGURES = ["eye_height_v", "eye_width_ui", "crossing_pct", "bit_errors", "vce_peak_v", "vce_peak_time_ns",
-               "vce_spread_v", "vce_on_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
+               "vce_spread_v", "vce_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
 
 
 def eye_columns():
@@ -75,6 +75,7 @@ def test_eye_figures(eye_case, post, parse_figures, parse_notes):
     # the top level carries half the differential output on top of its 1.25 V
     assert values["vce_spread_v"] == pytest.approx(1.25 + 0.25 - 0.75, abs=1e-3)
     assert values["vce_on_min_v"] == pytest.approx(0.75, abs=1e-3)
+    assert values["tail_min_v"] == pytest.approx(0.9, abs=1e-3)
     assert values["input_swing_mv"] == pytest.approx(500, rel=0.01)
     assert values["input_offset_mv"] == pytest.approx(0, abs=5)
     assert values["power_mw"] == pytest.approx(396, rel=0.01)
@@ -106,6 +107,18 @@ def test_swapped_outputs_get_every_bit_wrong(eye_case, post, parse_figures):
     assert values["bit_errors"] == 254
     assert values["eye_height_v"] < 0
     assert values["eye_width_ui"] == 0
+
+
+def test_tail_dip_at_a_crossing(eye_case, generated, post, parse_figures):
+    columns = eye_columns()
+    time = columns["time"]
+    dip = 0.07 * np.exp(-((time - 12e-9) / 20e-12) ** 2)
+    columns["v(xdut.tail)"] = columns["v(xdut.tail)"] - dip
+    folder = copy_case(eye_case, generated)
+    write_table(folder / "eye.txt", columns)
+    result = post("eye", "--dir", folder, *STACKS)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["tail_min_v"] == pytest.approx(0.83, abs=2e-3)
 
 
 def rewrite(path, change):

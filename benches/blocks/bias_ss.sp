@@ -87,9 +87,9 @@ foreach celsius 27 -20 85
   let vt = v(xa.vt)
   let vt_rep = v(xa.xc.vtrep)
   let vbe_ka = -v(ke)
-  let vt_target = 0.50 + 0.2*(vcc - 4.3)
-  let a3 = (2/3 - 0.575)/(1 - 0.575)
-  let a2 = (1/3 - 0.24)/(1 - 0.24)
+  let vt_target = 0.54 + 0.23*(vcc - 4.3)
+  let a3 = (2/3 - 0.53)/(1 - 0.53)
+  let a2 = (1/3 - 0.21)/(1 - 0.21)
   let vx3_target = a3*(vcc - 0.2) + (1 - a3)*(vt + 3*vbe_ka)
   let vx2_target = a2*(vcc - 0.2) + (1 - a2)*(vt + 1.5*vbe_ka)
 

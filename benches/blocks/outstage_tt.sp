@@ -8,7 +8,7 @@
 .option method=gear reltol=1e-4
 
 .param vcc=4.5 vt=0.54 vbeka=0.77 vsw=1.47
-.param k3=0.575 k2=0.24
+.param k3=0.53 k2=0.21
 .param a3='(2/3-k3)/(1-k3)' a2='(1/3-k2)/(1-k2)'
 .param vx3='a3*(vcc-0.2) + (1-a3)*(vt + 3*vbeka)'
 .param vx2='a2*(vcc-0.2) + (1-a2)*(vt + 1.5*vbeka)'
