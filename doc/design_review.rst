@@ -42,7 +42,7 @@ First review
        1.7 V on the top device.
      - high
      - Keep-alive current, trimmed ratios, and VX3 and VX2 taken from strings between VCC and
-       a Vt replica. The ratios were trimmed further after simulation (k3 = 0.575, k2 = 0.24),
+       a Vt replica. The ratios were trimmed further after simulation (k3 = 0.53, k2 = 0.21),
        because the on-off Vbe step is 0.14 to 0.18 V rather than 0.1 V.
      - ``eye`` at slow_cold and slow_hot, ``vce_on_min_v``; row ``switch_on_state``.
    * - DR4
@@ -63,7 +63,8 @@ First review
        an npn mirror's 0.4 V floor.
      - medium
      - TAIL at least 0.43 V at every crossing. hs_tail is an LV NMOS cascode mirror that
-       holds 2 % down to 0.40 V.
+       holds 2 % down to 0.40 V. Vt is 0.54 V at 4.3 V and falls slightly with temperature,
+       because the dip is deepest in the cold.
      - ``tail_dc`` at every corner, ``tail_error_pct``; row ``tail_compliance``. ``eye`` at
        every corner, ``tail_min_v``; row ``tail_headroom``.
    * - DR7

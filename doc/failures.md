@@ -5,12 +5,13 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 ## Switch Vce overshoot at turn-off (hs_outstage)
 - Seen: the switching device reached 1.505 V at fast_cold, 4.7 V, in the output stage's block testbench (`benches/blocks/outstage_tt.sp` with the fast_cold models), against 1.19 V static.
 - Cause: C22, the lower capacitor of the B2 divider, was sized as if B2 saw only the divider. Q2's Ccb (35 fF for 2 x Nx=10) ties B2 to X2, which moves with 0.6 of the swing, so B2 overshot when the stack turned off and dragged X1 up.
-- Fix: C22 = (C21 (1 - k2) + Ccb2 (k3 - k2))/k2, rounded up to 190 fF so that B2 is slightly over-damped. The same run gave 1.43 V.
+- Fix: C22 = (C21 (1 - k2) + Ccb2 (k3 - k2))/k2, rounded up so that B2 is slightly over-damped (190 fF for k2 = 0.24, now 221 fF for k2 = 0.21). The same run gave 1.43 V.
 
 ## Switch on-state Vce below 0.5 V at slow_hot (hs_outstage)
 - Seen: 0.26 V least on-state Vce of the switching pair at slow_hot, 4.3 V, in the same testbench with k3 = 0.61 and k2 = 0.28.
-- Cause: delta, the Vbe step between a cascode at 37.5 mA and at the 1 mA keep-alive current, is 0.14 V at tt and 0.18 V at slow_hot, not 0.1 V. At 1.9 mA per emitter unit the on device adds high-injection and series drops to the ideal 94 mV.
-- Fix: the ratios follow k = 1/3 - delta/S and 2/3 - delta/S at slow_hot, so k3 = 0.575 and k2 = 0.24. The bias strings keep their ends (Vt + 3 Vbe and Vt + 1.5 Vbe) and only their taps move. The same run then gave 0.42 V with the testbench's fixed switch drive, which holds Vt 75 mV above the bias cell's.
+- Cause: delta, the Vbe step between a cascode at 37.5 mA and at the 1 mA keep-alive current, is 0.14 V at tt and 0.18 V at slow_hot, not 0.1 V. At 1.9 mA per emitter unit the on device adds high-injection and series drops to the ideal 94 mV, and the cascodes' base currents drop a further 20 to 45 mV across the dividers.
+- First fix: k = 1/3 - delta/S and 2/3 - delta/S at slow_hot, so k3 = 0.575 and k2 = 0.24, with the bias strings retuned to the new taps. The whole driver then gave 0.474 V at slow_hot (`eye`), with 0.504, 0.515 and 0.709 V on the switch, the lower and the top cascode.
+- Second fix: the top cascode had 0.2 V to spare, so both ratios moved down to k3 = 0.53 and k2 = 0.21, which shifts on-state headroom from the top device to the two below it. The strings' ends stay at Vt + 3 Vbe and Vt + 1.5 Vbe, and only their taps move to (2/3 - k3)/(1 - k3) and (1/3 - k2)/(1 - k2). The `eye` bench then gave 0.513 V at slow_hot and 0.572 V at slow_cold.
 
 ## Bandwidth of the output stage at slow_hot
 - Seen: 9.07 GHz for the output stage alone at slow_hot, before the pre-driver's poles.
@@ -58,3 +59,23 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 ## Testbench failures
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
 - In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
+
+## TAIL below its floor at the crossings (hs_bias)
+- Seen: TAIL fell to 0.403 V at the data crossings at slow_cold (`eye`, `tail_min_v`), against the level plan's 0.43 V. Vt sat at about 0.47 V there.
+- Cause: Vt rose with temperature by about +0.3 mV/K, while the crossing dip is deepest in the cold (75 mV against 62 mV at slow_hot). Raising Vt alone by 17 mV took the slow_hot on-state Vce down to 0.508 V.
+- Fix: the three diodes of the VPD reference went from Nx=1 to Nx=10, which gives Vt a slope of -0.1 mV/K at tt and -0.4 mV/K at ss. RV and RS were lengthened to put Vt at 0.54 V at 4.3 V and tt, with 0.23 V/V against VCC. The `eye` bench then gave 0.458 V at slow_cold and 0.445 V at slow_hot, with 0.513 V of on-state Vce at slow_hot.
+
+## VBN ringing (hs_bias)
+- Seen: VBN rang at about 1.4 GHz with a damping ratio near 0.08 after a 30 uA load step (`benches/blocks/bias_step_tt.sp`).
+- Cause: the beta-helper loop around Q0 had no dominant pole, because the IREF node carried only parasitic capacitance.
+- Fix: 0.2 pF from IREF to GND, which leaves one overshoot of about 0.1 mV. A 0.9 pF capacitor was overdamped and settled in 3.2 ns.
+
+## VX3 drift over temperature (hs_bias)
+- Seen: VX3 was 30 mV low at -20 C and 34 mV high at 85 C (tt), and 45 mV high at ss and 85 C.
+- Cause: the divider load pulls the tap about 0.1 V low, so the three diodes had to run at 0.37 mA per unit to hold the level, far denser than the keep-alive current whose Vbe they stand for.
+- Fix: two diodes of Nx=10 and a Vbe multiplier of ratio 1.32 in place of the third. The ratio sets the temperature slope, which brought the error within 2 mV at tt.
+
+## VX2 sensitive to beta at ss (hs_bias)
+- Seen: VX2 17 to 46 mV high at ss/wcs, most at 85 C and 4.7 V.
+- Cause: about 2.6 mA through the VX2 multiplier, whose base current through a 6.5 kohm upper resistor moved the multiplied Vbe by tens of mV with beta.
+- Fix: the multiplier's divider runs at 0.62 mA (853 ohm and 1250 ohm). The error is now 2 to 13 mV at ss.
