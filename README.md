@@ -5,8 +5,8 @@ It takes 500 mVpp differential CML data from a 50 ohm source per side and drives
 into an on-chip 50 ohm back-termination, a pad and the modulator (100 fF in series with 50 ohm).
 The output stage is a triple-stacked CML cascode. Two cascode npn13G2 sit above each side of
 the switching pair, and compensated dividers drive their bases with a share of the output swing,
-so each device carries about a third of the 3.5 Vpp differential swing and none sees more than
-1.5 V from collector to emitter.
+so each device carries about a third of the 1.77 V single-ended swing (3.5 Vpp differential) and
+none sees more than 1.5 V from collector to emitter.
 
 ## Block diagram
 
