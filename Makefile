@@ -47,10 +47,14 @@ signoff: all
 clean:
 	rm -rf build spec
 
-# one block bench in its own run folder: make block BENCH=benches/blocks/NAME.sp
-RUN_DIR = build/run/$(notdir $(basename $(BENCH)))
+# one block bench in its own run folder: make block BENCH=benches/blocks/NAME.sp [CORNER=tt|ss|ff]
+# A bench that includes corner.inc takes its models and corner name from benches/blocks/corners.
+CORNER ?= tt
+RUN_DIR = build/run/$(notdir $(basename $(BENCH)))_$(CORNER)
 block:
-	@test -n "$(BENCH)" || { echo "usage: make block BENCH=benches/blocks/NAME.sp" >&2; exit 2; }
+	@test -n "$(BENCH)" || { echo "usage: make block BENCH=benches/blocks/NAME.sp [CORNER=tt]" >&2; exit 2; }
+	@test -f benches/blocks/corners/$(CORNER).inc || { echo "no corner $(CORNER) in benches/blocks/corners" >&2; exit 2; }
 	@mkdir -p $(RUN_DIR)
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN_DIR)/
+	@cp benches/blocks/corners/$(CORNER).inc $(RUN_DIR)/corner.inc
 	cd $(RUN_DIR) && ngspice -b $(CURDIR)/$(BENCH)

@@ -1,34 +1,13 @@
 * hamstack ac: differential small-signal response of the whole driver
 .include $ROOT/cells/hs_driver.spice
 
-* SUPPLY AND REFERENCES
-vsup vcc 0 {vdd}
-iiref vcc iref_src 200u
-riref vcc iref_src 2meg
-viref iref_src iref 0
-iisw vcc isw_src 1m
-risw vcc isw_src 2meg
-visw isw_src isw 0
-
-* SOURCE
+* SOURCE EMF
 * 1 V differential EMF, so the gain reads from the EMF to the differential output
 vemfp emfp 0 dc 0 ac 0.5
 vemfn emfn 0 dc 0 ac 0.5 180
-rsrcp emfp srcp 50
-rsrcn emfn srcn 50
-ccplp srcp inp 10n
-ccpln srcn inn 10n
 
-* DRIVER
-xdut vcc 0 inp inn outp outn iref isw hs_driver
-
-* PAD AND MODULATOR
-cpadp outp 0 50f
-rmodp outp modp 50
-cmodp modp 0 100f
-cpadn outn 0 50f
-rmodn outn modn 50
-cmodn modn 0 100f
+* SUPPLY, REFERENCES, DRIVER AND LOADS
+.include $ROOT/benches/driver_fixture.sp
 
 .control
 set num_threads=1

@@ -71,17 +71,17 @@ C {lab_pin.sym} 620 -70 0 1 {name=l35 lab=GND}
 C {lab_pin.sym} 620 -100 0 1 {name=l36 lab=GND}
 
 T {dividers: k3 = 0.53 and k2 = 0.21 of the swing, 1.5 kohm each} -560 -760 0 0 0.2 0.2 {}
-T {C across each arm with the cascode's Ccb holds the ratio at high frequency. B3's pair is half size, so its ratio rises to 0.64 there, for bandwidth. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} -560 -740 0 0 0.2 0.2 {}
+T {C across each arm with the cascode's Ccb holds the ratio at high frequency and supplies the cascode's base charge at turn-on. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} -560 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R31P w=2e-6 l=5.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -630 0 1 {name=l37 lab=OUTP}
 C {lab_pin.sym} -200 -570 0 1 {name=l38 lab=B3P}
-C {sg13g2_pr/cap_cmim.sym} -100 -600 0 0 {name=C31P model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -600 0 0 {name=C31P model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -630 0 1 {name=l39 lab=B3P}
 C {lab_pin.sym} -100 -570 0 1 {name=l40 lab=OUTP}
 C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=R32P w=2e-6 l=5.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 1 {name=l41 lab=B3P}
 C {lab_pin.sym} -200 -420 0 1 {name=l42 lab=VX3}
-C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C32P model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C32P model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -480 0 1 {name=l43 lab=B3P}
 C {lab_pin.sym} -100 -420 0 1 {name=l44 lab=VX3}
 C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R21P w=2e-6 l=8.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -152,17 +152,17 @@ C {lab_pin.sym} 2020 -70 0 1 {name=r35 lab=GND}
 C {lab_pin.sym} 2020 -100 0 1 {name=r36 lab=GND}
 
 T {dividers: k3 = 0.53 and k2 = 0.21 of the swing, 1.5 kohm each} 840 -760 0 0 0.2 0.2 {}
-T {C across each arm with the cascode's Ccb holds the ratio at high frequency. B3's pair is half size, so its ratio rises to 0.64 there, for bandwidth. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} 840 -740 0 0 0.2 0.2 {}
+T {C across each arm with the cascode's Ccb holds the ratio at high frequency and supplies the cascode's base charge at turn-on. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} 840 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -600 0 0 {name=R31N w=2e-6 l=5.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -630 0 1 {name=r37 lab=OUTN}
 C {lab_pin.sym} 1200 -570 0 1 {name=r38 lab=B3N}
-C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=C31N model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=C31N model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -630 0 1 {name=r39 lab=B3N}
 C {lab_pin.sym} 1300 -570 0 1 {name=r40 lab=OUTN}
 C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R32N w=2e-6 l=5.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -480 0 1 {name=r41 lab=B3N}
 C {lab_pin.sym} 1200 -420 0 1 {name=r42 lab=VX3}
-C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=C32N model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=C32N model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -480 0 1 {name=r43 lab=B3N}
 C {lab_pin.sym} 1300 -420 0 1 {name=r44 lab=VX3}
 C {sg13g2_pr/rppd.sym} 1000 -600 0 0 {name=R21N w=2e-6 l=8.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}

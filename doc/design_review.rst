@@ -100,7 +100,7 @@ Second review
      - Two strings from VCC, ending at Vt + 3 Vbe (VX3) and Vt + 1.5 Vbe (VX2) with the
        diodes at the keep-alive density, tapped at (2/3 - k3)/(1 - k3) and
        (1/3 - k2)/(1 - k2) of the way up to VCC.
-     - ``benches/blocks/bias_tt.sp`` and its corner copies (VX errors against the target);
+     - ``benches/blocks/bias_levels.sp`` at tt, ss and ff (VX errors against the target);
        ``eye`` at every corner at 4.7 V, ``vce_peak_v`` and ``vce_spread_v``.
    * - R2-2
      - A buffered bias rail with poor phase margin is not seen by the step bench, because the

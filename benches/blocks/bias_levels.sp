@@ -1,9 +1,6 @@
-hs_bias levels and loads, tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
+hs_bias levels and loads
+* The run folder holds corner.inc, the models and the name of the corner
+.include corner.inc
 .include ../../build/cells/hs_bias.spice
 .option method=gear reltol=1e-4
 
@@ -58,9 +55,7 @@ Vms ms 0 -3
 
 .control
 set num_threads=1
-set corner = tt
 set misses = 0
-set tt_limits = 1
 foreach celsius 27 -20 85
   option temp=$celsius
   destroy all

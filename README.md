@@ -116,7 +116,8 @@ means that every failing item is listed in `signoff/pending`.
 The leaf cells are xschem schematics in `cells/`, and `cells/hs_driver.spice` wires them with
 estimated wire loads. The benches in `benches/` are plain ngspice decks. Their post scripts run
 the Python package `hamstack` on the waveforms that each deck writes. The block testbenches used
-while designing are in `benches/blocks/` (`make block BENCH=benches/blocks/NAME.sp`).
+while designing are in `benches/blocks/` (`make block BENCH=benches/blocks/NAME.sp CORNER=tt`, with
+CORNER one of tt, ss and ff).
 Design failures met so far are noted in `doc/failures.md`, and the design review in
 `doc/design_review.rst`.
 

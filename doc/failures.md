@@ -16,7 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 ## Bandwidth of the output stage at slow_hot
 - Seen: 9.07 GHz for the output stage alone at slow_hot, before the pre-driver's poles.
 - Cause: the compensated B3 divider (75 fF and 80 fF) adds about 45 fF to each output node.
-- Fix: the B3 divider's capacitors were halved in area (37 fF and 40 fF). Its high-frequency ratio rises from 0.58 to 0.64, which costs 20 mV of peak Vce at the top cascode and gives 9.6 GHz for the stage alone.
+- First fix: the B3 divider's capacitors were halved in area, which gave 9.6 GHz for the stage alone but left the top cascode short of base charge at turn-on. With the later ratios this put 1.454 V on it at slow_hot and 4.7 V (`eye`), over the 1.45 V design target.
+- Second fix: once the pre-driver's zero (below) gave the chain 1.8 GHz of margin, the B3 divider went back to full compensation for k3 = 0.53 (75 fF across R31, 97 fF across R32). `eye` then gave 1.406 V at slow_hot and 4.7 V, and `ac` 9.98 GHz at slow_hot.
 
 ## Bandwidth of the whole chain at the slow corners
 - Seen: `ac` gave 8.88 GHz at slow_cold and 8.49 GHz at slow_hot against 9 GHz (`signoff sim signoff/hamstack.toml ac`), with 10.1 GHz at tt.
@@ -34,7 +35,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Fix: resistor lengths set from a simulation against the testbench's VBN.
 
 ## Tail mirror out of its 2 % window (hs_tail)
-- Seen: a plain LV NMOS mirror moved by -4 % to +4.8 % over TAIL = 0.40 to 1.0 V, even at L = 2 um (`benches/blocks/tail_tt.sp`).
+- Seen: a plain LV NMOS mirror moved by -4 % to +4.8 % over TAIL = 0.40 to 1.0 V, even at L = 2 um (a plain copy of the `tail_dc` bench at tt).
 - Cause: output conductance of a single device at 37.5 mA.
 - Fix: a wide-swing cascode mirror. A 200 ohm resistor between ISW and the main gates holds both main devices near 0.27 V Vds, which gives 0.82 % at tt and 0.67 % at slow_cold. An npn mirror was rejected by hand calculation, because its self-heating moves Vbe by tens of mV over the sweep and it saturates near 0.3 V.
 
@@ -66,7 +67,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Fix: the three diodes of the VPD reference went from Nx=1 to Nx=10, which gives Vt a slope of -0.1 mV/K at tt and -0.4 mV/K at ss. RV and RS were lengthened to put Vt at 0.54 V at 4.3 V and tt, with 0.23 V/V against VCC. The `eye` bench then gave 0.458 V at slow_cold and 0.445 V at slow_hot, with 0.513 V of on-state Vce at slow_hot.
 
 ## VBN ringing (hs_bias)
-- Seen: VBN rang at about 1.4 GHz with a damping ratio near 0.08 after a 30 uA load step (`benches/blocks/bias_step_tt.sp`).
+- Seen: VBN rang at about 1.4 GHz with a damping ratio near 0.08 after a 30 uA load step (a plain copy of the `bias_step` bench at tt).
 - Cause: the beta-helper loop around Q0 had no dominant pole, because the IREF node carried only parasitic capacitance.
 - Fix: 0.2 pF from IREF to GND, which leaves one overshoot of about 0.1 mV. A 0.9 pF capacitor was overdamped and settled in 3.2 ns.
 
