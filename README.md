@@ -67,7 +67,7 @@ With 1 nF per side the coupling time constant is 100 ns. A run of 31 identical b
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads, made by one
-`signoff run signoff/hamstack.toml` of commit 8a2f621 (its `spec/table.md`). The worst
+`signoff run signoff/hamstack.toml` of commit d509af0 (its `spec/table.md`). The worst
 figure of each row is given with the corner where it occurred. A row marked "at 4.7 V"
 reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt.
 The model's rows wait for the model, which is not built yet. The last five rows are the
@@ -75,21 +75,21 @@ project's own, from the design review (`doc/design_review.rst`).
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.1291 V | fast_cold | met on the schematic |
-| differential eye height, PRBS7 at 14 Gb/s, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.3846 V | tt sample 6 | met on the schematic |
-| peak collector-emitter voltage of any npn13G2 in the driver, at 4.7 V | at most 1.5 V | 1.4539 V | slow_hot vdd=4.7 | met on the schematic |
-| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.13477 V | slow_hot | met on the schematic |
-| small-signal -3 dB bandwidth, differential | at least 9 GHz | 10.793 GHz | slow_hot | met on the schematic |
-| step overshoot as a share of the swing | at most 10 % | 0.42395 % | slow_cold | met on the schematic |
+| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.1052 V | fast_cold | met on the schematic |
+| differential eye height, PRBS7 at 14 Gb/s, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.3415 V | tt sample 6 | met on the schematic |
+| peak collector-emitter voltage of any npn13G2 in the driver, at 4.7 V | at most 1.5 V | 1.4058 V | slow_hot vdd=4.7 | met on the schematic |
+| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.093531 V | slow_hot | met on the schematic |
+| small-signal -3 dB bandwidth, differential | at least 9 GHz | 9.9829 GHz | slow_hot | met on the schematic |
+| step overshoot as a share of the swing | at most 10 % | 0.35471 % | slow_cold | met on the schematic |
 | supply power while transmitting PRBS7 | at most 600 mW | 343.48 mW | tt | met on the schematic |
 | bit errors of PRBS7 at 14 Gb/s, sampled at the eye centre | at most 0 | 0 | tt | met on the schematic |
-| peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.25623 % | slow_cold | met on the schematic |
+| peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.25892 % | slow_cold | met on the schematic |
 | eye height of the model against the transistors | at most 10 % | not measured | - | not measured |
-| differential eye height at typical | at least 3.2 V | 3.3971 V | tt | met on the schematic (stretch) |
+| differential eye height at typical | at least 3.2 V | 3.3535 V | tt | met on the schematic (stretch) |
 | deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | not measured | - | not measured (stretch) |
-| differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0036093 mV | fast_cold | met on the schematic |
-| least on-state Vce of the switching pair | at least 0.5 V | 0.51258 V | slow_hot | met on the schematic |
-| least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.44499 V | slow_hot | met on the schematic |
+| differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0028724 mV | tt | met on the schematic |
+| least on-state Vce of the switching pair | at least 0.5 V | 0.52453 V | slow_hot | met on the schematic |
+| least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.44466 V | slow_hot | met on the schematic |
 | tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.5154 % | slow_hot | met on the schematic |
 | worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 2.295 ns | slow_cold | met on the schematic |
 
