@@ -131,7 +131,7 @@ C {lab_pin.sym} 2120 750 0 1 {name=l65 lab=nFC}
 C {lab_pin.sym} 2080 780 0 0 {name=l66 lab=NB}
 C {lab_pin.sym} 2120 810 0 1 {name=l67 lab=VPD}
 C {lab_pin.sym} 2120 780 0 1 {name=l68 lab=GND}
-T {3 x Nx=10, 1.2 mA per unit} 2040 830 0 0 0.2 0.2 {}
+T {3 x Nx=10, 1 mA per unit} 2040 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2520 780 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2540 750 0 1 {name=l69 lab=nFC}
 C {lab_pin.sym} 2500 780 0 0 {name=l70 lab=NB}
@@ -144,10 +144,10 @@ C {lab_pin.sym} 2920 780 0 0 {name=l74 lab=NB}
 C {lab_pin.sym} 2960 810 0 1 {name=l75 lab=VPD}
 C {lab_pin.sym} 2960 780 0 1 {name=l76 lab=GND}
 T {as QF0} 2880 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RFC w=40e-6 l=4.808e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RFC w=40e-6 l=5.578e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l77 lab=VCC}
 C {lab_pin.sym} 0 1070 0 1 {name=l78 lab=nFC}
-T {takes 1.2 V at 37 mA} -60 1090 0 0 0.2 0.2 {}
+T {38 ohm, so QF keeps 0.62 V at slow_cold and 4.3 V and 1.37 V at fast_hot and 4.7 V} -60 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CPD0 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1010 0 1 {name=l79 lab=VPD}
 C {lab_pin.sym} 420 1070 0 1 {name=l80 lab=GND}

@@ -116,3 +116,29 @@ Second review
      - The pin table states that INP and INN must be AC coupled, with the least capacitance.
      - The pin table of the README. No testbench, because a DC-coupled source is outside the
        stated use.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and simulated outside the project's own benches, at tt
+and at the crossings of the specification's ranges. One serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - hs_bias's VPD follower (QF0 to QF2, 3 x Nx=10 under the 33 ohm collector resistor
+       RFC) sat at 1.498 V Vce, static, at ff with bcs passives, 85 C and 4.7 V in the whole
+       driver's eye deck. No corner was both fast and hot, so the stress row never saw it.
+     - high
+     - A corner fast_hot (ff, bcs, 4.3 V, 85 C), so the stress row's 4.7 V rerun covers it.
+       RFC lengthened to 38 ohm, which puts the follower at 1.37 V there and keeps 0.62 V on
+       it at slow_cold and 4.3 V.
+     - ``eye`` at fast_hot at 4.7 V, ``vce_peak_v`` with the device named; row
+       ``vce_peak``.

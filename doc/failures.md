@@ -80,3 +80,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: VX2 17 to 46 mV high at ss/wcs, most at 85 C and 4.7 V.
 - Cause: about 2.6 mA through the VX2 multiplier, whose base current through a 6.5 kohm upper resistor moved the multiplied Vbe by tens of mV with beta.
 - Fix: the multiplier's divider runs at 0.62 mA (853 ohm and 1250 ohm). The error is now 2 to 13 mV at ss.
+
+## VPD follower over 1.45 V at fast_hot (hs_bias)
+- Seen: with the fast and hot corner added, `signoff sim signoff/hamstack.toml eye --corner fast_hot --at vdd=4.7 --samples 0` gave vce_peak_v = 1.4984 V on QF0 (QF1 and QF2 in parallel, nodes nFC and VPD), static, against the plan's 1.45 V. No earlier corner was both fast and hot, so the stress row had not seen it (review finding R3-1).
+- Cause: VPD follows the Vbe of the diodes that set it, so at ff and 4.7 V it falls from 2.48 V at -20 C to 2.33 V at 85 C (operating points of the whole driver). The 33 ohm collector resistor RFC drops only 0.87 V at 29 mA with bcs rppd, and the follower took the rest of the supply.
+- Fix: RFC lengthened to 38 ohm (5.578 um at 40 um wide). The same command then gave 1.3721 V on QF0, and the eye deck at all five corners at 4.7 V now peaks at 1.4059 V (slow_hot, the top cascode). At slow_cold and 4.3 V the follower keeps 0.62 V (`eye --corner slow_cold --samples 0`, nFC less VPD over the run). In operating points of the whole driver VPD moved by under 4 mV at every corner, and a resistor 1.34 times longer still would move it by only 7 mV at slow_cold.
