@@ -18,6 +18,7 @@ class Eye:
     height: float  # V
     width: float  # UI
     crossing_pct: float
+    crossing_phase: float  # UI from the bit centre, the crossing before the eye
     bit_errors: int
     one_level: float
     zero_level: float
@@ -95,7 +96,7 @@ def positive_fraction(phases, values):
 
 
 def crossing_level(time, values, bits, latency, phase):
-    """Level where the mean rising and mean falling traces meet between two eye centres."""
+    """Level and phase where the mean rising and mean falling traces meet before the eye centre."""
     indices = SETTLED_BITS
     previous = bits[indices - 1]
     current = bits[indices]
@@ -118,7 +119,8 @@ def crossing_level(time, values, bits, latency, phase):
     fraction = left / (left - right) if left != right else 0.0
     level_rise = rise[index] + fraction * (rise[index + 1] - rise[index])
     level_fall = fall[index] + fraction * (fall[index + 1] - fall[index])
-    return 0.5 * (level_rise + level_fall)
+    crossing_phase = phase - 1.0 + steps[index] + fraction * (steps[index + 1] - steps[index])
+    return 0.5 * (level_rise + level_fall), crossing_phase
 
 
 def measure_eye(time, values, bits):
@@ -148,9 +150,9 @@ def measure_eye(time, values, bits):
     if one_level == zero_level:
         raise MeasureError("the one and zero levels are equal")
 
-    cross = crossing_level(time, values, bits, latency, phase)
+    cross, crossing_phase = crossing_level(time, values, bits, latency, phase)
     crossing_pct = 100.0 * (cross - zero_level) / (one_level - zero_level)
-    return Eye(latency, phase, height, width, crossing_pct, errors, one_level, zero_level, polarity)
+    return Eye(latency, phase, height, width, crossing_pct, crossing_phase, errors, one_level, zero_level, polarity)
 
 
 def input_levels(time, values, bits):

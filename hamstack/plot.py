@@ -14,23 +14,28 @@ from hamstack.stimulus import T_START, UI, prbs7
 from hamstack.waves import read_table
 
 
+def trace_origin(eye, bit):
+    """Start of the 2 UI trace of a bit, placed so that its crossings fall at 0.5 and 1.5 UI."""
+    return T_START + eye.latency + (bit + eye.crossing_phase) * UI
+
+
 def eye_diagram(folder, target, title):
     table = read_table(Path(folder) / "eye.txt")
     output = difference(table, ("outp", "outn"))
     eye = measure_eye(table.time, output, prbs7())
 
-    # two UI per trace, centred on the eye centre
     start = T_START + eye.latency + SETTLED_BITS[0] * UI
     stop = T_START + eye.latency + (SETTLED_BITS[-1] + 1) * UI
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for bit in range(SETTLED_BITS[0], SETTLED_BITS[-1]):
-        origin = T_START + eye.latency + (bit + 0.5 + eye.phase) * UI - UI
+        origin = trace_origin(eye, bit)
         times = np.linspace(origin, origin + 2 * UI, 200)
         if times[0] < start or times[-1] > stop:
             continue
         axes.plot((times - origin) / UI, np.interp(times, table.time, output), color="tab:blue", lw=0.5, alpha=0.4)
 
-    axes.axvline(1.0, color="grey", lw=0.5)
+    # sampling phase of the height figure
+    axes.axvline(eye.phase - eye.crossing_phase + 0.5, color="grey", lw=0.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("OUTP - OUTN (V)")
     axes.set_title(f"{title}: height {eye.height:.2f} V, width {eye.width:.2f} UI", fontsize=9)

@@ -10,7 +10,8 @@ from hamstack.netlist import read_devices
 from hamstack.power import pin_current, supply_power
 from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
-from hamstack.stress import check_stacks, parse_stack, tail_minimum, vce_on_minimum, vce_peak, vce_spread
+from hamstack.stress import (check_stacks, parse_stack, stack_peak, tail_minimum, vce_on_minimum, vce_peak,
+                             vce_spread)
 from hamstack.waves import read_table
 
 
@@ -81,6 +82,21 @@ def eye_figures(args):
     return figures, notes
 
 
+# STAGE BENCH
+def stage_figures(args):
+    stacks = [parse_stack(text) for text in args.stack]
+    if len(stacks) != 2:
+        raise MeasureError(f"the stage needs two --stack options, one a side, got {len(stacks)}")
+    table = read_table(run_directory(args) / "stage.txt")
+    peak = stack_peak(table, stacks)
+    figures = [
+        ("vce_peak_v", peak.value),
+        ("vce_peak_time_ns", peak.time * 1e9),
+    ]
+    notes = [("vce_peak_nodes", f"{peak.collector} {peak.emitter}")]
+    return figures, notes
+
+
 # STEP BENCH
 def step_figures(args):
     table = read_table(run_directory(args) / "step.txt")
@@ -117,6 +133,12 @@ def parser():
     eye.add_argument("--stack", action="append", required=True,
                      help="top collector to bottom emitter, e.g. outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail")
     eye.set_defaults(measure=eye_figures)
+
+    stage = benches.add_parser("stage", help="peak Vce of the six stacked devices of the output stage")
+    stage.add_argument("--dir", help="run folder with stage.txt (default $SIGNOFF_DIR)")
+    stage.add_argument("--stack", action="append", required=True,
+                       help="top collector to bottom emitter, e.g. outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail")
+    stage.set_defaults(measure=stage_figures)
 
     step = benches.add_parser("step", help="step response of the output")
     step.add_argument("--dir", help="run folder with step.txt (default $SIGNOFF_DIR)")

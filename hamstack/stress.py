@@ -53,6 +53,18 @@ def vce_peak(table, devices):
     return worst
 
 
+def stack_peak(table, stacks):
+    """Highest Vce over the whole table of any level of the stacks, named by its nodes."""
+    worst = None
+    for stack in stacks:
+        for collector, emitter in zip(stack[:-1], stack[1:]):
+            vce = table.voltage(collector) - table.voltage(emitter)
+            index = int(np.argmax(vce))
+            if worst is None or vce[index] > worst.value:
+                worst = Peak(f"{collector} {emitter}", [], collector, emitter, float(vce[index]), float(table.time[index]))
+    return worst
+
+
 def parse_stack(text):
     nodes = [node.strip().lower() for node in text.split(",")]
     if len(nodes) != STACK_NODES or not all(nodes):

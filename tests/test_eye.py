@@ -40,6 +40,14 @@ def test_height_width_crossing_of_known_eye(synthetic_eye):
     assert eye.latency == pytest.approx(150e-12 + RAMP / 2, abs=UI / LATENCY_STEPS_PER_UI)
 
 
+def test_crossing_phase_half_a_bit_before_the_centre(synthetic_eye):
+    # one tap: the crossing is the middle of every ramp, half a UI before the flat top's middle
+    eye_model = synthetic_eye(taps=(0.5,), latency=150e-12)
+    eye = measure_eye(eye_model.time, eye_model.output(), prbs7())
+    assert eye.crossing_phase == pytest.approx(-0.5, abs=0.01)
+    assert eye.phase == pytest.approx(0.0, abs=0.01)
+
+
 def test_height_scales_with_amplitude(synthetic_eye):
     small = synthetic_eye(taps=(0.2, 0.05), latency=300e-12, stop=28.5e-9)
     eye = measure_eye(small.time, small.output(), prbs7())

@@ -255,3 +255,52 @@ def test_broken_step_table_prints_no_figure(generated, post, case):
 
 def test_missing_step_table(generated, post):
     assert_failed(post("step", "--dir", generated))
+
+
+# STAGE BENCH
+def stage_columns():
+    """The eye case's stack nodes alone, with a turn-on bump on the middle level of the N side."""
+    columns = eye_columns()
+    keep = ["time", "v(outp)", "v(outn)", "v(xdut.xout.x2p)", "v(xdut.xout.x1p)", "v(xdut.xout.x2n)",
+            "v(xdut.xout.x1n)", "v(xdut.tail)"]
+    stage = {name: columns[name] for name in keep}
+    time = stage["time"]
+    bump = 0.6 * np.exp(-((time - 9e-9) / 30e-12) ** 2)
+    stage["v(xdut.xout.x2n)"] = stage["v(xdut.xout.x2n)"] + bump
+    stage["v(outn)"] = stage["v(outn)"] + bump
+    return stage
+
+
+def test_stage_figures(generated, post, parse_figures, parse_notes):
+    write_table(generated / "stage.txt", stage_columns())
+    result = post("stage", "--dir", generated, *STACKS)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert list(values) == ["vce_peak_v", "vce_peak_time_ns"]
+    assert values["vce_peak_v"] == pytest.approx(1.05 + 0.6, abs=1e-3)
+    assert values["vce_peak_time_ns"] == pytest.approx(9.0, abs=0.002)
+    assert parse_notes(result.stdout)["vce_peak_nodes"] == "xdut.xout.x2n xdut.xout.x1n"
+
+
+def test_stage_either_stack_order(generated, post, parse_figures, parse_notes):
+    write_table(generated / "stage.txt", stage_columns())
+    result = post("stage", "--dir", generated, *STACKS[2:], *STACKS[:2])
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["vce_peak_v"] == pytest.approx(1.65, abs=1e-3)
+    assert parse_notes(result.stdout)["vce_peak_nodes"] == "xdut.xout.x2n xdut.xout.x1n"
+
+
+@pytest.mark.parametrize("case", ["cut_mid_row", "garbled", "not_a_number", "missing_stack_column", "empty"])
+def test_broken_stage_table_prints_no_figure(generated, post, case):
+    write_table(generated / "stage.txt", stage_columns())
+    rewrite(generated / "stage.txt", BROKEN_EYE[case])
+    assert_failed(post("stage", "--dir", generated, *STACKS))
+
+
+def test_missing_stage_table(generated, post):
+    assert_failed(post("stage", "--dir", generated, *STACKS))
+
+
+def test_stage_needs_both_stacks(generated, post):
+    write_table(generated / "stage.txt", stage_columns())
+    assert_failed(post("stage", "--dir", generated, *STACKS[:2]))
