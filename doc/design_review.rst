@@ -142,3 +142,58 @@ and at the crossings of the specification's ranges. One serious fault was found.
        it at slow_cold and 4.3 V.
      - ``eye`` at fast_hot at 4.7 V, ``vce_peak_v`` with the device named; row
        ``vce_peak``.
+
+Review of the plan for the drawn stage
+--------------------------------------
+
+The plan for drawing the output stage, the fifth corner, the crossings and the planted
+faults was read by a reviewer who had no part in it. Five faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-2
+     - A circuit fault planted in hs_outstage's schematic stops working once the stage is
+       drawn. It either breaks the LVS match, which is a crash and no catch, or the unpatched
+       layout is simulated and nothing fails.
+     - high
+     - Circuit faults are planted in blocks that stay schematic. The first one leaves the
+       level shifter's followers at the symbol's default Nx=1.
+     - The ``[[fault]]`` entries of ``signoff/hamstack.toml``.
+   * - R3-3
+     - A stage bench without the pre-driver leaves the level shifter's bases with no DC path,
+       so the pair and tail are off and the stress figure reads a dead stack. Under a layout
+       fault only nets labelled in the top cell can be probed.
+     - high
+     - The ``stage`` bench runs the whole driver's PRBS7 fixture with the extracted stage and
+       the four schematic leaves. X1P, X2P, X1N and X2N are labelled in the layout.
+     - ``stage`` in ``signoff/hs_outstage.toml`` at every corner at 4.7 V, ``vce_peak_v``;
+       row ``stage_vce_peak``.
+   * - R3-4
+     - A crossings script with its own runner and judge would duplicate what signoff checks.
+     - medium
+     - A configuration outside ``signoff/`` includes ``signoff/hamstack.toml`` and adds the
+       ten crossing corners. It runs with ``--only spec``, and its table is the record.
+     - ``make crossings``, ``doc/crossings.md``.
+   * - R3-5
+     - The kit's GDS npn13G2 is Nx=1 only. Twenty of them do not match two Nx=10 devices in
+       LVS, and they add area and collector capacitance.
+     - medium
+     - Each Nx=10 device is the kit's KLayout PCell, generated alone and read into Magic.
+     - LVS of hs_outstage in ``signoff/hs_outstage.toml``.
+   * - R3-6
+     - A 10 um rppd segment carrying 9.7 mA on the on side exceeds the rating of its single
+       contact row (29 contacts at 0.3 mA), and 74.5 mW in about 300 um2 of poly heats the
+       loads by tens of kelvin, which the rppd model does not simulate.
+     - medium
+     - Load segments sized by the Process Specification's contact, via, metal and Rppd current
+       densities and by an estimated temperature rise, with their capacitance inside the
+       bandwidth budget.
+     - The sizing comments in ``layout/hs_outstage.tcl``; ``ac`` at slow_hot on the extracted
+       stage, row ``bandwidth``.
