@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := build/stimuli/prbs7.pwl build/stimuli/step.pwl
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists stimuli test signoff clean block
+.PHONY: all netlists stimuli test signoff clean block layout layout-png
 
 all: netlists stimuli
 
@@ -33,6 +33,31 @@ build/stimuli/prbs7.pwl: hamstack/stimulus.py
 build/stimuli/step.pwl: hamstack/stimulus.py
 	@mkdir -p build/stimuli
 	$(PYTHON) -m hamstack.stimulus step $@
+
+# LAYOUT
+# The npn13G2 come from the kit's KLayout PCell (Nx=10) and are read into Magic as
+# fixed cells. Magic's GDS lacks EXTBlock on rppd, which extblock.py adds.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: netlists build/layout/hs_outstage.gds
+
+build/layout/npn13g2_nx10.gds: layout/npn13g2.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/npn13g2.py 10 $@
+
+build/layout/hs_outstage.gds: layout/hs_outstage.tcl layout/extblock.py build/layout/npn13g2_nx10.gds
+	@rm -f build/layout/hs_outstage_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hs_outstage.tcl < /dev/null > build/layout/hs_outstage.log 2>&1
+	@! grep -q "problems occurred" build/layout/hs_outstage.log || { grep "problems occurred" build/layout/hs_outstage.log >&2; exit 1; }
+	@test -s build/layout/hs_outstage_magic.gds || { tail build/layout/hs_outstage.log >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/hs_outstage_magic.gds $@ hs_outstage
+
+layout-png: doc/hs_outstage_layout.png
+
+doc/hs_outstage_layout.png: build/layout/hs_outstage.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 1200
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -17,17 +17,17 @@ C {ipin.sym} -800 -740 0 0 {name=p9 lab=VX2}
 C {ipin.sym} -800 -720 0 0 {name=p10 lab=VKA}
 
 T {OUTP STACK} 100 -860 0 0 0.3 0.3 {}
-T {50 ohm load as 4 x 200 ohm, 40 um of width for 40 mA and self-heating} 100 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -700 0 0 {name=RLP1 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {50 ohm load as 4 x 200 ohm, 46 um wide: one contact row a head carries 38.6 mA held, and the loads heat by about 13 K on PRBS} 100 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -700 0 0 {name=RLP1 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -730 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} 100 -670 0 1 {name=l2 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RLP2 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RLP2 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -730 0 1 {name=l3 lab=VCC}
 C {lab_pin.sym} 200 -670 0 1 {name=l4 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RLP3 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RLP3 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -730 0 1 {name=l5 lab=VCC}
 C {lab_pin.sym} 300 -670 0 1 {name=l6 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RLP4 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RLP4 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -730 0 1 {name=l7 lab=VCC}
 C {lab_pin.sym} 400 -670 0 1 {name=l8 lab=OUTP}
 
@@ -71,44 +71,44 @@ C {lab_pin.sym} 620 -70 0 1 {name=l35 lab=GND}
 C {lab_pin.sym} 620 -100 0 1 {name=l36 lab=GND}
 
 T {dividers: k3 = 0.53 and k2 = 0.21 of the swing, 1.5 kohm each} -560 -760 0 0 0.2 0.2 {}
-T {C across each arm with the cascode's Ccb holds the ratio at high frequency and supplies the cascode's base charge at turn-on. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} -560 -740 0 0 0.2 0.2 {}
+T {C across each arm with the cascode's Ccb holds the ratio at high frequency and supplies the cascode's base charge at turn-on. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot. MIM bottom plates on B3 and B2, off the output} -560 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R31P w=2e-6 l=5.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -630 0 1 {name=l37 lab=OUTP}
 C {lab_pin.sym} -200 -570 0 1 {name=l38 lab=B3P}
 C {sg13g2_pr/cap_cmim.sym} -100 -600 0 0 {name=C31P model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -630 0 1 {name=l39 lab=B3P}
-C {lab_pin.sym} -100 -570 0 1 {name=l40 lab=OUTP}
+C {lab_pin.sym} -100 -630 0 1 {name=l39 lab=OUTP}
+C {lab_pin.sym} -100 -570 0 1 {name=l40 lab=B3P}
 C {sg13g2_pr/rppd.sym} -200 -450 0 0 {name=R32P w=2e-6 l=5.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -480 0 1 {name=l41 lab=B3P}
 C {lab_pin.sym} -200 -420 0 1 {name=l42 lab=VX3}
 C {sg13g2_pr/cap_cmim.sym} -100 -450 0 0 {name=C32P model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -480 0 1 {name=l43 lab=B3P}
-C {lab_pin.sym} -100 -420 0 1 {name=l44 lab=VX3}
+C {lab_pin.sym} -100 -480 0 1 {name=l43 lab=VX3}
+C {lab_pin.sym} -100 -420 0 1 {name=l44 lab=B3P}
 C {sg13g2_pr/rppd.sym} -400 -600 0 0 {name=R21P w=2e-6 l=8.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -630 0 1 {name=l45 lab=OUTP}
 C {lab_pin.sym} -400 -570 0 1 {name=l46 lab=B2P}
 C {sg13g2_pr/cap_cmim.sym} -300 -600 0 0 {name=C21P model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -630 0 1 {name=l47 lab=B2P}
-C {lab_pin.sym} -300 -570 0 1 {name=l48 lab=OUTP}
+C {lab_pin.sym} -300 -630 0 1 {name=l47 lab=OUTP}
+C {lab_pin.sym} -300 -570 0 1 {name=l48 lab=B2P}
 C {sg13g2_pr/rppd.sym} -400 -450 0 0 {name=R22P w=2e-6 l=2.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -480 0 1 {name=l49 lab=B2P}
 C {lab_pin.sym} -400 -420 0 1 {name=l50 lab=VX2}
 C {sg13g2_pr/cap_cmim.sym} -300 -450 0 0 {name=C22P model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -480 0 1 {name=l51 lab=B2P}
-C {lab_pin.sym} -300 -420 0 1 {name=l52 lab=VX2}
+C {lab_pin.sym} -300 -480 0 1 {name=l51 lab=VX2}
+C {lab_pin.sym} -300 -420 0 1 {name=l52 lab=B2P}
 
 T {OUTN STACK} 1500 -860 0 0 0.3 0.3 {}
-T {50 ohm load as 4 x 200 ohm, 40 um of width for 40 mA and self-heating} 1500 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -700 0 0 {name=RLN1 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {50 ohm load as 4 x 200 ohm, 46 um wide: one contact row a head carries 38.6 mA held, and the loads heat by about 13 K on PRBS} 1500 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -700 0 0 {name=RLN1 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -730 0 1 {name=r1 lab=VCC}
 C {lab_pin.sym} 1500 -670 0 1 {name=r2 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=RLN2 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=RLN2 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -730 0 1 {name=r3 lab=VCC}
 C {lab_pin.sym} 1600 -670 0 1 {name=r4 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1700 -700 0 0 {name=RLN3 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -700 0 0 {name=RLN3 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -730 0 1 {name=r5 lab=VCC}
 C {lab_pin.sym} 1700 -670 0 1 {name=r6 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1800 -700 0 0 {name=RLN4 w=10e-6 l=7.42e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -700 0 0 {name=RLN4 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -730 0 1 {name=r7 lab=VCC}
 C {lab_pin.sym} 1800 -670 0 1 {name=r8 lab=OUTN}
 
@@ -152,28 +152,28 @@ C {lab_pin.sym} 2020 -70 0 1 {name=r35 lab=GND}
 C {lab_pin.sym} 2020 -100 0 1 {name=r36 lab=GND}
 
 T {dividers: k3 = 0.53 and k2 = 0.21 of the swing, 1.5 kohm each} 840 -760 0 0 0.2 0.2 {}
-T {C across each arm with the cascode's Ccb holds the ratio at high frequency and supplies the cascode's base charge at turn-on. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot} 840 -740 0 0 0.2 0.2 {}
+T {C across each arm with the cascode's Ccb holds the ratio at high frequency and supplies the cascode's base charge at turn-on. C22 takes Q2's Ccb to X2 and is rounded up against the turn-off overshoot. MIM bottom plates on B3 and B2, off the output} 840 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 -600 0 0 {name=R31N w=2e-6 l=5.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -630 0 1 {name=r37 lab=OUTN}
 C {lab_pin.sym} 1200 -570 0 1 {name=r38 lab=B3N}
 C {sg13g2_pr/cap_cmim.sym} 1300 -600 0 0 {name=C31N model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -630 0 1 {name=r39 lab=B3N}
-C {lab_pin.sym} 1300 -570 0 1 {name=r40 lab=OUTN}
+C {lab_pin.sym} 1300 -630 0 1 {name=r39 lab=OUTN}
+C {lab_pin.sym} 1300 -570 0 1 {name=r40 lab=B3N}
 C {sg13g2_pr/rppd.sym} 1200 -450 0 0 {name=R32N w=2e-6 l=5.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -480 0 1 {name=r41 lab=B3N}
 C {lab_pin.sym} 1200 -420 0 1 {name=r42 lab=VX3}
 C {sg13g2_pr/cap_cmim.sym} 1300 -450 0 0 {name=C32N model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -480 0 1 {name=r43 lab=B3N}
-C {lab_pin.sym} 1300 -420 0 1 {name=r44 lab=VX3}
+C {lab_pin.sym} 1300 -480 0 1 {name=r43 lab=VX3}
+C {lab_pin.sym} 1300 -420 0 1 {name=r44 lab=B3N}
 C {sg13g2_pr/rppd.sym} 1000 -600 0 0 {name=R21N w=2e-6 l=8.846e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -630 0 1 {name=r45 lab=OUTN}
 C {lab_pin.sym} 1000 -570 0 1 {name=r46 lab=B2N}
 C {sg13g2_pr/cap_cmim.sym} 1100 -600 0 0 {name=C21N model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -630 0 1 {name=r47 lab=B2N}
-C {lab_pin.sym} 1100 -570 0 1 {name=r48 lab=OUTN}
+C {lab_pin.sym} 1100 -630 0 1 {name=r47 lab=OUTN}
+C {lab_pin.sym} 1100 -570 0 1 {name=r48 lab=B2N}
 C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R22N w=2e-6 l=2.154e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 1 {name=r49 lab=B2N}
 C {lab_pin.sym} 1000 -420 0 1 {name=r50 lab=VX2}
 C {sg13g2_pr/cap_cmim.sym} 1100 -450 0 0 {name=C22N model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -480 0 1 {name=r51 lab=B2N}
-C {lab_pin.sym} 1100 -420 0 1 {name=r52 lab=VX2}
+C {lab_pin.sym} 1100 -480 0 1 {name=r51 lab=VX2}
+C {lab_pin.sym} 1100 -420 0 1 {name=r52 lab=B2N}

@@ -80,3 +80,13 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: VX2 17 to 46 mV high at ss/wcs, most at 85 C and 4.7 V.
 - Cause: about 2.6 mA through the VX2 multiplier, whose base current through a 6.5 kohm upper resistor moved the multiplied Vbe by tens of mV with beta.
 - Fix: the multiplier's divider runs at 0.62 mA (853 ohm and 1250 ohm). The error is now 2 to 13 mV at ss.
+
+## Resistors missing from the layout's netlist (hs_outstage layout)
+- Seen: `signoff run signoff/hs_outstage.toml --only drc,lvs,pex` failed LVS with no rppd in the layout ("the resistor ... has no EXTBlock (111/0), so it is no device"), although EXTBlock had been added over the resistors in the top cell.
+- Cause: Magic writes rppd without EXTBlock, and a resistor read back from the GDS is recognised only with EXTBlock in its own cell. Magic also draws the body on PolyRes alone, so EXTBlock sized from GatPoly covered only the heads.
+- Fix: `layout/extblock.py` adds EXTBlock 0.18 um around heads and body inside each resistor's cell. The same run then passed DRC and LVS.
+
+## Output capacitance of the first drawn stage (hs_outstage layout)
+- Seen: 50.7 fF of extracted wiring on OUTP, 18.7 fF of it to X2 (`signoff extract signoff/hs_outstage.toml hs_outstage`).
+- Cause: the collector pickups ran on Metal2 and Metal3 0.25 um from the Q3 emitter strip and the X2 plate, the output plate was on Metal5 with via stacks at every collector and load head, and the MIM bottom plates of C31 and C21 were on OUT.
+- Fix: the pickups rise 0.98 um above the emitter strip, the output plate moved to Metal3, and the divider capacitors were turned over so that their bottom plates sit on B3 and B2. The same extraction gave 31.2 fF, and 30.3 fF with the final 11.5 um load segments.
