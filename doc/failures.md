@@ -85,3 +85,13 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: with the fast and hot corner added, `signoff sim signoff/hamstack.toml eye --corner fast_hot --at vdd=4.7 --samples 0` gave vce_peak_v = 1.4984 V on QF0 (QF1 and QF2 in parallel, nodes nFC and VPD), static, against the plan's 1.45 V. No earlier corner was both fast and hot, so the stress row had not seen it (review finding R3-1).
 - Cause: VPD follows the Vbe of the diodes that set it, so at ff and 4.7 V it falls from 2.48 V at -20 C to 2.33 V at 85 C (operating points of the whole driver). The 33 ohm collector resistor RFC drops only 0.87 V at 29 mA with bcs rppd, and the follower took the rest of the supply.
 - Fix: RFC lengthened to 38 ohm (5.578 um at 40 um wide). The same command then gave 1.3721 V on QF0, and the eye deck at all five corners at 4.7 V now peaks at 1.4059 V (slow_hot, the top cascode). At slow_cold and 4.3 V the follower keeps 0.62 V (`eye --corner slow_cold --samples 0`, nFC less VPD over the run). In operating points of the whole driver VPD moved by under 4 mV at every corner, and a resistor 1.34 times longer still would move it by only 7 mV at slow_cold.
+
+## Resistors missing from the layout's netlist (hs_outstage layout)
+- Seen: `signoff run signoff/hs_outstage.toml --only drc,lvs,pex` failed LVS with no rppd in the layout ("the resistor ... has no EXTBlock (111/0), so it is no device"), although EXTBlock had been added over the resistors in the top cell.
+- Cause: Magic writes rppd without EXTBlock, and a resistor read back from the GDS is recognised only with EXTBlock in its own cell. Magic also draws the body on PolyRes alone, so EXTBlock sized from GatPoly covered only the heads.
+- Fix: `layout/extblock.py` adds EXTBlock 0.18 um around heads and body inside each resistor's cell. The same run then passed DRC and LVS.
+
+## Output capacitance of the first drawn stage (hs_outstage layout)
+- Seen: 50.7 fF of extracted wiring on OUTP, 18.7 fF of it to X2 (`signoff extract signoff/hs_outstage.toml hs_outstage`).
+- Cause: the collector pickups ran on Metal2 and Metal3 0.25 um from the Q3 emitter strip and the X2 plate, the output plate was on Metal5 with via stacks at every collector and load head, and the MIM bottom plates of C31 and C21 were on OUT.
+- Fix: the pickups rise 0.98 um above the emitter strip, the output plate moved to Metal3, and the divider capacitors were turned over so that their bottom plates sit on B3 and B2. The same extraction gave 31.2 fF, and 30.3 fF with the final 11.5 um load segments.
