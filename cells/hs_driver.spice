@@ -10,20 +10,21 @@ xtail ISW TAIL GND hs_tail
 xout VCC GND SWP SWN TAIL OUTP OUTN VX3 VX2 VKA hs_outstage
 
 * WIRE LOADS
-* Metal-to-substrate estimates at about 0.1 fF/um for the stacked upper metals, from
-* the floorplan distances given beside each net. The pads are the testbench's.
+* Metal-to-substrate estimates at about 0.1 fF/um for the upper metals, from the
+* floorplan distances given beside each net. hs_outstage is drawn, so its own
+* wiring (the output plates, the TAIL strap, the bias lines along both stacks)
+* comes from its extraction, and only the routes outside it are estimated here.
+* The output pads sit on the stage's output plates; their 50 fF is the testbench's.
 cw_inp INP GND 8f      $ 60 um from the input pad to the terminations
 cw_inn INN GND 8f
 cw_pdp PDP GND 3f      $ 25 um, pre-driver collectors to follower bases
 cw_pdn PDN GND 3f
-cw_swp SWP GND 6f      $ 50 um, followers to the switching pair, across the stage
-cw_swn SWN GND 6f
-cw_tail TAIL GND 10f   $ 60 um, pair emitters to the mirror output, wide for 38 mA
-cw_outp OUTP GND 12f   $ 80 um, top of the stack to the output pad
-cw_outn OUTN GND 12f
-cw_vx3 VX3 GND 15f     $ 150 um, shared bias line along both stacks
-cw_vx2 VX2 GND 15f
-cw_vka VKA GND 10f
+cw_swp SWP GND 4f      $ 40 um, followers below the stage to its SW pins
+cw_swn SWN GND 4f
+cw_tail TAIL GND 3f    $ 20 um of 3 um TopMetal1, the stage's TAIL stub to the mirror below it
+cw_vx3 VX3 GND 5f      $ 50 um, hs_bias beside the stage to its bias pins
+cw_vx2 VX2 GND 5f
+cw_vka VKA GND 5f
 cw_vpd VPD GND 20f     $ 200 um rail to the pre-driver and followers
 cw_vbn VBN GND 15f
 cw_vterm VTERM GND 8f

@@ -29,7 +29,7 @@ none sees more than 1.5 V from collector to emitter.
 |---|---|
 | hs_predrv | 50 ohm input terminations, degenerated npn pair with 0.49 pF across the degeneration, 41.7 ohm loads, 6 mA tail |
 | hs_lvlshift | two npn followers (Nx=8) with 8 mA degenerated sinks |
-| hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads |
+| hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (11.5 um wide). Drawn in Magic and simulated from its extraction. |
 | hs_tail | LV NMOS cascode mirror, TAIL = 37.5 x ISW |
 | hs_bias | VPD follower, VTERM, VBN with a beta helper, VKA, and the two strings for VX3 and VX2. Every buffer is an open-loop follower. |
 
