@@ -100,10 +100,10 @@ C {lab_pin.sym} 0 490 0 1 {name=l47 lab=VKA}
 C {lab_pin.sym} 0 550 0 1 {name=l48 lab=GND}
 T {1 pF} -60 570 0 0 0.2 0.2 {}
 T {VPD} -60 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RS w=2e-6 l=21.0e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RS w=2e-6 l=22.53e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l49 lab=VCC}
 C {lab_pin.sym} 0 810 0 1 {name=l50 lab=NB}
-T {VCC share, sets the Vt slope} -60 830 0 0 0.2 0.2 {}
+T {VCC share, 3.8 x RV, so Vt rises 0.24 V per volt of VCC} -60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 780 0 0 {name=D3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 440 750 0 1 {name=l51 lab=NB}
 C {lab_pin.sym} 400 780 0 0 {name=l52 lab=NB}
@@ -122,10 +122,10 @@ C {lab_pin.sym} 1240 780 0 0 {name=l60 lab=n1}
 C {lab_pin.sym} 1280 810 0 1 {name=l61 lab=NR}
 C {lab_pin.sym} 1280 780 0 1 {name=l62 lab=GND}
 T {for the switching pair} 1200 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RV w=4e-6 l=11.0e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RV w=4e-6 l=11.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 750 0 1 {name=l63 lab=NR}
 C {lab_pin.sym} 1680 810 0 1 {name=l64 lab=GND}
-T {sets Vt, 0.54 V at 4.3 V} 1620 830 0 0 0.2 0.2 {}
+T {sets Vt, 0.57 V at 4.3 V, so TAIL keeps 0.43 V at the crossings with bcs rppd} 1620 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 780 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2120 750 0 1 {name=l65 lab=nFC}
 C {lab_pin.sym} 2080 780 0 0 {name=l66 lab=NB}
@@ -147,7 +147,7 @@ T {as QF0} 2880 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RFC w=40e-6 l=5.578e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l77 lab=VCC}
 C {lab_pin.sym} 0 1070 0 1 {name=l78 lab=nFC}
-T {38 ohm, so QF keeps 0.62 V at slow_cold and 4.3 V and 1.37 V at fast_hot and 4.7 V} -60 1090 0 0 0.2 0.2 {}
+T {38 ohm, so QF keeps 0.58 V at slow_cold and 4.3 V and stays under 1.44 V at 4.7 V} -60 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1040 0 0 {name=CPD0 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1010 0 1 {name=l79 lab=VPD}
 C {lab_pin.sym} 420 1070 0 1 {name=l80 lab=GND}
@@ -196,10 +196,10 @@ C {sg13g2_pr/rppd.sym} 1680 1560 0 0 {name=RR2C w=4e-6 l=5.893e-6 model=rppd bod
 C {lab_pin.sym} 1680 1530 0 1 {name=l103 lab=VPD}
 C {lab_pin.sym} 1680 1590 0 1 {name=l104 lab=nR2C}
 T {QR2 Vce under 1.45 V} 1620 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1560 0 0 {name=RK w=10e-6 l=3.252e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1560 0 0 {name=RK w=10e-6 l=3.45e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1530 0 1 {name=l105 lab=VTREP}
 C {lab_pin.sym} 2100 1590 0 1 {name=l106 lab=GND}
-T {QR2 at 1.8 mA beside both strings} 2040 1610 0 0 0.2 0.2 {}
+T {QR2 at 1.8 mA beside both strings, so VTREP moves with Vt} 2040 1610 0 0 0.2 0.2 {}
 T {VX3} -60 1720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R3A w=4e-6 l=20.418e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 1 {name=l107 lab=VCC}

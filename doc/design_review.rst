@@ -63,7 +63,7 @@ First review
        an npn mirror's 0.4 V floor.
      - medium
      - TAIL at least 0.43 V at every crossing. hs_tail is an LV NMOS cascode mirror that
-       holds 2 % down to 0.40 V. Vt is 0.54 V at 4.3 V and falls slightly with temperature,
+       holds 2 % down to 0.40 V. Vt is 0.57 V at 4.3 V and falls slightly with temperature,
        because the dip is deepest in the cold.
      - ``tail_dc`` at every corner, ``tail_error_pct``; row ``tail_compliance``. ``eye`` at
        every corner, ``tail_min_v``; row ``tail_headroom``.

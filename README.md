@@ -44,11 +44,14 @@ on-state headroom.
 
 | node | level at tt | set by |
 |---|---|---|
-| TAIL (Vt) | 0.54 V at 4.3 V, 0.59 V at 4.5 V, 0.63 V at 4.7 V, falling by 0.1 to 0.4 mV/K | VPD less two Vbe |
-| VPD | 2.39 V at 4.5 V | three diodes and a resistor fed from IREF and VCC, buffered by a follower |
+| TAIL (Vt) | 0.57 V at 4.3 V, 0.62 V at 4.5 V, 0.66 V at 4.7 V, falling by 0.1 to 0.4 mV/K | VPD less two Vbe |
+| VPD | 2.42 V at 4.5 V | three diodes and a resistor fed from IREF and VCC, buffered by a follower |
 | VTERM | VPD - 0.4 V | resistive divider from VPD |
-| VX3, VX2 | 3.29 V and 2.12 V at 4.5 V | the two strings |
+| VX3, VX2 | 3.31 V and 2.14 V at 4.5 V | the two strings |
 | OUTP, OUTN | VCC - 0.16 V off, 1.77 V lower on | 50 ohm loads, tail, keep-alive and divider currents |
+
+TAIL and VPD are medians over the `eye` bench at tt, at its own 4.5 V and with `--at vdd=4.3,4.7`.
+VX3 and VX2 come from an operating point of the whole driver at zero input.
 
 ## Pins of hs_driver
 

@@ -85,3 +85,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: with the fast and hot corner added, `signoff sim signoff/hamstack.toml eye --corner fast_hot --at vdd=4.7 --samples 0` gave vce_peak_v = 1.4984 V on QF0 (QF1 and QF2 in parallel, nodes nFC and VPD), static, against the plan's 1.45 V. No earlier corner was both fast and hot, so the stress row had not seen it (review finding R3-1).
 - Cause: VPD follows the Vbe of the diodes that set it, so at ff and 4.7 V it falls from 2.48 V at -20 C to 2.33 V at 85 C (operating points of the whole driver). The 33 ohm collector resistor RFC drops only 0.87 V at 29 mA with bcs rppd, and the follower took the rest of the supply.
 - Fix: RFC lengthened to 38 ohm (5.578 um at 40 um wide). The same command then gave 1.3721 V on QF0, and the eye deck at all five corners at 4.7 V now peaks at 1.4059 V (slow_hot, the top cascode). At slow_cold and 4.3 V the follower keeps 0.62 V (`eye --corner slow_cold --samples 0`, nFC less VPD over the run). In operating points of the whole driver VPD moved by under 4 mV at every corner, and a resistor 1.34 times longer still would move it by only 7 mV at slow_cold.
+
+## TAIL below its floor with bcs passives (hs_bias)
+- Seen: `signoff sim crossings/crossings.toml eye --corner slow_bcs_hot_4v3 --samples 0` gave tail_min_v = 0.419 V (ss, wcs HBT, bcs passives, 85 C, 4.3 V) against the level plan's 0.43 V. At 4.7 V the same corner put 1.461 V on the VPD follower QF0, over the plan's 1.45 V.
+- Cause: about 0.57 V of VPD is the IREF share of the reference chain (0.8 mA) in RV, an absolute rppd value. In operating points of the whole driver at zero input (both switches at half the tail, as at a crossing), bcs passives took 58 mV off VPD against slow_hot. The pre-driver and follower drops below VPD are also set by fixed currents in rppd and gave 37 mV of it back, so TAIL fell by 21 mV, to 0.414 V. The lower VPD also left more of the supply across QF0.
+- We kept the IREF share and raised Vt at every corner instead. A trial with an ideal copy of a diode's Vbe over an rppd in place of the IREF share made the term a resistor ratio. It left the pre-driver's 37 mV acting the other way and gave Vt the diode's temperature slope, so TAIL at zero input fell to 0.355 V at slow_hot. A larger VCC share would steepen Vt's slope against VCC, for which the bias strings are tapped.
+- Fix: RV lengthened from 11.0 to 11.8 um and RS from 21.0 to 22.53 um, which keeps their ratio and the slope of 0.24 V/V. Vt rose by 21 to 32 mV over the corners. VTREP rose by only 15 mV at slow_hot, because a higher VTREP pushes more current through RK into QR2, which runs at the pair's density. The switching pair then lost three times as much off-state Vce as each cascode, and the spread at slow_hot grew from 0.093 to 0.104 V. RK lengthened from 3.252 to 3.45 um keeps QR2 at its current, and VTREP follows Vt within 3 mV at every locked corner.
+- After: one `signoff run crossings/crossings.toml --only spec` met every row that it measures at the locked corners and the crossings. The model's rows are not built yet. The least TAIL was 0.440 V (slow_bcs_hot_4v3), the least on-state Vce 0.517 V (slow_hot, from 0.525 V), the worst peak at 4.7 V 1.439 V on QF0 (slow_bcs_hot_4v3), and the worst spread 0.108 V (fast_wcs_hot_4v7, 0.106 V before the change). The eye at slow_bcs_hot_4v3 stayed at 2.889 V. The least Vce of QF0 is now 0.486 V, at fast_wcs_cold_4v3.
