@@ -57,10 +57,6 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: Vt rose by 0.25 V per volt of VCC instead of 0.2.
 - Fix: the resistor from VCC and the one below the diodes of the VPD reference were retuned (2.31 kohm and 406 ohm).
 
-## Testbench failures
-- The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
-- In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
-
 ## TAIL below its floor at the crossings (hs_bias)
 - Seen: TAIL fell to 0.403 V at the data crossings at slow_cold (`eye`, `tail_min_v`), against the level plan's 0.43 V. Vt sat at about 0.47 V there.
 - Cause: Vt rose with temperature by about +0.3 mV/K, while the crossing dip is deepest in the cold (75 mV against 62 mV at slow_hot). Raising Vt alone by 17 mV took the slow_hot on-state Vce down to 0.508 V.
@@ -95,3 +91,14 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: 50.7 fF of extracted wiring on OUTP, 18.7 fF of it to X2 (`signoff extract signoff/hs_outstage.toml hs_outstage`).
 - Cause: the collector pickups ran on Metal2 and Metal3 0.25 um from the Q3 emitter strip and the X2 plate, the output plate was on Metal5 with via stacks at every collector and load head, and the MIM bottom plates of C31 and C21 were on OUT.
 - Fix: the pickups rise 0.98 um above the emitter strip, the output plate moved to Metal3, and the divider capacitors were turned over so that their bottom plates sit on B3 and B2. The same extraction gave 31.2 fF, and 30.3 fF with the final 11.5 um load segments.
+
+## TAIL below its floor with bcs passives (hs_bias)
+- Seen: `signoff sim crossings/crossings.toml eye --corner slow_bcs_hot_4v3 --samples 0` gave tail_min_v = 0.419 V (ss, wcs HBT, bcs passives, 85 C, 4.3 V) against the level plan's 0.43 V. At 4.7 V the same corner put 1.461 V on the VPD follower QF0, over the plan's 1.45 V.
+- Cause: about 0.57 V of VPD is the IREF share of the reference chain (0.8 mA) in RV, an absolute rppd value. In operating points of the whole driver at zero input (both switches at half the tail, as at a crossing), bcs passives took 58 mV off VPD against slow_hot. The pre-driver and follower drops below VPD are also set by fixed currents in rppd and gave 37 mV of it back, so TAIL fell by 21 mV, to 0.414 V. The lower VPD also left more of the supply across QF0.
+- We kept the IREF share and raised Vt at every corner instead. A trial with an ideal copy of a diode's Vbe over an rppd in place of the IREF share made the term a resistor ratio. It left the pre-driver's 37 mV acting the other way and gave Vt the diode's temperature slope, so TAIL at zero input fell to 0.355 V at slow_hot. A larger VCC share would steepen Vt's slope against VCC, for which the bias strings are tapped.
+- Fix: RV lengthened from 11.0 to 11.8 um and RS from 21.0 to 22.53 um, which keeps their ratio and the slope of 0.24 V/V. Vt rose by 21 to 32 mV over the corners. VTREP rose by only 15 mV at slow_hot, because a higher VTREP pushes more current through RK into QR2, which runs at the pair's density. The switching pair then lost three times as much off-state Vce as each cascode, and the spread at slow_hot grew from 0.093 to 0.104 V. RK lengthened from 3.252 to 3.45 um keeps QR2 at its current, and VTREP follows Vt within 3 mV at every locked corner.
+- After: one `signoff run crossings/crossings.toml --only spec` met every row that it measures at the locked corners and the crossings. The model's rows are not built yet. The least TAIL was 0.440 V (slow_bcs_hot_4v3), the least on-state Vce 0.517 V (slow_hot, from 0.525 V), the worst peak at 4.7 V 1.439 V on QF0 (slow_bcs_hot_4v3), and the worst spread 0.108 V (fast_wcs_hot_4v7, 0.106 V before the change). The eye at slow_bcs_hot_4v3 stayed at 2.889 V. The least Vce of QF0 is now 0.486 V, at fast_wcs_cold_4v3.
+
+## Testbench failures
+- The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
+- In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
