@@ -69,40 +69,104 @@ With 1 nF per side the coupling time constant is 100 ns. A run of 31 identical b
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, made by one
-`signoff run signoff/hamstack.toml` of commit d509af0 (its `spec/table.md`). The worst
-figure of each row is given with the corner where it occurred. A row marked "at 4.7 V"
-reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt.
-The model's rows wait for the model, which is not built yet. The last five rows are the
-project's own, from the design review (`doc/design_review.rst`).
+The driver is simulated with hs_outstage extracted from its layout and the other four leaves
+as schematics with estimated wire loads. Every figure in the first table is from one
+`signoff run signoff/hamstack.toml` of commit 4bf7e99 (its `spec/table.md`), at the five
+corners tt, slow_cold, slow_hot, fast_hot and fast_cold. The worst figure of each row is given
+with the corner where it occurred. A row marked "at 4.7 V" reruns every corner at that supply,
+and the mismatch row takes 10 seeded samples at tt. The model's rows wait for the model, which
+is not built yet. The last five rows are the project's own, from the design review
+(`doc/design_review.rst`).
+
+signoff's table prints "met on the schematic" for these rows, because four of the five leaves
+are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
+and the run's inputs (`build/layout/hs_outstage.gds`) show.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.1052 V | fast_cold | met on the schematic |
-| differential eye height, PRBS7 at 14 Gb/s, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.3415 V | tt sample 6 | met on the schematic |
-| peak collector-emitter voltage of any npn13G2 in the driver, at 4.7 V | at most 1.5 V | 1.4058 V | slow_hot vdd=4.7 | met on the schematic |
-| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.093531 V | slow_hot | met on the schematic |
-| small-signal -3 dB bandwidth, differential | at least 9 GHz | 9.9829 GHz | slow_hot | met on the schematic |
-| step overshoot as a share of the swing | at most 10 % | 0.35471 % | slow_cold | met on the schematic |
-| supply power while transmitting PRBS7 | at most 600 mW | 343.48 mW | tt | met on the schematic |
-| bit errors of PRBS7 at 14 Gb/s, sampled at the eye centre | at most 0 | 0 | tt | met on the schematic |
-| peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.25892 % | slow_cold | met on the schematic |
+| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.0513 V | fast_hot | met, extracted stage |
+| differential eye height, PRBS7 at 14 Gb/s, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.296 V | tt sample 6 | met, extracted stage |
+| peak collector-emitter voltage of any npn13G2 in the driver, at 4.7 V | at most 1.5 V | 1.4007 V | slow_hot vdd=4.7 | met, extracted stage |
+| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.10024 V | slow_hot | met, extracted stage |
+| small-signal -3 dB bandwidth, differential | at least 9 GHz | 9.214 GHz | slow_hot | met, extracted stage |
+| step overshoot as a share of the swing | at most 10 % | 0.33036 % | slow_cold | met, extracted stage |
+| supply power while transmitting PRBS7 | at most 600 mW | 343.38 mW | tt | met, extracted stage |
+| bit errors of PRBS7 at 14 Gb/s, sampled at the eye centre | at most 0 | 0 | every corner | met, extracted stage |
+| peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.24767 % | slow_cold | met, extracted stage |
 | eye height of the model against the transistors | at most 10 % | not measured | - | not measured |
-| differential eye height at typical | at least 3.2 V | 3.3535 V | tt | met on the schematic (stretch) |
+| differential eye height at typical | at least 3.2 V | 3.3211 V | tt | met, extracted stage (stretch) |
 | deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | not measured | - | not measured (stretch) |
-| differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0028724 mV | tt | met on the schematic |
-| least on-state Vce of the switching pair | at least 0.5 V | 0.52453 V | slow_hot | met on the schematic |
-| least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.44466 V | slow_hot | met on the schematic |
-| tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.5154 % | slow_hot | met on the schematic |
-| worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 2.295 ns | slow_cold | met on the schematic |
+| differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0034664 mV | fast_cold | met, extracted stage |
+| least on-state Vce of the switching pair | at least 0.5 V | 0.51957 V | slow_hot | met, extracted stage |
+| least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.46937 V | slow_hot | met, extracted stage |
+| tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.5154 % | slow_hot | met, hs_tail schematic |
+| worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 2.375 ns | slow_cold | met, hs_bias schematic |
+
+The drawn stage's own configuration, `signoff/hs_outstage.toml`, holds the stage alone to the
+specification's stress limit. Its figures are from one `signoff run signoff/hs_outstage.toml`
+of commit STAGE_COMMIT.
+
+| row | limit | worst figure | at | status |
+|---|---|---|---|---|
+| peak collector-emitter voltage of the six stacked npn13G2 of the output stage, PRBS7 at 14 Gb/s, at 4.7 V | at most 1.5 V | STAGE_PEAK V | STAGE_AT | met, extracted |
+| DRC, the kit's KLayout deck | no violation | none | - | met |
+| LVS against `cells/hs_outstage.sch` | match | 38 devices and 10 ports match | - | met |
+
+Both planted faults are caught in those runs. `follower_nx_default` leaves the level
+shifter's followers at the symbol's default Nx=1 and fails the bandwidth row (6.16 GHz at
+slow_hot in the `signoff/hamstack.toml` run above). `load_head_open` leaves out the Via2 row at the output head of one load segment a
+side and fails LVS.
 
 ![Eye at tt](doc/eye_tt.png)
 
 The eye above is the tt run of the same sign-off, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
+The crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase of the height figure.
+
+### Crossings
+
+The specification's ranges allow ten corners that no locked corner covers: slow and cold at
+4.7 V, fast and hot at 4.7 V, and slow transistors with bcs passives or fast transistors with
+wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
+includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
+corners with `--only spec` and records the table in `doc/crossings.md`, failures too. CI does
+not run it. CROSSINGS_SUMMARY
+
+## Layout
+
+![hs_outstage](doc/hs_outstage_layout.png)
+
+hs_outstage is drawn by one Magic script, `layout/hs_outstage.tcl`, and `make layout` builds
+`build/layout/hs_outstage.gds`. The npn13G2 devices are the kit's KLayout PCell at Nx=10
+(`layout/npn13g2.py`), read into Magic as fixed cells. The rppd and cap_cmim are Magic's own
+devices, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves out of the
+resistors. The cell is 153 um by 45 um (6874.6 um2).
+
+- The two halves are mirror images about the centre line, and each stack is one column from
+  its loads down to its switching devices, with the two devices of each level side by side.
+- The pair's emitters meet on the centre line in one TopMetal1 TAIL strap.
+- Each divider stands beside the stack that it drives. C31 and C32 share one bottom plate on
+  B3, and C21 and C22 one on B2, so each capacitor sees the same node wiring.
+- Each load is four 200 ohm segments, 11.5 um wide. The head contacts carry 97 % of their
+  rating for a held level and 50 % on the PRBS average, and the loads heat by about 13 K on
+  PRBS by the rppd model's own thermal conductances (25 K with oxide alone as the bound). The
+  comments in the script give each rating of the SG13G2 Process Specification that was used.
+- X1P, X2P, X1N and X2N are labelled with the ports, so that a testbench can probe them.
+
+The extraction is capacitance only. It adds 30.3 fF to each output, against the 12 fF wire
+estimate that it replaces, 9.2 fF to SWP and SWN and 46.7 fF to TAIL, with 438.6 fF of wiring
+in all (`signoff run signoff/hs_outstage.toml --only pex` at commit 4bf7e99). At slow_hot the
+bandwidth falls by about 0.03 GHz for every femtofarad on the outputs, which is why the loads
+are kept compact and the output plate is on Metal3.
+
+Note that the extracted netlist calls rppd without `postsim=1`, so the resistor model's own
+area capacitance and Magic's extracted head and body capacitance may both be counted. A
+scratch run with `postsim=1` on the loads gave 9.52 GHz at slow_hot against 9.22 GHz, so the
+signed-off bandwidth errs on the low side by up to 0.3 GHz.
 
 ## Running it
 
-`make` netlists the five leaf schematics with xschem and writes the PRBS7 and step stimuli.
+`make` netlists the five leaf schematics with xschem, draws hs_outstage with Magic and writes
+the PRBS7 and step stimuli.
 The driver runs at typical with
 
     make && signoff sim signoff/hamstack.toml eye --corner tt
@@ -111,17 +175,20 @@ and the tests of the measurement code run with
 
     make test
 
-`make signoff` runs the whole sign-off, every bench at every corner, and prints the open items
-of `signoff/pending`. The project needs the `signoff` command of this machine to judge its
+`make signoff` runs the whole sign-off of both configurations, `signoff/hamstack.toml` (the
+whole driver, every bench at every corner) and `signoff/hs_outstage.toml` (the drawn stage's
+DRC, LVS and stress row), and prints the open items of `signoff/pending`. `.ci/run` does the
+same and fails unless both verdicts are PASS or OPEN. The project needs the `signoff` command of this machine to judge its
 benches, and only a run whose last line is SIGNOFF PASS is signed off. A SIGNOFF OPEN verdict
 means that every failing item is listed in `signoff/pending`.
 
 The leaf cells are xschem schematics in `cells/`, and `cells/hs_driver.spice` wires them with
-estimated wire loads. The benches in `benches/` are plain ngspice decks. Their post scripts run
+estimated wire loads for the routes between the blocks. The benches in `benches/` are plain ngspice decks. Their post scripts run
 the Python package `hamstack` on the waveforms that each deck writes. The block testbenches used
 while designing are in `benches/blocks/` (`make block BENCH=benches/blocks/NAME.sp CORNER=tt`, with
 CORNER one of tt, ss and ff).
 Design failures met so far are noted in `doc/failures.md`, and the design review in
 `doc/design_review.rst`.
 
-Python needs numpy, scipy, matplotlib and pytest. `.ci/run` installs them.
+Python needs numpy, scipy, matplotlib and pytest, which `.ci/run` installs. The layout needs
+Magic, netgen, KLayout and `$PYTHON_EXE` with the klayout module, which CI checks for.
