@@ -50,8 +50,10 @@ on-state headroom.
 | VX3, VX2 | 3.31 V and 2.14 V at 4.5 V | the two strings |
 | OUTP, OUTN | VCC - 0.16 V off, 1.77 V lower on | 50 ohm loads, tail, keep-alive and divider currents |
 
-TAIL and VPD are medians over the `eye` bench at tt, at its own 4.5 V and with `--at vdd=4.3,4.7`.
-VX3 and VX2 come from an operating point of the whole driver at zero input.
+TAIL and VPD are medians over the `eye` bench at tt, at 4.5 V and 4.7 V in the sign-off run of
+commit 4bf7e99 given under Results, and at 4.3 V in `signoff sim signoff/hamstack.toml eye
+--corner tt --at vdd=4.3` of the same design. VX3 and VX2 come from an operating point of the
+whole driver at zero input, run from a scratch deck that is not committed.
 
 ## Pins of hs_driver
 
@@ -104,11 +106,11 @@ and the run's inputs (`build/layout/hs_outstage.gds`) show.
 
 The drawn stage's own configuration, `signoff/hs_outstage.toml`, holds the stage alone to the
 specification's stress limit. Its figures are from one `signoff run signoff/hs_outstage.toml`
-of commit STAGE_COMMIT.
+of commit b837a54, whose circuits are those of 4bf7e99.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| peak collector-emitter voltage of the six stacked npn13G2 of the output stage, PRBS7 at 14 Gb/s, at 4.7 V | at most 1.5 V | STAGE_PEAK V | STAGE_AT | met, extracted |
+| peak collector-emitter voltage of the six stacked npn13G2 of the output stage, PRBS7 at 14 Gb/s, at 4.7 V | at most 1.5 V | 1.4007 V | slow_hot vdd=4.7 | met, extracted |
 | DRC, the kit's KLayout deck | no violation | none | - | met |
 | LVS against `cells/hs_outstage.sch` | match | 38 devices and 10 ports match | - | met |
 
@@ -129,7 +131,11 @@ The specification's ranges allow ten corners that no locked corner covers: slow 
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
 includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
 corners with `--only spec` and records the table in `doc/crossings.md`, failures too. CI does
-not run it. CROSSINGS_SUMMARY
+not run it. Every row held at all fifteen corners, except the model's rows, which wait for the
+model. The tightest figures were all at slow_bcs_hot_4v3 (ss transistors, bcs passives,
+85 C): an eye of 2.8588 V, TAIL at 0.4396 V, and 1.4385 V on the VPD follower at 4.7 V. The
+largest spread was 0.11546 V at fast_wcs_hot_4v7. Before the fix noted in `doc/failures.md`
+this crossing put TAIL at 0.419 V.
 
 ## Layout
 
