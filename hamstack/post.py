@@ -10,8 +10,8 @@ from hamstack.netlist import read_devices
 from hamstack.power import pin_current, supply_power
 from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
-from hamstack.stress import (check_stacks, parse_stack, stack_peak, tail_minimum, vce_on_minimum, vce_peak,
-                             vce_spread)
+from hamstack.stress import (check_stacks, parse_stack, stack_on_minimum, stack_peak, tail_minimum,
+                             vce_on_minimum, vce_peak, vce_spread)
 from hamstack.waves import read_table
 
 
@@ -51,6 +51,7 @@ def eye_figures(args):
     peak = vce_peak(table, devices)
     spread = vce_spread(table, stacks, start, stop)
     on_minimum = vce_on_minimum(table, stacks, start, stop)
+    stack_minimum = stack_on_minimum(table, stacks, start, stop)
     tail_low = tail_minimum(table, stacks, start, stop)
     input_one, input_zero, _ = input_levels(table.time, difference(table, args.inputs), bits)
 
@@ -63,6 +64,7 @@ def eye_figures(args):
         ("vce_peak_time_ns", peak.time * 1e9),
         ("vce_spread_v", spread.value),
         ("vce_on_min_v", on_minimum.value),
+        ("stack_on_min_v", stack_minimum.value),
         ("tail_min_v", tail_low),
         ("input_swing_mv", (input_one - input_zero) * 1e3),
         ("input_offset_mv", (input_one + input_zero) / 2 * 1e3),
@@ -76,6 +78,7 @@ def eye_figures(args):
         ("vce_peak_nodes", f"{peak.collector} {peak.emitter}"),
         ("vce_spread_stack", spread.stack),
         ("vce_on_min_stack", on_minimum.stack),
+        ("stack_on_min_level", f"{stack_minimum.stack} {stack_minimum.level}"),
     ]
     if peak.parallel:
         notes.insert(1, ("vce_peak_parallel", " ".join(peak.parallel)))
@@ -88,10 +91,19 @@ def stage_figures(args):
     if len(stacks) != 2:
         raise MeasureError(f"the stage needs two --stack options, one a side, got {len(stacks)}")
     table = read_table(run_directory(args) / "stage.txt")
+
+    # A stack that does not switch shows a low peak, so the figure stands only when
+    # the pattern gets through without an error.
+    eye = measure_eye(table.time, difference(table, args.out), prbs7())
+    if eye.bit_errors:
+        raise MeasureError(f"the driver makes {eye.bit_errors} bit errors, so the stage's stress would be read "
+                           f"from a stack that does not switch")
+
     peak = stack_peak(table, stacks)
     figures = [
         ("vce_peak_v", peak.value),
         ("vce_peak_time_ns", peak.time * 1e9),
+        ("eye_height_v", eye.height),
     ]
     notes = [("vce_peak_nodes", f"{peak.collector} {peak.emitter}")]
     return figures, notes
@@ -136,6 +148,7 @@ def parser():
 
     stage = benches.add_parser("stage", help="peak Vce of the six stacked devices of the output stage")
     stage.add_argument("--dir", help="run folder with stage.txt (default $SIGNOFF_DIR)")
+    stage.add_argument("--out", type=pair, default=["outp", "outn"])
     stage.add_argument("--stack", action="append", required=True,
                        help="top collector to bottom emitter, e.g. outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail")
     stage.set_defaults(measure=stage_figures)

@@ -31,6 +31,7 @@ class OnMinimum:
     stack: str
     value: float
     time: float
+    level: str = "bottom"
 
 
 def device_groups(devices):
@@ -108,6 +109,18 @@ def vce_on_minimum(table, stacks, start, stop):
         index = int(np.argmin(vce))
         if worst is None or vce[index] < worst.value:
             worst = OnMinimum(stack[0], float(vce[index]), float(times[index]))
+    return worst
+
+
+def stack_on_minimum(table, stacks, start, stop):
+    """Least Vce of any level of any stack in the settled window, named by stack and level."""
+    table.require(start, stop, "the settled window")
+    worst = None
+    for stack in stacks:
+        for level, (times, vce) in zip(LEVELS, level_vce(table, stack, start, stop)):
+            index = int(np.argmin(vce))
+            if worst is None or vce[index] < worst.value:
+                worst = OnMinimum(stack[0], float(vce[index]), float(times[index]), level)
     return worst
 
 

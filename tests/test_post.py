@@ -12,7 +12,7 @@ from hamstack.stimulus import RAMP, UI, prbs7_points
 STACKS = ["--stack", "outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail",
           "--stack", "outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail"]
 EYE_FIGURES = ["eye_height_v", "eye_width_ui", "crossing_pct", "bit_errors", "vce_peak_v", "vce_peak_time_ns",
-               "vce_spread_v", "vce_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
+               "vce_spread_v", "vce_on_min_v", "stack_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
 
 
 def eye_columns():
@@ -75,6 +75,7 @@ def test_eye_figures(eye_case, post, parse_figures, parse_notes):
     # the top level carries half the differential output on top of its 1.25 V
     assert values["vce_spread_v"] == pytest.approx(1.25 + 0.25 - 0.75, abs=1e-3)
     assert values["vce_on_min_v"] == pytest.approx(0.75, abs=1e-3)
+    assert values["stack_on_min_v"] == pytest.approx(0.75, abs=1e-3)
     assert values["tail_min_v"] == pytest.approx(0.9, abs=1e-3)
     assert values["input_swing_mv"] == pytest.approx(500, rel=0.01)
     assert values["input_offset_mv"] == pytest.approx(0, abs=5)
@@ -86,6 +87,7 @@ def test_eye_figures(eye_case, post, parse_figures, parse_notes):
     assert notes["vce_peak_device"] == "xdut.xtail.xqm"
     assert notes["vce_spread_stack"] == "outp"
     assert notes["vce_on_min_stack"] == "outp"
+    assert notes["stack_on_min_level"] == "outp bottom"
 
 
 def test_eye_reads_signoff_dir(eye_case, post, parse_figures):
@@ -276,7 +278,7 @@ def test_stage_figures(generated, post, parse_figures, parse_notes):
     result = post("stage", "--dir", generated, *STACKS)
     assert result.returncode == 0, result.stderr
     values = parse_figures(result.stdout)
-    assert list(values) == ["vce_peak_v", "vce_peak_time_ns"]
+    assert list(values) == ["vce_peak_v", "vce_peak_time_ns", "eye_height_v"]
     assert values["vce_peak_v"] == pytest.approx(1.05 + 0.6, abs=1e-3)
     assert values["vce_peak_time_ns"] == pytest.approx(9.0, abs=0.002)
     assert parse_notes(result.stdout)["vce_peak_nodes"] == "xdut.xout.x2n xdut.xout.x1n"
@@ -294,6 +296,20 @@ def test_stage_either_stack_order(generated, post, parse_figures, parse_notes):
 def test_broken_stage_table_prints_no_figure(generated, post, case):
     write_table(generated / "stage.txt", stage_columns())
     rewrite(generated / "stage.txt", BROKEN_EYE[case])
+    assert_failed(post("stage", "--dir", generated, *STACKS))
+
+
+def test_stage_that_does_not_transmit_prints_no_figure(generated, post):
+    # swapped outputs get every bit wrong, as a dead or miswired stack would
+    write_table(generated / "stage.txt", stage_columns())
+    assert_failed(post("stage", "--dir", generated, "--out", "outn,outp", *STACKS))
+
+
+def test_stage_with_flat_outputs_prints_no_figure(generated, post):
+    columns = stage_columns()
+    columns["v(outp)"] = np.full_like(columns["time"], 3.0)
+    columns["v(outn)"] = np.full_like(columns["time"], 3.0)
+    write_table(generated / "stage.txt", columns)
     assert_failed(post("stage", "--dir", generated, *STACKS))
 
 

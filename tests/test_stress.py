@@ -3,7 +3,7 @@ import pytest
 
 from hamstack import MeasureError
 from hamstack.netlist import Device
-from hamstack.stress import check_stacks, parse_stack, vce_on_minimum, vce_peak, vce_spread
+from hamstack.stress import check_stacks, parse_stack, stack_on_minimum, vce_on_minimum, vce_peak, vce_spread
 from hamstack.waves import Table, WaveError
 
 TIME = np.linspace(0.0, 10e-9, 10001)
@@ -127,3 +127,37 @@ def test_stack_needs_four_nodes():
     assert parse_stack("OUTP, x2p,x1p,tail") == STACK_P
     with pytest.raises(MeasureError, match="must name 4 nodes"):
         parse_stack("outp,x2p,tail")
+
+
+# ON STATE OF EVERY LEVEL
+def dip(low, centre, base=0.7, width=0.2e-9):
+    return base - (base - low) * np.exp(-((TIME - centre) / width) ** 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stack_on_minimum_finds_the_top_level_either_order(reverse):
+    # the top of the N stack dips lowest, below both switching devices
+    columns = {"tail": np.full_like(TIME, 0.5)}
+    for side, (top, middle, bottom) in (("p", (0.62, 0.64, 0.55)), ("n", (0.44, 0.66, 0.58))):
+        x1 = columns["tail"] + dip(bottom, 4e-9)
+        x2 = x1 + dip(middle, 5e-9)
+        columns[f"x1{side}"], columns[f"x2{side}"] = x1, x2
+        columns[f"out{side}"] = x2 + dip(top, 6e-9)
+    stacks = [["outp", "x2p", "x1p", "tail"], ["outn", "x2n", "x1n", "tail"]]
+    if reverse:
+        stacks.reverse()
+    worst = stack_on_minimum(table(columns, reverse), stacks, 1e-9, 9e-9)
+    assert (worst.stack, worst.level) == ("outn", "top")
+    assert worst.value == pytest.approx(0.44, abs=1e-6)
+    assert worst.time == pytest.approx(6e-9, abs=2e-12)
+    assert vce_on_minimum(table(columns, reverse), stacks, 1e-9, 9e-9).value == pytest.approx(0.55, abs=1e-6)
+
+
+def test_stack_on_minimum_ignores_dips_outside_the_window():
+    columns = {"tail": np.full_like(TIME, 0.5)}
+    for side in "pn":
+        columns[f"x1{side}"] = columns["tail"] + 0.7
+        columns[f"x2{side}"] = columns[f"x1{side}"] + 0.7
+        columns[f"out{side}"] = columns[f"x2{side}"] + dip(0.3, 0.5e-9)
+    stacks = [["outp", "x2p", "x1p", "tail"], ["outn", "x2n", "x1n", "tail"]]
+    assert stack_on_minimum(table(columns), stacks, 2e-9, 9e-9).value == pytest.approx(0.7, abs=1e-6)
