@@ -99,6 +99,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Fix: RV lengthened from 11.0 to 11.8 um and RS from 21.0 to 22.53 um, which keeps their ratio and the slope of 0.24 V/V. Vt rose by 21 to 32 mV over the corners. VTREP rose by only 15 mV at slow_hot, because a higher VTREP pushes more current through RK into QR2, which runs at the pair's density. The switching pair then lost three times as much off-state Vce as each cascode, and the spread at slow_hot grew from 0.093 to 0.104 V. RK lengthened from 3.252 to 3.45 um keeps QR2 at its current, and VTREP follows Vt within 3 mV at every locked corner.
 - After: one `signoff run crossings/crossings.toml --only spec` met every row that it measures at the locked corners and the crossings. The model's rows are not built yet. The least TAIL was 0.440 V (slow_bcs_hot_4v3), the least on-state Vce 0.517 V (slow_hot, from 0.525 V), the worst peak at 4.7 V 1.439 V on QF0 (slow_bcs_hot_4v3), and the worst spread 0.108 V (fast_wcs_hot_4v7, 0.106 V before the change). The eye at slow_bcs_hot_4v3 stayed at 2.889 V. The least Vce of QF0 is now 0.486 V, at fast_wcs_cold_4v3.
 
+## Top cascode below 0.5 V at the fast, wcs-passive crossings (hs_outstage, open)
+- Seen: at ff transistors with wcs passives and 4.3 V, the top cascode's least on-state Vce over the settled patterns was 0.42 V at -20 C and 0.45 V at 85 C. The figures were read from the `eye` runs of `make crossings`, and then recorded as the row `stack_on_state`. At the locked corners the top cascode is lowest at slow_cold, 0.503 V, and the switching pair at slow_hot, 0.520 V.
+- Cause: wcs loads give the largest swing, and at 4.3 V that leaves about 1.5 V of on-state headroom for the three devices. The ratios k3 = 0.53 and k2 = 0.21 were trimmed to favour the switching pair at slow_hot, so the top cascode takes the shortfall.
+- Not mended yet. Moving headroom to the top cascode takes the pair below 0.5 V at slow_hot, so the swing would have to follow the load resistance. The case stands in `signoff/pending` with its figure.
+
 ## Testbench failures
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
 - In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
