@@ -51,7 +51,7 @@ on-state headroom.
 | OUTP, OUTN | VCC - 0.16 V off, 1.77 V lower on | 50 ohm loads, tail, keep-alive and divider currents |
 
 TAIL and VPD are medians over the `eye` bench at tt, at 4.5 V and 4.7 V in the sign-off run of
-commit 4bf7e99 given under Results, and at 4.3 V in `signoff sim signoff/hamstack.toml eye
+commit 4bf7e99 (whose circuits are those of 83521fd, given under Results), and at 4.3 V in `signoff sim signoff/hamstack.toml eye
 --corner tt --at vdd=4.3` of the same design. VX3 and VX2 come from an operating point of the
 whole driver at zero input, run from a scratch deck that is not committed.
 
@@ -73,12 +73,12 @@ With 1 nF per side the coupling time constant is 100 ns. A run of 31 identical b
 
 The driver is simulated with hs_outstage extracted from its layout and the other four leaves
 as schematics with estimated wire loads. Every figure in the first table is from one
-`signoff run signoff/hamstack.toml` of commit 4bf7e99 (its `spec/table.md`), at the five
+`signoff run signoff/hamstack.toml` of commit 83521fd (its `spec/table.md`), at the five
 corners tt, slow_cold, slow_hot, fast_hot and fast_cold. The worst figure of each row is given
 with the corner where it occurred. A row marked "at 4.7 V" reruns every corner at that supply,
 and the mismatch row takes 10 seeded samples at tt. The model's rows wait for the model, which
-is not built yet. The last five rows are the project's own, from the design review
-(`doc/design_review.rst`).
+is not built yet. The last six rows are the project's own, from the design review
+(`doc/design_review.rst`) and the level plan.
 
 signoff's table prints "met on the schematic" for these rows, because four of the five leaves
 are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
@@ -100,13 +100,15 @@ and the run's inputs (`build/layout/hs_outstage.gds`) show.
 | deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | not measured | - | not measured (stretch) |
 | differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0034664 mV | fast_cold | met, extracted stage |
 | least on-state Vce of the switching pair | at least 0.5 V | 0.51957 V | slow_hot | met, extracted stage |
+| least on-state Vce of any of the three stacked levels | at least 0.5 V | 0.50299 V | slow_cold | met, extracted stage |
 | least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.46937 V | slow_hot | met, extracted stage |
 | tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.5154 % | slow_hot | met, hs_tail schematic |
 | worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 2.375 ns | slow_cold | met, hs_bias schematic |
 
 The drawn stage's own configuration, `signoff/hs_outstage.toml`, holds the stage alone to the
 specification's stress limit. Its figures are from one `signoff run signoff/hs_outstage.toml`
-of commit b837a54, whose circuits are those of 4bf7e99.
+of commit 83521fd. The stage bench prints its stress figure only when the driver transmits
+the pattern with no bit error, so that a stack that does not switch cannot pass.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
@@ -121,7 +123,7 @@ side and fails LVS.
 
 ![Eye at tt](doc/eye_tt.png)
 
-The eye above is the tt run of the same sign-off, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
+The eye above is the tt run of the sign-off of commit 4bf7e99, whose circuits are those of 83521fd, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
 The crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase of the height figure.
 
 ### Crossings
@@ -131,11 +133,15 @@ The specification's ranges allow ten corners that no locked corner covers: slow 
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
 includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
 corners with `--only spec` and records the table in `doc/crossings.md`, failures too. CI does
-not run it. Every row held at all fifteen corners, except the model's rows, which wait for the
-model. The tightest figures were all at slow_bcs_hot_4v3 (ss transistors, bcs passives,
-85 C): an eye of 2.8588 V, TAIL at 0.4396 V, and 1.4385 V on the VPD follower at 4.7 V. The
-largest spread was 0.11546 V at fast_wcs_hot_4v7. Before the fix noted in `doc/failures.md`
-this crossing put TAIL at 0.419 V.
+not run it. The record in `doc/crossings.md` is of commit 2fbbd20, whose circuits are those
+of 83521fd. Every row held at all fifteen corners except the model's agreement, which waits
+for the model, and `stack_on_state`. The top cascode's on-state Vce (row `stack_on_state`) fell to 0.42 V at
+fast_wcs_cold_4v3 and 0.45 V at fast_wcs_hot_4v3 against 0.5 V, because the wcs loads give the
+largest swing at 4.3 V. That case is open in `signoff/pending` and `doc/failures.md`. The
+other tight figures were at slow_bcs_hot_4v3 (ss transistors, bcs passives, 85 C): an eye of
+2.8588 V, TAIL at 0.4396 V, and 1.4385 V on the VPD follower at 4.7 V. The largest spread was
+0.11546 V at fast_wcs_hot_4v7. Before the fix noted in `doc/failures.md` the slow_bcs_hot_4v3
+crossing put TAIL at 0.419 V.
 
 ## Layout
 
@@ -160,7 +166,7 @@ resistors. The cell is 153 um by 45 um (6874.6 um2).
 
 The extraction is capacitance only. It adds 30.3 fF to each output, against the 12 fF wire
 estimate that it replaces, 9.2 fF to SWP and SWN and 46.7 fF to TAIL, with 438.6 fF of wiring
-in all (`signoff run signoff/hs_outstage.toml --only pex` at commit 4bf7e99). At slow_hot the
+in all (`signoff run signoff/hs_outstage.toml` of commit 83521fd). At slow_hot the
 bandwidth falls by about 0.03 GHz for every femtofarad on the outputs, which is why the loads
 are kept compact and the output plate is on Metal3.
 
