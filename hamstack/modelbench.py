@@ -255,11 +255,8 @@ def read_operating_point(path, names=OP_VECTORS):
 
 
 def check_band(frequency, band, source):
-    """The first point at the band's start, the last within one step of 50 a decade below its end.
-
-    ngspice's .noise stops at the last point of its grid below the stop frequency, where .ac
-    stretches its grid to end on it.
-    """
+    # .noise stops at the last point of its grid below the stop frequency, where .ac
+    # stretches its grid to end on it, so the last point may lie up to one step short
     low, high = band
     first = math.isclose(frequency[0], low, rel_tol=1e-6)
     last = high / 10 ** (1 / POINTS_PER_DECADE) * (1 - 1e-6) <= frequency[-1] <= high * (1 + 1e-6)

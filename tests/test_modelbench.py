@@ -1,8 +1,9 @@
+import numpy as np
 import pytest
 
 from hamstack import MeasureError
 from hamstack import modelbench
-from hamstack.modelbench import (LEVEL_NETS, TEST_CURRENT, check_log, check_operating_point, levels,
+from hamstack.modelbench import (BAND, LEVEL_NETS, TEST_CURRENT, check_band, check_log, check_operating_point, levels,
                                  mismatch_header, output_resistance, predriver_offset, read_keepalive, read_static,
                                  read_tail, read_values, render, supply_header, swing)
 from hamstack.waves import normalise_name
@@ -139,6 +140,16 @@ def test_clean_log_passes(generated):
 def test_missing_log_fails(generated):
     with pytest.raises(MeasureError, match="no such file"):
         check_log(generated / "run.log")
+
+
+# FREQUENCY GRIDS
+def test_band_may_end_one_step_short():
+    check_band(10e6 * 10 ** (np.arange(185) / 50), BAND, "noise")
+    check_band(np.geomspace(10e6, 50e9, 185), BAND, "ac")
+    with pytest.raises(MeasureError, match="runs from"):
+        check_band(10e6 * 10 ** (np.arange(184) / 50), BAND, "noise")
+    with pytest.raises(MeasureError, match="runs from"):
+        check_band(np.geomspace(20e6, 50e9, 185), BAND, "ac")
 
 
 # STATIC STATES
