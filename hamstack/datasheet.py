@@ -1,0 +1,722 @@
+import argparse
+import csv
+import hashlib
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from hamstack import MeasureError
+from hamstack.plot import eye_diagram
+from hamstack.post import difference
+from hamstack.post import parser as post_parser
+from hamstack.step import measure_step
+from hamstack.stress import level_vce, parse_stack
+from hamstack.waves import read_table
+
+TEMPLATE = Path(__file__).with_name("datasheet.md.in")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>\d+))?(?P<condition>(?: [A-Za-z_]\w*=\S+)*)")
+LIMIT_TEXT = re.compile(r"\((at (?:least|most) [^()]*)\)")
+EXTRACTED = re.compile(r"\*\s*(\S+), extracted by Magic\s*$")
+SCHEMATIC = re.compile(r"\*\s*(\S+)\s*$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+LEVEL_NAMES = ("top", "middle", "pair")
+
+MODEL_FIGURES = (
+    "agreement_pct", "dj_ui", "eye_height_v", "ideal_swing_v", "model_prbs7_eye_v", "transistor_eye_v",
+    "isi_loss_v", "bandwidth_loss_v", "mismatch_loss_v", "supply_loss_v", "rj_estimate_ps", "noise_rms_mv",
+    "vce_peak_v", "vce_top_v", "vce_mid_v", "vce_pair_v", "k3", "k2", "tail_ma", "r_out_ohm",
+    "keepalive_ua", "gain_db", "fit_poles", "fit_error_db",
+)
+MODEL_CURVES = {
+    "eye15_time_ui": None, "eye15_v": "eye15_time_ui",
+    "ac_freq_hz": None, "ac_measured_db": "ac_freq_hz", "ac_fitted_db": "ac_freq_hz", "ac_phase_deg": "ac_freq_hz",
+    "pulse_time_s": None, "pulse_v": "pulse_time_s",
+    "noise_freq_hz": None, "noise_v_per_rthz": "noise_freq_hz",
+}
+NOISE_BAND = (10e6, 50e9)
+BAND_TOLERANCE = 0.01
+BUDGET_TOLERANCE = 1e-9  # V
+LOSSES = (("bandwidth_loss_v", "bandwidth"), ("isi_loss_v", "ISI"), ("mismatch_loss_v", "mismatch"),
+          ("supply_loss_v", "supply"))
+MODEL_MATCH = 1e-5  # relative, values.csv holds six digits
+
+
+class DatasheetError(MeasureError):
+    pass
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    corner: str
+    sample: int | None
+    condition: dict
+    value: float
+    unit: str
+    line: int
+
+
+# READING THE RUN
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from error
+
+
+def read_report(run):
+    report = read_json(Path(run) / "report.json")
+    for key in ("name", "version", "verdict", "inputs", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{run}/report.json: no {key!r}")
+    if not report["inputs"]:
+        raise DatasheetError(f"{run}/report.json lists no inputs, so the run cannot be tied to a tree")
+    if "spec" not in report["checks"]:
+        raise DatasheetError(f"{run}/report.json: no spec check")
+    return report
+
+
+def check_inputs(report, root):
+    """Fail unless every input of the run still has its recorded hash in the tree at root."""
+    for name, recorded in report["inputs"].items():
+        path = Path(root) / name
+        if not path.is_file():
+            raise DatasheetError(f"input {name} of the run is missing from the tree, so the run is not of this tree")
+        digest = hashlib.sha256(path.read_bytes()).hexdigest()
+        if digest != recorded:
+            raise DatasheetError(f"input {name} has changed since the run (sha256 {digest[:12]}, "
+                                 f"the run read {recorded[:12]}), so the run is not of this tree")
+
+
+def describe(root):
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise DatasheetError(f"git describe failed in {root}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def parse_where(text):
+    match = WHERE.fullmatch(text)
+    if not match:
+        return None
+    condition = {}
+    for item in match.group("condition").split():
+        key, value = item.split("=", 1)
+        try:
+            condition[key] = float(value)
+        except ValueError:
+            return None
+    sample = match.group("sample")
+    return match.group("corner"), int(sample) if sample else None, condition
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: line 1 is not the header {','.join(VALUES_HEADER)}")
+
+    values = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, not {len(VALUES_HEADER)}")
+        row, where, text, unit, _ = fields
+        place = parse_where(where)
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not row or place is None or not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number} is not understood: {','.join(fields)}")
+        values.append(Value(row, where, *place, value, unit, number))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def folder_name(where):
+    return where.replace(" ", "_").replace("=", "_")
+
+
+def netlist_kinds(run):
+    """Cell name to 'extracted' or 'schematic', from the first line of each netlist the run used."""
+    folder = Path(run) / "netlists"
+    paths = sorted(folder.glob("*.spice"))
+    if not paths:
+        raise DatasheetError(f"{folder}: no netlists")
+    kinds = {}
+    for path in paths:
+        first = path.read_text().split("\n", 1)[0]
+        extracted, schematic = EXTRACTED.fullmatch(first), SCHEMATIC.fullmatch(first)
+        if extracted:
+            cell, kind = extracted.group(1), "extracted"
+        elif schematic:
+            cell, kind = schematic.group(1), "schematic"
+        else:
+            raise DatasheetError(f"{path}: first line {first!r} names no cell")
+        if cell in kinds:
+            raise DatasheetError(f"{folder}: two netlists of {cell}")
+        kinds[cell] = kind
+    return kinds
+
+
+def bench_cells(run, bench, where):
+    path = Path(run) / "spec" / bench / folder_name(where) / "cells.spice"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    cells = SUBCKT.findall(path.read_text())
+    if not cells:
+        raise DatasheetError(f"{path}: no .subckt")
+    return cells
+
+
+# CONFIGURATION
+def read_configuration(root, name):
+    root = Path(root)
+    path = root / "signoff" / f"{name}.toml"
+    merged = {"corner": [], "spec": [], "bench": []}
+
+    # included files first, so that rows keep the order of the run's report
+    def load(current):
+        if not current.is_file():
+            raise DatasheetError(f"{current}: no such configuration")
+        try:
+            data = tomllib.loads(current.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{current}: {error}") from error
+        included = data.get("include", [])
+        for item in [included] if isinstance(included, str) else included:
+            load(root / item)
+        for key in merged:
+            merged[key] += data.get(key, [])
+
+    load(path)
+    if not merged["corner"] or not merged["spec"]:
+        raise DatasheetError(f"{path}: no corners or no rows")
+    return merged
+
+
+def stacks_of(configuration, bench="eye"):
+    """The --stack options of the eye bench's post command, top collector to bottom emitter."""
+    for entry in configuration["bench"]:
+        if entry["name"] == bench:
+            words = shlex.split(entry.get("post", ""))
+            if "hamstack.post" not in words:
+                break
+            args = post_parser().parse_args(words[words.index("hamstack.post") + 1:])
+            return [parse_stack(text) for text in args.stack]
+    raise DatasheetError(f"the configuration has no {bench} bench with a hamstack.post --stack command")
+
+
+def spec_row(configuration, name):
+    for spec in configuration["spec"]:
+        if spec["name"] == name:
+            return spec
+    raise DatasheetError(f"the configuration has no row {name}")
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        text = f"{spec['min']:g} to {spec['max']:g}{unit}"
+    elif "min" in spec:
+        text = f"at least {spec['min']:g}{unit}"
+    elif "max" in spec:
+        text = f"at most {spec['max']:g}{unit}"
+    else:
+        raise DatasheetError(f"row {spec['name']} has no limit")
+    return text + (" (stretch)" if spec.get("stretch") else "")
+
+
+def report_limit(text):
+    """(min, max) from a report item such as '3.05 V (at least 2.8) at fast_hot'."""
+    match = LIMIT_TEXT.search(text)
+    if not match:
+        return None
+    low = high = None
+    for part in match.group(1).split(","):
+        words = part.split()
+        number = float(words[-1])
+        if words[1] == "least":
+            low = number
+        else:
+            high = number
+    return low, high
+
+
+# RESULTS TABLE
+def report_item(report, name):
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            return item
+    return None
+
+
+def stretch_note(report, name):
+    prefix = f"stretch row {name}, "
+    for note in report["checks"]["spec"].get("notes", []):
+        if note.startswith(prefix):
+            return note[len(prefix):]
+    return None
+
+
+def row_status(report, spec):
+    item = report_item(report, spec["name"])
+    if item is not None:
+        if item["status"] == "pass":
+            return "met"
+        return "open" if item.get("pending") else "missed"
+    note = stretch_note(report, spec["name"])
+    if note is None:
+        raise DatasheetError(f"report.json says nothing of row {spec['name']}")
+    return note.split(":", 1)[0].split(" on ")[0]
+
+
+def unmeasured_reason(report, spec):
+    item = report_item(report, spec["name"])
+    if item is not None:
+        if item["status"] == "pass":
+            raise DatasheetError(f"row {spec['name']} passed in report.json but has no value in values.csv")
+        return item.get("pending") or item["text"]
+    note = stretch_note(report, spec["name"])
+    if note is None or ":" not in note:
+        raise DatasheetError(f"row {spec['name']} has no value in values.csv and report.json gives no reason")
+    return note.split(":", 1)[1].strip()
+
+
+def check_limit(report, spec):
+    item = report_item(report, spec["name"])
+    if item is None:
+        return
+    found = report_limit(item["text"])
+    if found is None:
+        return
+    if found != (spec.get("min"), spec.get("max")):
+        raise DatasheetError(f"row {spec['name']}: the configuration's limit ({limit_text(spec)}) differs from "
+                             f"the run's ({item['text']})")
+
+
+def worst(values, spec):
+    if "min" in spec and "max" not in spec:
+        return min(values, key=lambda value: value.value)
+    if "max" in spec and "min" not in spec:
+        return max(values, key=lambda value: value.value)
+    centre = (spec["min"] + spec["max"]) / 2
+    return max(values, key=lambda value: abs(value.value - centre))
+
+
+def check_coverage(spec, values, corners):
+    name = spec["name"]
+    if spec.get("samples"):
+        samples = sorted(value.sample or 0 for value in values)
+        if samples != list(range(1, spec["samples"] + 1)) or len({value.corner for value in values}) != 1:
+            raise DatasheetError(f"row {name}: values.csv holds {', '.join(v.where for v in values)}, "
+                                 f"not {spec['samples']} samples of one corner")
+        return
+    expected = spec.get("corners", corners)
+    found = [value.corner for value in values]
+    if sorted(found) != sorted(expected) or any(value.sample for value in values):
+        missing = sorted(set(expected) - set(found))
+        raise DatasheetError(f"row {name}: values.csv holds {', '.join(v.where for v in values)}"
+                             + (f", no value at {', '.join(missing)}" if missing else f", not one of each of {', '.join(expected)}"))
+    for value in values:
+        if value.condition != spec.get("at", {}):
+            raise DatasheetError(f"row {name}: line {value.line} is at {value.where!r}, not at {spec.get('at', {})}")
+
+
+def source_label(spec, values, run, kinds):
+    bench = spec["figure"].split(".", 1)[0]
+    if bench == "model":
+        return "model"
+    labels = set()
+    for value in values:
+        cells = bench_cells(run, bench, value.where)
+        unknown = [cell for cell in cells if cell not in kinds]
+        if unknown:
+            raise DatasheetError(f"bench {bench} at {value.where} has {', '.join(unknown)}, which the run's netlists lack")
+        extracted = [cell for cell in cells if kinds[cell] == "extracted"]
+        labels.add(f"extracted {', '.join(extracted)}" if extracted else f"schematic {', '.join(cells)}")
+    if len(labels) != 1:
+        raise DatasheetError(f"row {spec['name']} comes from different netlists at different corners: {sorted(labels)}")
+    return labels.pop()
+
+
+def results(configuration, values, report, run, kinds):
+    """One line a row of the configuration: limit, value per corner, source and status."""
+    corners = [corner["name"] for corner in configuration["corner"]]
+    names = {spec["name"] for spec in configuration["spec"]}
+    for value in values:
+        if value.row not in names:
+            raise DatasheetError(f"values.csv line {value.line}: {value.row} is not a row of the configuration")
+        if value.corner not in corners:
+            raise DatasheetError(f"values.csv line {value.line}: {value.corner} is not a corner of the configuration")
+
+    lines, notes = [], []
+    for spec in configuration["spec"]:
+        check_limit(report, spec)
+        own = [value for value in values if value.row == spec["name"]]
+        cells = dict.fromkeys(corners, "-")
+        if not own:
+            reason = unmeasured_reason(report, spec)
+            for corner in spec.get("corners", corners):
+                cells[corner] = "not measured"
+            notes.append(f"`{spec['name']}` is not measured in this run: {reason}.")
+            source, status = "model" if spec["figure"].startswith("model.") else "-", "not measured"
+        else:
+            check_coverage(spec, own, corners)
+            for value in own:
+                if value.unit != spec.get("unit", ""):
+                    raise DatasheetError(f"values.csv line {value.line}: unit {value.unit!r}, "
+                                         f"the configuration's is {spec.get('unit', '')!r}")
+            if spec.get("samples"):
+                bad = worst(own, spec)
+                cells[bad.corner] = f"{bad.value:.5g} (sample {bad.sample}, worst of {len(own)})"
+            else:
+                for value in own:
+                    cells[value.corner] = f"{value.value:.5g}"
+            source, status = source_label(spec, own, run, kinds), row_status(report, spec)
+        name = f"`{spec['name']}`" + "".join(f" at {key} = {number:g}" for key, number in spec.get("at", {}).items())
+        lines.append([name, spec.get("about", ""), limit_text(spec), *cells.values(), source, status])
+    header = ["row", "quantity", "limit", *corners, "from", "status"]
+    return table(header, lines), notes
+
+
+def table(header, lines):
+    rows = [header, ["---"] * len(header), *lines]
+    return "\n".join("| " + " | ".join(str(cell) for cell in row) + " |" for row in rows)
+
+
+# MODEL
+def finite_list(values):
+    return isinstance(values, list) and values and all(
+        isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in values)
+
+
+def read_model(run, corner):
+    path = Path(run) / "spec" / "model" / corner / "model.json"
+    model = read_json(path)
+    if not isinstance(model, dict) or set(model) != {"figures", "curves", "params"}:
+        raise DatasheetError(f"{path}: must hold exactly figures, curves and params")
+
+    figures, curves, params = model["figures"], model["curves"], model["params"]
+    for name in MODEL_FIGURES:
+        value = figures.get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise DatasheetError(f"{path}: figure {name} is missing or not a finite number ({value!r})")
+    for name, axis in MODEL_CURVES.items():
+        if not finite_list(curves.get(name)):
+            raise DatasheetError(f"{path}: curve {name} is missing or not a list of finite numbers")
+        if axis and len(curves[name]) % len(curves[axis]):
+            raise DatasheetError(f"{path}: curve {name} has {len(curves[name])} points, "
+                                 f"not a multiple of {axis}'s {len(curves[axis])}")
+        if axis and axis != "eye15_time_ui" and len(curves[name]) != len(curves[axis]):
+            raise DatasheetError(f"{path}: curve {name} has {len(curves[name])} points, {axis} {len(curves[axis])}")
+    if not isinstance(params, dict) or params.get("corner") != corner:
+        raise DatasheetError(f"{path}: params name corner {params.get('corner')!r}, not {corner}")
+
+    losses = sum(figures[name] for name, _ in LOSSES)
+    if abs(figures["ideal_swing_v"] - losses - figures["eye_height_v"]) > BUDGET_TOLERANCE:
+        raise DatasheetError(f"{path}: the losses do not sum to the ideal swing less the eye")
+    frequency = curves["noise_freq_hz"]
+    for edge, wanted in zip((frequency[0], frequency[-1]), NOISE_BAND):
+        if abs(edge / wanted - 1) > BAND_TOLERANCE:
+            raise DatasheetError(f"{path}: the noise curve spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                                 f"not {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz")
+    return model
+
+
+def check_model_rows(configuration, values, models):
+    """Model rows of values.csv must be the figures of the model.json files beside them."""
+    for spec in configuration["spec"]:
+        bench, figure = spec["figure"].split(".", 1)
+        if bench != "model":
+            continue
+        for value in values:
+            if value.row != spec["name"]:
+                continue
+            found = models[value.corner]["figures"].get(figure)
+            if found is None or abs(found - value.value) > MODEL_MATCH * max(abs(found), abs(value.value), 1e-12):
+                raise DatasheetError(f"values.csv line {value.line} gives {figure} = {value.value:g} at "
+                                     f"{value.corner}, its model.json {found!r}, so that file is not of this run")
+
+
+def corner_table(corners, models, lines):
+    header = ["", *corners]
+    return table(header, [[label, *(fmt(models[corner]["figures"][name]) for corner in corners)]
+                          for label, name, fmt in lines])
+
+
+def spoken(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def volts(value):
+    return f"{value:.3f}"
+
+
+def general(value):
+    return f"{value:.4g}"
+
+
+# STRESS
+def stack_peaks(folder, stacks):
+    """Peak Vce of each stacked level over the whole run, the worse of the two sides."""
+    table_ = read_table(Path(folder) / "eye.txt")
+    sides = [[float(vce.max()) for _, vce in level_vce(table_, stack, table_.time[0], table_.time[-1])]
+             for stack in stacks]
+    return [max(level) for level in zip(*sides)]
+
+
+# PLOTS
+def finish(figure, axes, path):
+    axes.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def model_eye_plot(model, path, title):
+    curves = model["curves"]
+    time = np.asarray(curves["eye15_time_ui"])
+    traces = np.asarray(curves["eye15_v"]).reshape(-1, len(time))
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for trace in traces:
+        axes.plot(time, trace, color="tab:green", lw=0.5, alpha=0.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("differential output (V)")
+    axes.set_title(title, fontsize=9)
+    finish(figure, axes, path)
+
+
+def bode_plot(model, path, title):
+    curves = model["curves"]
+    frequency = np.asarray(curves["ac_freq_hz"]) / 1e9
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.0, 4.2), dpi=100, sharex=True)
+    magnitude.semilogx(frequency, curves["ac_measured_db"], color="tab:blue", lw=1.2, label="measured")
+    magnitude.semilogx(frequency, curves["ac_fitted_db"], color="tab:orange", lw=1.0, ls="--", label="fitted")
+    magnitude.set_ylabel("gain (dB)")
+    magnitude.set_title(title, fontsize=9)
+    magnitude.legend(fontsize=8)
+    magnitude.grid(lw=0.3)
+    phase.semilogx(frequency, curves["ac_phase_deg"], color="tab:blue", lw=1.2)
+    phase.set_xlabel("frequency (GHz)")
+    phase.set_ylabel("phase (deg)")
+    finish(figure, phase, path)
+
+
+def step_plot(folder, path, title):
+    table_ = read_table(Path(folder) / "step.txt")
+    output = difference(table_, ("outp", "outn"))
+    step = measure_step(table_.time, output)
+    figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=100)
+    axes.plot(table_.time * 1e9, output, color="tab:blue", lw=1.0)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("OUTP - OUTN (V)")
+    axes.set_title(f"{title}: overshoot {step.overshoot_pct:.2f} %, rise {step.rise * 1e12:.1f} ps, "
+                   f"fall {step.fall * 1e12:.1f} ps", fontsize=9)
+    finish(figure, axes, path)
+    return step
+
+
+def stress_plot(peaks, limit, path, title):
+    corners = list(peaks)
+    figure, axes = plt.subplots(figsize=(5.4, 3.2), dpi=100)
+    width = 0.27
+    for index, level in enumerate(LEVEL_NAMES):
+        positions = np.arange(len(corners)) + (index - 1) * width
+        axes.bar(positions, [peaks[corner][index] for corner in corners], width, label=level)
+    axes.axhline(limit, color="tab:red", lw=1.0, label=f"limit {limit:g} V")
+    axes.set_xticks(np.arange(len(corners)), corners, fontsize=8)
+    axes.set_ylabel("peak Vce (V)")
+    axes.set_ylim(1.0, limit + 0.1)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, ncols=4, loc="lower center")
+    finish(figure, axes, path)
+
+
+# DATASHEET
+def generate(run, target, root):
+    run, target, root = Path(run), Path(target), Path(root)
+    report = read_report(run)
+    check_inputs(report, root)
+    commit = describe(root)
+    configuration = read_configuration(root, report["name"])
+    corners = [corner["name"] for corner in configuration["corner"]]
+    values = read_values(run / "spec" / "values.csv")
+    kinds = netlist_kinds(run)
+    results_table, results_notes = results(configuration, values, report, run, kinds)
+    models = {corner: read_model(run, corner) for corner in corners}
+    check_model_rows(configuration, values, models)
+    stacks = stacks_of(configuration)
+    layout = root / "doc" / "hs_outstage_layout.png"
+    if not layout.is_file():
+        raise DatasheetError(f"{layout}: no such file (make layout-png draws it)")
+
+    run_name = f"the sign-off run of commit {commit}"
+    eye_rows = [value for value in values if value.row == "eye_height" and value.sample is None]
+    if not eye_rows:
+        raise DatasheetError("values.csv has no eye_height row")
+    worst_eye = min(eye_rows, key=lambda value: value.value)
+    extracted = sorted(cell for cell, kind in kinds.items() if kind == "extracted")
+    schematic = sorted(cell for cell, kind in kinds.items() if kind == "schematic")
+    if not extracted:
+        raise DatasheetError("no netlist of the run is extracted, so no figure comes from the layout")
+
+    # plots are drawn in a scratch folder and moved only when every one has been written
+    if target.suffix != ".md":
+        raise DatasheetError(f"{target}: the datasheet must be a .md file")
+    plots = target.with_suffix("")
+    if plots.exists() and any(path.suffix != ".png" for path in plots.iterdir()):
+        raise DatasheetError(f"{plots} holds files other than plots, so it is not replaced")
+    scratch = Path(tempfile.mkdtemp(prefix=".datasheet.", dir=target.parent))
+    try:
+        files = {}
+
+        def plot_path(name):
+            files[name] = scratch / name
+            return files[name]
+
+        eye_diagram(run / "spec" / "eye" / "tt", plot_path("eye_tt.png"), "Extracted eye at tt")
+        if worst_eye.corner != "tt":
+            eye_diagram(run / "spec" / "eye" / folder_name(worst_eye.where),
+                        plot_path(f"eye_{worst_eye.corner}.png"), f"Extracted eye at {worst_eye.corner}")
+        step_plot(run / "spec" / "step" / "tt", plot_path("step_tt.png"), "Step at tt")
+
+        peaks = {corner: stack_peaks(run / "spec" / "eye" / f"{corner}_vdd_4.7", stacks) for corner in corners}
+        vce_limit = spec_row(configuration, "vce_peak")["max"]
+        stress_plot(peaks, vce_limit, plot_path("vce_4v7.png"), "Peak Vce of the stacked levels at 4.7 V")
+
+        tt = models["tt"]
+        model_eye_plot(tt, plot_path("model_eye15_tt.png"),
+                       f"Model PRBS15 eye at tt: budgeted eye {tt['figures']['eye_height_v']:.2f} V")
+        bode_plot(tt, plot_path("bode_tt.png"), "Differential gain at tt, measured and fitted")
+
+        link = os.path.relpath(plots, target.parent)
+        layout_link = os.path.relpath(layout, target.parent)
+        if worst_eye.corner != "tt":
+            eye_worst = (f"![Extracted eye at {worst_eye.corner}]({link}/eye_{worst_eye.corner}.png)\n\n"
+                         f"The eye at {worst_eye.corner}, the corner with the least eye height "
+                         f"({worst_eye.value:.4g} V), from the `eye` bench of {run_name}, extracted hs_outstage.")
+        else:
+            eye_worst = "tt is also the corner with the least eye height."
+
+        noise = tt["curves"]["noise_freq_hz"]
+        fields = {
+            "origin": (f"Generated by `make datasheet` from {run_name} (`{run}`, signoff {report['version']}, "
+                       f"verdict {report['verdict']}). Every input of that run has the same hash in this tree. "
+                       f"Do not edit this file."),
+            "corners": table(["corner", "process", "res, cap, hbt", "VCC (V)", "temperature (C)"],
+                             [[corner["name"], corner["process"],
+                               ", ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt")),
+                               f"{corner['vdd']:g}", f"{corner['temp']:g}"] for corner in configuration["corner"]]),
+            "results_intro": (f"Every figure below is from {run_name}. In that run {spoken(extracted)} "
+                              f"is simulated from its extracted layout, as the run's netlist of it shows, and "
+                              f"{spoken(schematic)} from their schematics with estimated wire loads. The "
+                              f"column \"from\" gives the source of each row. \"extracted hs_outstage\" means "
+                              f"the whole driver with that cell extracted. A dash marks a corner where the row "
+                              f"does not apply."),
+            "results_table": results_table,
+            "results_notes": "\n".join(f"- {note}" for note in results_notes),
+            "eye_tt_png": f"{link}/eye_tt.png",
+            "eye_tt_caption": (f"The eye at tt from the `eye` bench of {run_name}, extracted hs_outstage. The "
+                               f"crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase of "
+                               f"the height figure."),
+            "eye_worst": eye_worst,
+            "step_png": f"{link}/step_tt.png",
+            "step_caption": f"The step at tt from the `step` bench of {run_name}, extracted hs_outstage.",
+            "stress_table": table(
+                ["level", *corners],
+                [[level, *(f"{peaks[corner][index]:.3f}" for corner in corners)]
+                 for index, level in enumerate(LEVEL_NAMES)]
+                + [["model, worst level", *(f"{models[corner]['figures']['vce_peak_v']:.3f}" for corner in corners)]]),
+            "stress_png": f"{link}/vce_4v7.png",
+            "stress_caption": (f"Peak Vce in volts from the `eye` bench at 4.7 V of {run_name}, extracted "
+                               f"hs_outstage, against the limit of {vce_limit:g} V. The model's line is from the "
+                               f"model bench of the same run."),
+            "budget_table": corner_table(corners, models, [
+                ("ideal swing (V)", "ideal_swing_v", volts),
+                *((f"{label} loss (V)", name, volts) for name, label in LOSSES),
+                ("PRBS15 eye (V)", "eye_height_v", volts),
+                ("deterministic jitter (UI)", "dj_ui", general),
+            ]),
+            "budget_caption": f"From the model bench of {run_name} (model).",
+            "model_eye_png": f"{link}/model_eye15_tt.png",
+            "model_eye_caption": (f"The model's PRBS15 eye at tt, from the model bench of {run_name} (model). "
+                                  f"It is drawn from a subsample of the settled pattern's traces."),
+            "agreement_table": corner_table(corners, models, [
+                ("transistor PRBS7 eye (V)", "transistor_eye_v", volts),
+                ("model PRBS7 eye (V)", "model_prbs7_eye_v", volts),
+                ("difference (%)", "agreement_pct", general),
+                ("tail current (mA)", "tail_ma", general),
+                ("R' per side (ohm)", "r_out_ohm", general),
+                ("gain at 100 MHz (dB)", "gain_db", general),
+                ("k3", "k3", general),
+                ("k2", "k2", general),
+                ("poles of the fit", "fit_poles", general),
+                ("fit error (dB)", "fit_error_db", general),
+            ]),
+            "bode_png": f"{link}/bode_tt.png",
+            "bode_caption": (f"The differential response at tt from the model bench of {run_name}. The measured "
+                             f"curve is the whole driver with {', '.join(extracted)} extracted, and the fitted one "
+                             f"is the model's rational fit (model)."),
+            "noise_band": f"{noise[0] / 1e6:.3g} MHz to {noise[-1] / 1e9:.3g} GHz",
+            "jitter_table": corner_table(corners, models, [
+                ("output noise, rms (mV)", "noise_rms_mv", general),
+                ("random jitter estimate, rms (ps)", "rj_estimate_ps", general),
+            ]) + f"\n\nFrom the model bench of {run_name} (model, from `.noise` of the whole driver).",
+            "layout_png": layout_link,
+        }
+        text = Template(TEMPLATE.read_text()).substitute(fields)
+
+        if plots.exists():
+            shutil.rmtree(plots)
+        scratch.rename(plots)
+    finally:
+        if scratch.exists():
+            shutil.rmtree(scratch)
+    target.write_text(text)
+    return {name: (plots / name).stat().st_size for name in files}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hamstack.datasheet")
+    parser.add_argument("run", help="sign-off run folder, e.g. build/signoff/hamstack")
+    parser.add_argument("target", help="datasheet to write; its plots go to the folder of the same name")
+    parser.add_argument("--root", default=".", help="project tree that the run must be of")
+    args = parser.parse_args(argv)
+    try:
+        sizes = generate(args.run, args.target, args.root)
+    except MeasureError as error:
+        print(f"hamstack.datasheet: {error}", file=sys.stderr)
+        return 1
+    for name, size in sizes.items():
+        print(f"{name} = {size / 1e3:.1f} kB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
