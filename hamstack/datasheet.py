@@ -694,6 +694,7 @@ def generate(run, target, root):
 
         if plots.exists():
             shutil.rmtree(plots)
+        scratch.chmod(0o755)
         scratch.rename(plots)
     finally:
         if scratch.exists():

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 UI = 1 / 14e9
-VT_300K = 0.025852
 NODES = ("outp", "outn", "b3p", "b2p", "x2p", "x1p", "b3n", "b2n", "x2n", "x1n",
          "tail", "vx3", "vx2", "pdp", "pdn", "swp", "swn", "vcc")
 
