@@ -167,7 +167,9 @@ def positive(params, path):
 
 def array(params, path, length=None):
     values = lookup(params, path)
-    if not isinstance(values, list):
+    if isinstance(values, np.ndarray) and values.ndim == 1:
+        values = values.tolist()
+    if not isinstance(values, (list, tuple)):
         raise MeasureError(f"params: {path} is not a list")
     if not values:
         raise MeasureError(f"params: {path} is empty")
@@ -328,7 +330,7 @@ def rational_fit(freq, response, low_value, max_poles=MAX_POLES):
 
 # SHAPING FILTER
 def shaping_sections(fit, step=STEP):
-    """First-order-hold discretisation of H(s)/H(0), exact for a waveform that is linear between samples."""
+    """First-order-hold discretisation of the shape, exact for a waveform that is linear between samples."""
     # Poles and zeros are taken in units of the step, because companion matrices in rad/s overflow.
     zeros = fit.zeros * step
     poles = fit.poles * step
