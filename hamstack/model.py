@@ -512,10 +512,10 @@ def predriver_swing(levels):
 
 
 # STRESS
-def side_stress(levels, side, overshoot, on_current, keepalive, temp_c):
+def side_stress(levels, side, excursion, on_current, keepalive, temp_c):
     """Vce of the off side's three devices with its output at the peak of the waveform.
 
-    overshoot maps each state to the single-ended excursion beyond its settled level.
+    excursion maps each state to the single-ended overshoot beyond its settled level.
     """
     output = "out" + side
     top_base, middle_base = "b3" + side, "b2" + side
@@ -533,17 +533,17 @@ def side_stress(levels, side, overshoot, on_current, keepalive, temp_c):
     top_vbe = levels[on][top_base] - levels[on][top_emitter] - drop
     middle_vbe = levels[on][middle_base] - levels[on][middle_emitter] - drop
 
-    rise = overshoot[off]
+    rise = excursion[off]
     peak = levels[off][output] + rise
     top_node = levels[off][top_base] + k3 * rise - top_vbe
     middle_node = levels[off][middle_base] + k2 * rise - middle_vbe
     return Stress(side, peak - top_node, top_node - middle_node, middle_node - levels[off]["tail"], k3, k2)
 
 
-def worst_stress(levels, overshoot, on_current, keepalive, temp_c):
+def worst_stress(levels, excursion, on_current, keepalive, temp_c):
     if on_current <= keepalive:
         raise MeasureError("the on current must exceed the keep-alive current")
-    stresses = [side_stress(levels, side, overshoot, on_current, keepalive, temp_c) for side in SIDES]
+    stresses = [side_stress(levels, side, excursion, on_current, keepalive, temp_c) for side in SIDES]
     return max(stresses, key=lambda stress: stress.peak)
 
 
