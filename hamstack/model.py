@@ -253,6 +253,20 @@ def fit_errors(x, s, response, zeros):
                            np.degrees(np.angle(ratio)) / FIT_ERROR_DEG])
 
 
+def is_stable(x, zeros):
+    denominator = np.concatenate([[1.0], x[zeros + 1:-1]])
+    return bool(np.all(np.roots(denominator[::-1]).real < 0))
+
+
+def left_half_poles(x, zeros):
+    """Fit vector with its right-half-plane poles mirrored into the left half, |D(jw)| unchanged."""
+    denominator = np.concatenate([[1.0], x[zeros + 1:-1]])
+    roots = np.roots(denominator[::-1])
+    roots = np.where(roots.real > 0, -roots.conj(), roots)
+    flipped = np.real(np.poly(roots))[::-1]
+    return np.concatenate([x[:zeros + 1], flipped[1:] / flipped[0], x[-1:]])
+
+
 def fit_order(s, response, poles, zeros, delay_limit):
     """Linear fits over a grid of delays, then a least-squares refinement from the best few."""
     def start(delay):
@@ -263,14 +277,21 @@ def fit_order(s, response, poles, zeros, delay_limit):
     def worst(x):
         return np.abs(fit_errors(x, s, response, zeros)).max()
 
+    def refine(x):
+        return least_squares(fit_errors, x, bounds=(lower, np.inf), args=(s, response, zeros)).x
+
     # The error is sharply multimodal in the delay, so a scalar search misses its minimum.
     starts = [start(delay) for delay in np.linspace(0.0, delay_limit, DELAY_STEPS)]
     starts.sort(key=worst)
     lower = np.full(poles + zeros + 2, -np.inf)
     lower[-1] = 0.0
-    refined = [least_squares(fit_errors, x, bounds=(lower, np.inf), args=(s, response, zeros)).x
-               for x in starts[:REFINED_STARTS]]
-    return min(refined, key=worst)
+    refined = [refine(x) for x in starts[:REFINED_STARTS]]
+
+    # A fit can trade excess phase for poles in the right half-plane. Mirrored into the
+    # left half and refined again, they give a stable fit with the same magnitude.
+    refined += [refine(left_half_poles(x, zeros)) for x in refined if not is_stable(x, zeros)]
+    stable = [x for x in refined if is_stable(x, zeros)]
+    return min(stable or refined, key=worst)
 
 
 def rational_fit(freq, response, low_value, max_poles=MAX_POLES):
@@ -289,8 +310,7 @@ def rational_fit(freq, response, low_value, max_poles=MAX_POLES):
     for poles in range(1, max_poles + 1):
         for zeros in range(poles):
             x = fit_order(s, response, poles, zeros, delay_limit)
-            denominator = np.concatenate([[1.0], x[zeros + 1:-1]])
-            stable = np.all(np.roots(denominator[::-1]).real < 0)
+            stable = is_stable(x, zeros)
             error = np.abs(fit_errors(x, s, response, zeros)).max()
             if stable and x[0] != 0 and (best is None or error < best[0]):
                 best = (error, x, zeros)

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from hamstack import MeasureError
-from hamstack.model import (STEP, STEPS_PER_UI, Fit, evaluate, limited, loss_split, mismatch_loss, overshoot,
-                            pattern_jitter, prbs15, prbs15_run, rational_fit, read_params, shaped,
+from hamstack.model import (STEP, STEPS_PER_UI, Fit, evaluate, is_stable, left_half_poles, limited, loss_split,
+                            mismatch_loss, overshoot, pattern_jitter, prbs15, prbs15_run, rational_fit, read_params, shaped,
                             shaping_sections, side_stress, supply_loss, thermal_voltage, worst_stress)
 from hamstack.stimulus import DIFF_LEVEL, RAMP, UI
 
@@ -254,6 +254,21 @@ def test_self_heating_pair_is_fitted_and_left_out_of_the_shape():
     assert np.allclose(np.sort(fit.poles.real), [-40 * GHZ, -12 * GHZ], rtol=0.01)
     assert np.allclose(fit.shape(FREQ), fast, atol=0.005)
     assert np.allclose(fit.response(FREQ), measured, rtol=0.01)
+
+
+def test_mirrored_poles_keep_the_magnitude_and_become_stable():
+    # (1 + 0.5 s) over (1 - 0.8 s)(1 + 0.3 s + 0.5 s^2): one real pole in the right half-plane
+    denominator = np.polynomial.polynomial.polymul([1.0, -0.8], [1.0, 0.3, 0.5])
+    x = np.concatenate([[1.0, 0.5], denominator[1:], [0.0]])
+    assert not is_stable(x, 1)
+
+    flipped = left_half_poles(x, 1)
+    assert is_stable(flipped, 1)
+    s = 1j * np.linspace(0.0, 5.0, 51)
+    before = np.abs(np.polynomial.polynomial.polyval(s, denominator))
+    after = np.abs(np.polynomial.polynomial.polyval(s, np.concatenate([[1.0], flipped[2:-1]])))
+    assert after == pytest.approx(before, rel=1e-9)
+    assert np.sort(np.roots(np.concatenate([[1.0], flipped[2:-1]])[::-1]).real) == pytest.approx([-1.25, -0.3, -0.3])
 
 
 def test_fit_refuses_an_unpaired_slow_pole():

@@ -99,10 +99,21 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Fix: RV lengthened from 11.0 to 11.8 um and RS from 21.0 to 22.53 um, which keeps their ratio and the slope of 0.24 V/V. Vt rose by 21 to 32 mV over the corners. VTREP rose by only 15 mV at slow_hot, because a higher VTREP pushes more current through RK into QR2, which runs at the pair's density. The switching pair then lost three times as much off-state Vce as each cascode, and the spread at slow_hot grew from 0.093 to 0.104 V. RK lengthened from 3.252 to 3.45 um keeps QR2 at its current, and VTREP follows Vt within 3 mV at every locked corner.
 - After: one `signoff run crossings/crossings.toml --only spec` met every row that it measures at the locked corners and the crossings. The model's rows are not built yet. The least TAIL was 0.440 V (slow_bcs_hot_4v3), the least on-state Vce 0.517 V (slow_hot, from 0.525 V), the worst peak at 4.7 V 1.439 V on QF0 (slow_bcs_hot_4v3), and the worst spread 0.108 V (fast_wcs_hot_4v7, 0.106 V before the change). The eye at slow_bcs_hot_4v3 stayed at 2.889 V. The least Vce of QF0 is now 0.486 V, at fast_wcs_cold_4v3.
 
-## Top cascode below 0.5 V at the fast, wcs-passive crossings (hs_outstage, open)
+## Top cascode below 0.5 V at the fast, wcs-passive crossings (hs_outstage, out of reach)
 - Seen: at ff transistors with wcs passives and 4.3 V, the top cascode's least on-state Vce over the settled patterns was 0.42 V at -20 C and 0.45 V at 85 C. The figures were read from the `eye` runs of `make crossings`, and then recorded as the row `stack_on_state`. At the locked corners the top cascode is lowest at slow_cold, 0.503 V, and the switching pair at slow_hot, 0.520 V.
 - Cause: wcs loads give the largest swing, and at 4.3 V that leaves about 1.5 V of on-state headroom for the three devices. The ratios k3 = 0.53 and k2 = 0.21 were trimmed to favour the switching pair at slow_hot, so the top cascode takes the shortfall.
-- Not mended yet. Moving headroom to the top cascode takes the pair below 0.5 V at slow_hot, so the swing would have to follow the load resistance. The case stands in `signoff/pending` with its figure.
+- Cause, found later: at ff the chain below VPD loses more than the bias string gives back. In operating points of the whole driver at zero input, the string's Nx=10 diodes, at about 0.12 mA a unit, lost 13 mV each from slow_hot to fast_hot, while QF0, the level shifter's followers and the switching pair, at about 1 mA a unit, lost 31 to 34 mV each. TAIL therefore sits 75 to 94 mV higher at the ff crossings than at the ss ones (0.562 V at fast_wcs_cold_4v3 against 0.487 V at slow_cold), and the top cascode takes 0.47 of that through its divider.
+- Four mends were tried on a scratch copy of hs_bias, each checked with `signoff sim crossings/crossings.toml eye --corner fast_wcs_hot_4v3,fast_wcs_cold_4v3,slow_bcs_hot_4v3,slow_hot,slow_cold --samples 0` (figures for the top cascode at fast_wcs_cold_4v3 and fast_wcs_hot_4v3):
+  - The string diodes D1 to D3 at Nx=1, so they run at the devices' density, with RV shortened to 7.74 um to bring Vt back. The ss to ff shift of TAIL fell from 60 to 45 mV at 85 C. Top cascode 0.435 and 0.458 V.
+  - As above with RV at 7.2 um, which spends the TAIL margin that the first change freed (tail_headroom 0.431 V at slow_cold). Top cascode 0.442 and 0.464 V.
+  - As above with VX3 lowered (RXT from 4.685 to 2.33 um) and VX2 lowered (RMT from 6.312 to 5.96 um), which moves on-state headroom from the two lower levels to the top. Top cascode 0.478 and 0.497 V, with the pair at 0.513 V at slow_hot and every other row met at those five corners. This is the best figure.
+  - As above, further (RXT 1.5 um, RMT 5.6 um). Top cascode 0.490 and 0.509 V, but the pair fell to 0.497 V at slow_hot and the peak at 4.7 V rose to 1.455 V.
+- Result: at 4.3 V with wcs loads the on-state Vce of the three levels sum to 1.50 to 1.55 V, so 0.5 V on each leaves nothing for the spread of the ratios over process. None of the mends was kept, because each narrows the locked corners' margins without closing the crossing. The case needs a swing that follows the load resistance, which a fixed reference current at ISW cannot give. It stands in `signoff/pending` as out of reach after these attempts, with the product's figure (0.42 V) and the best attempt's (0.478 V).
+
+## Eye model above the ideal swing (model)
+- Seen: the first cut of the model gave a PRBS7 eye of 4.00 V at tt, above the ideal swing of 3.55 V, so the agreement with the transistors was 20.6 % and the bandwidth loss came out negative.
+- Cause: the driver's small-signal response rises by 1.5 dB from 10 MHz to 400 MHz. The model's rational fit caught it as a zero at 27 MHz and a pole at 33 MHz, and normalising the fit at DC put that rise into every bit. The rise is the transistors' self-heating. A copy of the ac deck with self-heating turned off on every npn13G2 gave a flat response down to 10 MHz. A switched pair at 14 Gb/s does not follow it.
+- Fix: pole and zero pairs below 100 MHz are fitted and then dropped from the shaping filter, and the small-signal gain is read at 100 MHz, above them. The fit fails if a pole or zero below 100 MHz has no partner. The agreement at tt became 0.44 %.
 
 ## Testbench failures
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
