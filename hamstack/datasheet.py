@@ -50,6 +50,7 @@ MODEL_CURVES = {
     "noise_freq_hz": None, "noise_v_per_rthz": "noise_freq_hz",
 }
 NOISE_BAND = (10e6, 50e9)
+NOISE_STEP = 10 ** (1 / 50)  # the bench's grid, 50 points a decade
 BAND_TOLERANCE = 0.01
 BUDGET_TOLERANCE = 1e-9  # V
 LOSSES = (("bandwidth_loss_v", "bandwidth"), ("isi_loss_v", "ISI"), ("mismatch_loss_v", "mismatch"),
@@ -440,9 +441,10 @@ def read_model(run, corner):
     losses = sum(figures[name] for name, _ in LOSSES)
     if abs(figures["ideal_swing_v"] - losses - figures["eye_height_v"]) > BUDGET_TOLERANCE:
         raise DatasheetError(f"{path}: the losses do not sum to the ideal swing less the eye")
+    # .noise ends on the last point of its grid below the stop, up to one step short
     frequency = curves["noise_freq_hz"]
-    for edge, wanted in zip((frequency[0], frequency[-1]), NOISE_BAND):
-        if abs(edge / wanted - 1) > BAND_TOLERANCE:
+    for edge, wanted, short in zip((frequency[0], frequency[-1]), NOISE_BAND, (1.0, NOISE_STEP)):
+        if not wanted / short * (1 - BAND_TOLERANCE) <= edge <= wanted * (1 + BAND_TOLERANCE):
             raise DatasheetError(f"{path}: the noise curve spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
                                  f"not {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz")
     return model
@@ -666,7 +668,7 @@ def generate(run, target, root):
             "budget_caption": f"From the model bench of {run_name} (model).",
             "model_eye_png": f"{link}/model_eye15_tt.png",
             "model_eye_caption": (f"The model's PRBS15 eye at tt, from the model bench of {run_name} (model). "
-                                  f"It is drawn from a subsample of the settled pattern's traces."),
+                                  f"It is drawn from a subsample of the settled pattern's traces, with the sampling phase of its height at 1 UI."),
             "agreement_table": corner_table(corners, models, [
                 ("transistor PRBS7 eye (V)", "transistor_eye_v", volts),
                 ("model PRBS7 eye (V)", "model_prbs7_eye_v", volts),

@@ -233,6 +233,16 @@ def test_faulty_model_json_fails(generated, edit, message):
         read_model(run, "tt")
 
 
+def test_noise_curve_one_grid_step_short_reads(generated):
+    run = copy_models(generated)
+    path = run / "spec" / "model" / "tt" / "model.json"
+    model = json.loads(path.read_text())
+    frequency = model["curves"]["noise_freq_hz"]
+    frequency[-1] = 50e9 / 10 ** (1 / 50)
+    path.write_text(json.dumps(model))
+    read_model(run, "tt")
+
+
 def test_model_row_from_another_run_fails(generated):
     run = copy_models(generated)
     models = {"tt": read_model(run, "tt")}

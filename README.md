@@ -8,6 +8,9 @@ the switching pair, and compensated dividers drive their bases with a share of t
 so each device carries about a third of the 1.77 V single-ended swing (3.5 Vpp differential) and
 none sees more than 1.5 V from collector to emitter.
 
+The datasheet, `doc/datasheet.md`, gives the results at every corner, the eye budget, the
+random-jitter estimate and the main curves. `make datasheet` writes it from the last sign-off run.
+
 ## Block diagram
 
 ```
@@ -73,12 +76,14 @@ With 1 nF per side the coupling time constant is 100 ns. A run of 31 identical b
 
 The driver is simulated with hs_outstage extracted from its layout and the other four leaves
 as schematics with estimated wire loads. Every figure in the first table is from one
-`signoff run signoff/hamstack.toml` of commit 83521fd (its `spec/table.md`), at the five
-corners tt, slow_cold, slow_hot, fast_hot and fast_cold. The worst figure of each row is given
-with the corner where it occurred. A row marked "at 4.7 V" reruns every corner at that supply,
-and the mismatch row takes 10 seeded samples at tt. The model's rows wait for the model, which
-is not built yet. The last six rows are the project's own, from the design review
-(`doc/design_review.rst`) and the level plan.
+`signoff run signoff/hamstack.toml` of commit 1b58e14 (its `spec/table.md`), at the five
+corners tt, slow_cold, slow_hot, fast_hot and fast_cold, and that run's verdict was SIGNOFF PASS.
+The worst figure of each row is given with the corner where it occurred. A row marked "at 4.7 V"
+reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt. The
+model's rows come from the model bench (see Eye model below), whose own simulations use the same
+netlists. The last seven rows are the project's own, from the design review
+(`doc/design_review.rst`), the level plan and the eye budget. The datasheet gives every row at
+every corner.
 
 signoff's table prints "met on the schematic" for these rows, because four of the five leaves
 are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
@@ -95,19 +100,20 @@ and the run's inputs (`build/layout/hs_outstage.gds`) show.
 | supply power while transmitting PRBS7 | at most 600 mW | 343.38 mW | tt | met, extracted stage |
 | bit errors of PRBS7 at 14 Gb/s, sampled at the eye centre | at most 0 | 0 | every corner | met, extracted stage |
 | peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.24767 % | slow_cold | met, extracted stage |
-| eye height of the model against the transistors | at most 10 % | not measured | - | not measured |
+| eye height of the model against the transistors | at most 10 % | 0.408 % | tt | met, model |
 | differential eye height at typical | at least 3.2 V | 3.3211 V | tt | met, extracted stage (stretch) |
-| deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | not measured | - | not measured (stretch) |
+| deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | 0.0076 UI | slow_hot | met, model (stretch) |
 | differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0034664 mV | fast_cold | met, extracted stage |
 | least on-state Vce of the switching pair | at least 0.5 V | 0.51957 V | slow_hot | met, extracted stage |
 | least on-state Vce of any of the three stacked levels | at least 0.5 V | 0.50299 V | slow_cold | met, extracted stage |
 | least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.46937 V | slow_hot | met, extracted stage |
 | tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.5154 % | slow_hot | met, hs_tail schematic |
 | worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 2.375 ns | slow_cold | met, hs_bias schematic |
+| eye height of the model, PRBS15 at 14 Gb/s less its mismatch and supply terms | at least 2.8 V | 3.0111 V | fast_hot | met, model |
 
 The drawn stage's own configuration, `signoff/hs_outstage.toml`, holds the stage alone to the
 specification's stress limit. Its figures are from one `signoff run signoff/hs_outstage.toml`
-of commit 83521fd. The stage bench prints its stress figure only when the driver transmits
+of commit 1b58e14. The stage bench prints its stress figure only when the driver transmits
 the pattern with no bit error, so that a stack that does not switch cannot pass.
 
 | row | limit | worst figure | at | status |
@@ -116,10 +122,18 @@ the pattern with no bit error, so that a stack that does not switch cannot pass.
 | DRC, the kit's KLayout deck | no violation | none | - | met |
 | LVS against `cells/hs_outstage.sch` | match | 38 devices and 10 ports match | - | met |
 
-Both planted faults are caught in those runs. `follower_nx_default` leaves the level
-shifter's followers at the symbol's default Nx=1 and fails the bandwidth row (6.16 GHz at
-slow_hot in the `signoff/hamstack.toml` run above). `load_head_open` leaves out the Via2 row at the output head of one load segment a
-side and fails LVS.
+Every planted fault is caught in those runs.
+
+| fault | slip | caught by |
+|---|---|---|
+| `follower_nx_default` | the level shifter's followers left at the symbol's default Nx=1 | bandwidth, 6.16 GHz at slow_hot |
+| `tail_reference_wide_eye` | the tail mirror's reference device pasted from its cascode at 120 um, so the tail falls to about 24 mA | eye height, 1.916 V at fast_cold |
+| `tail_reference_wide_model` | the same slip, judged by the model's own row | the model's eye, 1.872 V at fast_cold |
+| `load_head_open` | the Via2 row at the output head of one load segment a side left out | LVS |
+
+The tail slip is planted twice so that the model is seen to move with the circuit. The model
+takes the tail current from its own simulation of hs_tail, so its eye falls with the
+transistors' eye.
 
 ![Eye at tt](doc/eye_tt.png)
 
@@ -133,15 +147,85 @@ The specification's ranges allow ten corners that no locked corner covers: slow 
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
 includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
 corners with `--only spec` and records the table in `doc/crossings.md`, failures too. CI does
-not run it. The record in `doc/crossings.md` is of commit 2fbbd20, whose circuits are those
-of 83521fd. Every row held at all fifteen corners except the model's agreement, which waits
-for the model, and `stack_on_state`. The top cascode's on-state Vce (row `stack_on_state`) fell to 0.42 V at
-fast_wcs_cold_4v3 and 0.45 V at fast_wcs_hot_4v3 against 0.5 V, because the wcs loads give the
-largest swing at 4.3 V. That case is open in `signoff/pending` and `doc/failures.md`. The
-other tight figures were at slow_bcs_hot_4v3 (ss transistors, bcs passives, 85 C): an eye of
-2.8588 V, TAIL at 0.4396 V, and 1.4385 V on the VPD follower at 4.7 V. The largest spread was
-0.11546 V at fast_wcs_hot_4v7. Before the fix noted in `doc/failures.md` the slow_bcs_hot_4v3
-crossing put TAIL at 0.419 V.
+not run it. The record in `doc/crossings.md` is of commit 1b58e14. Every row held at all
+fifteen corners except two, which stand in `signoff/pending` as out of reach after recorded
+attempts (`doc/failures.md`):
+
+- `stack_on_state`: the top cascode's on-state Vce fell to 0.42 V at fast_wcs_cold_4v3 and
+  0.45 V at fast_wcs_hot_4v3 against 0.5 V, because the wcs loads give the largest swing at
+  4.3 V. Four bias changes moved on-state headroom to the top cascode. The best reached 0.478 V
+  with every other row held at the five corners that it was run at, and the next took the switching pair below 0.5 V at slow_hot.
+- `model_eye`: the model's budgeted PRBS15 eye was 2.751 V at slow_bcs_hot_4v3 and 2.752 V at
+  slow_bcs_hot_4v7 against 2.8 V, where the bcs loads give the least swing and the mismatch
+  term is largest (0.088 V). The transistor eye there is 2.859 V. A tail current 2 % higher
+  closed it, but took the top cascode below 0.5 V at slow_cold.
+
+Both cases come from the swing following the load resistance, since ISW is a fixed current.
+The other tight figures were at slow_bcs_hot_4v3 (ss transistors, bcs passives, 85 C): TAIL
+at 0.4396 V and 1.4385 V on the VPD follower at 4.7 V. The largest spread was 0.11546 V at
+fast_wcs_hot_4v7. Before the fix noted in `doc/failures.md` the slow_bcs_hot_4v3 crossing put
+TAIL at 0.419 V.
+
+## Eye model
+
+The eye model, `hamstack/model.py`, builds the eye from figures that its own command bench,
+`model` (`hamstack/modelbench.py` with the decks in `benches/model/`), simulates at each corner
+on the same netlists as the other benches, hs_outstage extracted. The bench shares no result
+with the other benches, so it runs the whole driver's PRBS7 eye again to compare with.
+
+| quantity | taken from |
+|---|---|
+| tail current I | hs_tail alone, TAIL held at its level in the static operating point |
+| output resistance R' | operating points with 100 uA into and out of each output |
+| keep-alive current | hs_outstage alone with its bias pins held and both inputs off |
+| gain G | differential .ac of the whole driver at 100 MHz, at the balanced point |
+| poles and zeros | a rational fit of that .ac response, 10 MHz to 50 GHz |
+| k3, k2 and the levels | operating points with the input held at either bit level, at the corner's supply and at 4.3 V and 4.7 V |
+| mismatch | the same operating points for seeds 1 to 8, with the PDK's mismatch sections |
+| output noise | .noise of the differential output at the balanced point |
+
+The single-ended amplitude is A = I R'. A limiter, A tanh(G x / A), switches the source EMF x,
+which has the testbenches' 20 ps edges, and the fitted poles and zeros shape the result. The fit
+has at most six poles and must hold 0.5 dB and 5 degrees over the band. Its pure delay is
+dropped, and so are its pole-zero pairs below 100 MHz, which are the transistors' self-heating
+at the balanced point (`doc/failures.md`). The model runs PRBS7 as the eye bench does, and
+PRBS15 (x^15 + x^14 + 1) for its own figures.
+
+The PRBS15 eye is split into four losses that sum with it to the ideal swing 2 A:
+
+- bandwidth: 2 A less twice the limiter's output times the pulse response at the sampling phase;
+- ISI: the rest of the PRBS15 eye's closure at that phase, from the pulse response's tails;
+- mismatch: three sigma of the static swing over the eight seeds, plus the swing lost to three
+  sigma of the pre-driver's output offset at the switching pair;
+- supply: the static swing at the corner's supply less the least swing over 4.3 to 4.7 V.
+
+`eye_height_v` is 2 A less the four losses, so it budgets mismatch and supply on top of the
+simulated pattern. Deterministic jitter is the peak-to-peak spread of the PRBS15 crossings. The
+random-jitter estimate divides the rms output noise by the mean slope at the crossings. Stress
+at 4.7 V follows from the off side's peak level, k3, k2 and the off devices' Vbe at the
+keep-alive current.
+
+The figures below are from the model bench of the same run (commit 1b58e14).
+
+| figure | tt | slow_cold | slow_hot | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| transistor PRBS7 eye (V) | 3.321 | 3.547 | 3.489 | 3.051 | 3.084 |
+| model PRBS7 eye (V) | 3.308 | 3.523 | 3.452 | 3.055 | 3.075 |
+| agreement (%) | 0.41 | 0.67 | 1.05 | 0.13 | 0.31 |
+| ideal swing 2 A (V) | 3.550 | 3.865 | 3.914 | 3.242 | 3.195 |
+| bandwidth loss (V) | 0.132 | 0.182 | 0.265 | 0.109 | 0.062 |
+| ISI loss (V) | 0.111 | 0.160 | 0.197 | 0.077 | 0.058 |
+| mismatch loss (V) | 0.048 | 0.057 | 0.054 | 0.045 | 0.049 |
+| supply loss (V) | 0.005 | 0.000 | 0.000 | 0.000 | 0.007 |
+| model PRBS15 eye, budgeted (V) | 3.254 | 3.466 | 3.399 | 3.011 | 3.019 |
+| deterministic jitter (UI) | 0.0037 | 0.0059 | 0.0076 | 0.0023 | 0.0017 |
+| random jitter, estimate (ps rms) | 0.039 | 0.037 | 0.040 | 0.039 | 0.036 |
+| peak Vce at 4.7 V, model (V) | 1.355 | 1.384 | 1.383 | 1.325 | 1.331 |
+
+The source in these runs has identical edges and no jitter of its own, so the deterministic
+jitter is the driver's own ISI. The random-jitter figure is an estimate from `.noise` at the
+balanced operating point. It leaves out the noise of the switching transients, which ngspice
+cannot simulate, and flicker noise below 10 MHz.
 
 ## Layout
 
@@ -186,6 +270,10 @@ The driver runs at typical with
 and the tests of the measurement code run with
 
     make test
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last
+`signoff run signoff/hamstack.toml`. It fails unless every input of that run still has the hash
+that the run recorded, and it names the commit that it was run from.
 
 `make signoff` runs the whole sign-off of both configurations, `signoff/hamstack.toml` (the
 whole driver, every bench at every corner) and `signoff/hs_outstage.toml` (the drawn stage's

@@ -110,6 +110,15 @@ Each entry is a failure met while designing, with its cause and the fix. The run
   - As above, further (RXT 1.5 um, RMT 5.6 um). Top cascode 0.490 and 0.509 V, but the pair fell to 0.497 V at slow_hot and the peak at 4.7 V rose to 1.455 V.
 - Result: at 4.3 V with wcs loads the on-state Vce of the three levels sum to 1.50 to 1.55 V, so 0.5 V on each leaves nothing for the spread of the ratios over process. None of the mends was kept, because each narrows the locked corners' margins without closing the crossing. The case needs a swing that follows the load resistance, which a fixed reference current at ISW cannot give. It stands in `signoff/pending` as out of reach after these attempts, with the product's figure (0.42 V) and the best attempt's (0.478 V).
 
+## Model's eye below 2.8 V at the slow, bcs-passive hot crossings (out of reach)
+- Seen: `make crossings` (commit 1b58e14) gave the model's budgeted PRBS15 eye as 2.751 V at slow_bcs_hot_4v3 and 2.752 V at slow_bcs_hot_4v7 against 2.8 V. The transistor PRBS7 eye there is 2.859 and 2.864 V, and the model's own PRBS7 eye agrees within 0.8 %. Every locked corner holds at 3.011 V or more.
+- Cause: bcs loads give the least swing (ideal swing 3.21 V at slow_bcs_hot_4v3), ss transistors at 85 C the slowest edges (0.26 V of bandwidth loss and 0.11 V of ISI), and the mismatch term, three sigma of the swing over eight seeds, is 0.088 V there against 0.045 to 0.057 V at the locked corners.
+- Three mends were tried on a scratch copy, each checked with `signoff sim crossings/crossings.toml model eye` (and `ac step` for the first) at the crossing and the corners that bound it:
+  - The pre-driver's degeneration capacitor C1 from 18 to 21 um square (0.49 to 0.66 pF). The model's eye rose to 2.807 V, but the transistor eye moved by 3 mV only (2.862 V), so the gain was in the model's small-signal bandwidth and ISI terms and not in the driver. Not kept, because it would meet the row without a better driver.
+  - The tail current 2 % higher (MR at 78.4 um). The model's eye reached 2.8005 V and the transistor eye 2.912 V, but the top cascode fell to 0.488 V at slow_cold, a locked corner, and the pair to 0.505 V at slow_hot.
+  - The tail 3 % higher together with the third bias mend of the top-cascode case above (headroom moved to the top cascode). The model's eye was 2.825 V, but the pair fell to 0.492 V at slow_hot and TAIL to 0.4286 V at slow_cold.
+- Result: the swing that the bcs crossings need is the swing that the wcs corners cannot hold, the same trade as the top cascode's case. It stands in `signoff/pending` as out of reach, with its figure.
+
 ## Eye model above the ideal swing (model)
 - Seen: the first cut of the model gave a PRBS7 eye of 4.00 V at tt, above the ideal swing of 3.55 V, so the agreement with the transistors was 20.6 % and the bandwidth loss came out negative.
 - Cause: the driver's small-signal response rises by 1.5 dB from 10 MHz to 400 MHz. The model's rational fit caught it as a zero at 27 MHz and a pole at 33 MHz, and normalising the fit at DC put that rise into every bit. The rise is the transistors' self-heating. A copy of the ac deck with self-heating turned off on every npn13G2 gave a flat response down to 10 MHz. A switched pair at 14 Gb/s does not follow it.
