@@ -83,7 +83,8 @@ reruns every corner at that supply, and the mismatch row takes 10 seeded samples
 model's rows come from the model bench (see Eye model below), whose own simulations use the same
 netlists. The last seven rows are the project's own, from the design review
 (`doc/design_review.rst`), the level plan and the eye budget. The datasheet gives every row at
-every corner.
+every corner. It was generated from this run at commit 4380be1, whose inputs to the run are
+those of 1b58e14, so it names the run by that commit.
 
 signoff's table prints "met on the schematic" for these rows, because four of the five leaves
 are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
