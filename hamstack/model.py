@@ -204,6 +204,8 @@ def supply_swings(params):
         except ValueError:
             raise MeasureError(f"params: supply_swing_v key {key!r} is not a supply voltage") from None
         table[supply] = finite(swings[key], f"supply_swing_v[{key!r}]")
+        if table[supply] <= 0:
+            raise MeasureError(f"params: supply_swing_v[{key!r}] = {table[supply]:g}, so the stage did not switch")
     return table
 
 
@@ -590,6 +592,10 @@ def evaluate(params):
     noise_freq = frequencies(params, "noise.freq_hz")
     noise_density = array(params, "noise.output_v_per_rthz", len(noise_freq))
     transistor_eye = positive(params, "transistor_prbs7.eye_v")
+    if number(params, "transistor_prbs7.bit_errors") != 0:
+        raise MeasureError("params: the transistors' PRBS7 run has bit errors, so its eye is no reference")
+    if np.any(seed_swings <= 0):
+        raise MeasureError("params: a mismatch seed's static swing is not positive, so the stage did not switch")
     supply = supply_loss(swings, vdd)
 
     if not freq[0] <= GAIN_FREQUENCY <= freq[-1]:

@@ -462,6 +462,18 @@ def test_inconsistent_inputs_raise():
         evaluate(replaced(params, "ac.freq_hz", FREQ[::-1].tolist()))
 
 
+def test_a_stage_that_did_not_switch_raises():
+    params = chain_params()
+    with pytest.raises(MeasureError, match="has bit errors"):
+        evaluate(replaced(params, "transistor_prbs7.bit_errors", 3))
+    with pytest.raises(MeasureError, match="did not switch"):
+        evaluate(replaced(params, "supply_swing_v", {"4.3": -3.49, "4.5": 3.5, "4.7": 3.51}))
+    swings = list(params["mismatch"]["swing_v"])
+    swings[-1] = -swings[-1]
+    with pytest.raises(MeasureError, match="did not switch"):
+        evaluate(replaced(params, "mismatch.swing_v", swings))
+
+
 def test_garbled_params_file_raises(tmp_path):
     garbled = tmp_path / "params.json"
     garbled.write_text('{"gain": 10.3, "ac": {"freq_hz": [1e7,')
