@@ -8,6 +8,7 @@ from pathlib import Path
 from hamstack import MeasureError
 
 NPN_MODEL = "npn13g2"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GLOBAL_NODES = {"0", "gnd"}
 KIT_LEAVES = {
     "npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t",
@@ -30,6 +31,16 @@ class Device:
     emitter: str
     substrate: str
     nx: str
+
+
+@dataclass(frozen=True)
+class MosDevice:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
 
 
 @dataclass
@@ -162,9 +173,12 @@ def split_instance(origin, tokens):
     return positional[:-1], positional[-1], parameters
 
 
-def npn_devices(netlist):
-    """Every npn13G2 of the flattened deck, in netlist order, named and wired as ngspice names them."""
-    devices = []
+def kit_instances(netlist):
+    """Every kit device of the flattened deck, in netlist order, named and wired as ngspice names them.
+
+    Yields (origin, name, model, nodes, parameters).
+    """
+    found = []
 
     def visit(lines, prefix, node_map, depth):
         if depth > MAX_DEPTH:
@@ -177,20 +191,42 @@ def npn_devices(netlist):
             mapped = [node_map.get(node, node if node in netlist.global_nodes or not prefix else f"{prefix}.{node}")
                       for node in nodes]
 
-            if model == NPN_MODEL:
-                if len(mapped) != 4:
-                    raise NetlistError(f"{origin}: {tokens[0]} has {len(mapped)} nodes, npn13G2 takes C B E S")
-                devices.append(Device(name, *mapped, parameters.get("nx", "1")))
-            elif model in netlist.subcircuits:
+            if model in netlist.subcircuits:
                 subcircuit = netlist.subcircuits[model]
                 if len(mapped) != len(subcircuit.ports):
                     raise NetlistError(f"{origin}: {tokens[0]} has {len(mapped)} nodes, "
                                        f"{model} has {len(subcircuit.ports)} ports")
                 visit(subcircuit.lines, name, dict(zip(subcircuit.ports, mapped)), depth + 1)
-            elif model not in KIT_LEAVES:
+            elif model in KIT_LEAVES:
+                found.append((origin, name, model, mapped, parameters))
+            else:
                 raise NetlistError(f"{origin}: {tokens[0]} uses {model}, which is neither defined nor a kit device")
 
     visit(netlist.top, "", {}, 0)
+    return found
+
+
+def npn_devices(netlist):
+    """Every npn13G2 of the flattened deck, in netlist order."""
+    devices = []
+    for origin, name, model, nodes, parameters in kit_instances(netlist):
+        if model == NPN_MODEL:
+            if len(nodes) != 4:
+                raise NetlistError(f"{origin}: {name.rpartition('.')[2]} has {len(nodes)} nodes, "
+                                   f"npn13G2 takes C B E S")
+            devices.append(Device(name, *nodes, parameters.get("nx", "1")))
+    return devices
+
+
+def mos_devices(netlist):
+    """Every sg13_lv and sg13_hv MOS device of the flattened deck, in netlist order."""
+    devices = []
+    for origin, name, model, nodes, _ in kit_instances(netlist):
+        if model in MOS_MODELS:
+            if len(nodes) != 4:
+                raise NetlistError(f"{origin}: {name.rpartition('.')[2]} has {len(nodes)} nodes, "
+                                   f"{model} takes D G S B")
+            devices.append(MosDevice(name, model, *nodes))
     return devices
 
 
@@ -198,18 +234,26 @@ def read_devices(deck):
     return npn_devices(read_netlist(deck))
 
 
+def read_mos_devices(deck):
+    return mos_devices(read_netlist(deck))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hamstack.netlist",
-                                     description="List every npn13G2 of a deck with its collector and emitter node.")
+                                     description="List every npn13G2 and MOS device of a deck with its nodes.")
     parser.add_argument("deck", type=Path)
     args = parser.parse_args(argv)
     try:
-        devices = read_devices(args.deck)
+        netlist = read_netlist(args.deck)
+        devices = npn_devices(netlist)
+        mos = mos_devices(netlist)
     except MeasureError as error:
         print(f"hamstack.netlist: {error}", file=sys.stderr)
         return 1
     for device in devices:
         print(f"{device.name} {device.collector} {device.emitter} nx={device.nx}")
+    for device in mos:
+        print(f"{device.name} {device.model} d={device.drain} g={device.gate} s={device.source} b={device.bulk}")
     return 0
 
 

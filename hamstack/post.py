@@ -6,11 +6,11 @@ from pathlib import Path
 
 from hamstack import MeasureError
 from hamstack.eye import input_levels, measure_eye
-from hamstack.netlist import read_devices
+from hamstack.netlist import read_devices, read_mos_devices
 from hamstack.power import pin_current, supply_power
 from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
-from hamstack.stress import (check_stacks, parse_stack, stack_on_minimum, stack_peak, tail_minimum,
+from hamstack.stress import (check_stacks, mos_stress, parse_stack, stack_on_minimum, stack_peak, tail_minimum,
                              vce_on_minimum, vce_peak, vce_spread)
 from hamstack.waves import read_table
 
@@ -82,6 +82,25 @@ def eye_figures(args):
     ]
     if peak.parallel:
         notes.insert(1, ("vce_peak_parallel", " ".join(peak.parallel)))
+
+    mos_figures, mos_notes = mos_stress_figures(folder)
+    return figures + mos_figures, notes + mos_notes
+
+
+def mos_stress_figures(folder):
+    worst = mos_stress(read_table(folder / "mos.txt"), read_mos_devices(folder / "run.sp"))
+    figures = [
+        ("mos_stress_pct", 100 * worst.share),
+        ("mos_stress_v", worst.value),
+        ("mos_stress_time_ns", worst.time * 1e9),
+    ]
+    notes = [
+        ("mos_stress_device", f"{worst.device} {worst.model}"),
+        ("mos_stress_pair", f"{worst.pair} {' '.join(worst.nodes)} {worst.value:.4g} V of {worst.rating:g} V "
+                            f"at {worst.time * 1e9:.4g} ns"),
+    ]
+    if worst.parallel:
+        notes.insert(1, ("mos_stress_parallel", " ".join(worst.parallel)))
     return figures, notes
 
 
@@ -134,8 +153,8 @@ def parser():
                                    description="Measure a deck's waveforms and print name = number lines.")
     benches = main.add_subparsers(dest="bench", required=True)
 
-    eye = benches.add_parser("eye", help="PRBS7 eye, device stress, power and pin currents")
-    eye.add_argument("--dir", help="run folder with eye.txt and run.sp (default $SIGNOFF_DIR)")
+    eye = benches.add_parser("eye", help="PRBS7 eye, npn and MOS stress, power and pin currents")
+    eye.add_argument("--dir", help="run folder with eye.txt, mos.txt and run.sp (default $SIGNOFF_DIR)")
     eye.add_argument("--out", type=pair, default=["outp", "outn"])
     eye.add_argument("--in", dest="inputs", type=pair, default=["inp", "inn"])
     eye.add_argument("--vcc", default="vcc")

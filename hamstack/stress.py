@@ -3,10 +3,20 @@ from dataclasses import dataclass
 import numpy as np
 
 from hamstack import MeasureError
-from hamstack.waves import window
+from hamstack.waves import GROUND_NODES, window
 
 STACK_NODES = 4
 LEVELS = ("top", "middle", "bottom")
+
+# MOS RATINGS
+# |Vds|, |Vgs| and |Vgd| limits of the kit's devices, in V
+MOS_RATING_V = {
+    "sg13_lv_nmos": 1.32,
+    "sg13_lv_pmos": 1.32,
+    "sg13_hv_nmos": 3.6,
+    "sg13_hv_pmos": 3.6,
+}
+MOS_PAIRS = (("vds", "drain", "source"), ("vgs", "gate", "source"), ("vgd", "gate", "drain"))
 
 
 @dataclass
@@ -32,6 +42,23 @@ class OnMinimum:
     value: float
     time: float
     level: str = "bottom"
+
+
+@dataclass
+class MosPeak:
+    device: str
+    parallel: list
+    model: str
+    pair: str  # vds, vgs or vgd of the named device
+    nodes: tuple
+    value: float  # V, magnitude
+    rating: float  # V
+    row: int
+    time: float  # the table's scale at that row
+
+    @property
+    def share(self):
+        return self.value / self.rating
 
 
 def device_groups(devices):
@@ -132,3 +159,49 @@ def tail_minimum(table, stacks, start, stop):
     table.require(start, stop, "the settled window")
     _, tail = window(table.time, table.voltage(bottoms.pop()), start, stop)
     return float(tail.min())
+
+
+# MOS STRESS
+def mos_groups(devices):
+    """MOS devices keyed by model, gate, bulk and their pair of channel nodes; parallel ones share the first name.
+
+    Source and drain are interchangeable, as an extracted layout writes them either way round.
+    """
+    groups = {}
+    for device in devices:
+        key = (device.model, device.gate, device.bulk, frozenset((device.drain, device.source)))
+        groups.setdefault(key, []).append(device)
+    return list(groups.values())
+
+
+def check_mos_nodes(table, devices):
+    missing = []
+    for device in devices:
+        for node in (device.drain, device.gate, device.source):
+            if node not in GROUND_NODES and node not in table:
+                missing.append(f"{node} ({device.name})")
+    if missing:
+        raise MeasureError(f"{table.source}: no column for the MOS terminal {', '.join(dict.fromkeys(missing))}")
+
+
+def mos_stress(table, devices):
+    """Largest |Vds|, |Vgs| or |Vgd| of any MOS device as a share of its rating, over every row of the table."""
+    if not devices:
+        raise MeasureError("the netlist holds no MOS device")
+    unrated = sorted({device.model for device in devices if device.model not in MOS_RATING_V})
+    if unrated:
+        raise MeasureError(f"no voltage rating for {' '.join(unrated)}")
+    check_mos_nodes(table, devices)
+
+    worst = None
+    for group in mos_groups(devices):
+        first = group[0]
+        rating = MOS_RATING_V[first.model]
+        for pair, high, low in MOS_PAIRS:
+            nodes = (getattr(first, high), getattr(first, low))
+            magnitude = np.abs(table.voltage(nodes[0]) - table.voltage(nodes[1]))
+            row = int(np.argmax(magnitude))
+            if worst is None or magnitude[row] / rating > worst.share:
+                worst = MosPeak(first.name, [device.name for device in group[1:]], first.model, pair, nodes,
+                                float(magnitude[row]), rating, row, float(table.time[row]))
+    return worst

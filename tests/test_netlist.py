@@ -1,6 +1,6 @@
 import pytest
 
-from hamstack.netlist import NetlistError, read_devices
+from hamstack.netlist import NetlistError, read_devices, read_mos_devices
 
 EXPECTED = [
     ("xdut.xqf", "vcc", "inp", "xdut.swp", "0", "4"),
@@ -82,3 +82,37 @@ def test_missing_include(generated):
 def test_missing_deck(generated):
     with pytest.raises(NetlistError, match="no such file"):
         read_devices(generated / "run.sp")
+
+
+# MOS DEVICES
+def test_mos_devices_of_two_level_hierarchy(stack_case):
+    devices = read_mos_devices(stack_case / "run.sp")
+    assert [(device.name, device.model, device.drain, device.gate, device.source, device.bulk)
+            for device in devices] == [
+        ("xdut.xout.xmkap", "sg13_hv_nmos", "xdut.xout.x1p", "xdut.xout.vka", "0", "0"),
+    ]
+
+
+def test_mos_devices_through_ports_in_netlist_order(generated):
+    cells = (".subckt mirror in out vdd\n"
+             "xp1 in in vdd vdd sg13_hv_pmos w=10u l=1u\n"
+             "xp2 out in vdd vdd sg13_hv_pmos w=10u l=1u\n"
+             "xq out b e 0 npn13g2\n"
+             ".ends\n"
+             ".subckt top vdd\n"
+             "xm ref ref 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+             "xa ref node vdd mirror\n"
+             ".ends\n")
+    devices = read_mos_devices(deck(generated, "x1 vcc top\n", cells))
+    assert [(device.name, device.model, device.drain, device.gate, device.source, device.bulk)
+            for device in devices] == [
+        ("x1.xm", "sg13_lv_nmos", "x1.ref", "x1.ref", "0", "0"),
+        ("x1.xa.xp1", "sg13_hv_pmos", "x1.ref", "x1.ref", "vcc", "vcc"),
+        ("x1.xa.xp2", "sg13_hv_pmos", "x1.node", "x1.ref", "vcc", "vcc"),
+    ]
+    assert [device.name for device in read_devices(generated / "run.sp")] == ["x1.xa.xq"]
+
+
+def test_mos_with_three_pins_fails(generated):
+    with pytest.raises(NetlistError, match="sg13_lv_nmos takes D G S B"):
+        read_mos_devices(deck(generated, "xm d g s sg13_lv_nmos w=1u l=0.13u\n"))

@@ -12,7 +12,8 @@ from hamstack.stimulus import RAMP, UI, prbs7_points
 STACKS = ["--stack", "outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail",
           "--stack", "outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail"]
 EYE_FIGURES = ["eye_height_v", "eye_width_ui", "crossing_pct", "bit_errors", "vce_peak_v", "vce_peak_time_ns",
-               "vce_spread_v", "vce_on_min_v", "stack_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
+               "vce_spread_v", "vce_on_min_v", "stack_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps",
+               "mos_stress_pct", "mos_stress_v", "mos_stress_time_ns"]
 
 
 def eye_columns():
@@ -36,6 +37,13 @@ def eye_columns():
     return columns
 
 
+def mos_columns():
+    """Terminals of the stack netlist's one MOS device, the keep-alive sink, with its gate pulsed to 3 V at 8 ns."""
+    time = eye_columns()["time"]
+    return {"time": time, "v(xdut.xout.x1p)": np.full_like(time, 1.65),
+            "v(xdut.xout.vka)": 1.2 + 1.8 * np.exp(-((time - 8e-9) / 0.1e-9) ** 2)}
+
+
 @pytest.fixture(scope="module")
 def eye_case():
     folder = GENERATED / "eye_case"
@@ -43,6 +51,7 @@ def eye_case():
         shutil.rmtree(folder)
     shutil.copytree(CASES / "stack", folder)
     write_table(folder / "eye.txt", eye_columns())
+    write_table(folder / "mos.txt", mos_columns())
     return folder
 
 
@@ -83,8 +92,15 @@ def test_eye_figures(eye_case, post, parse_figures, parse_notes):
     assert values["iref_ua"] == pytest.approx(200, rel=0.01)
     assert values["isw_ua"] == pytest.approx(1000, rel=0.01)
 
+    # gate to source of the HV NMOS, 3.0 V of 3.6 V
+    assert values["mos_stress_pct"] == pytest.approx(100 * 3.0 / 3.6, abs=0.01)
+    assert values["mos_stress_v"] == pytest.approx(3.0, abs=1e-3)
+    assert values["mos_stress_time_ns"] == pytest.approx(8.0, abs=0.002)
+
     notes = parse_notes(result.stdout)
     assert notes["vce_peak_device"] == "xdut.xtail.xqm"
+    assert notes["mos_stress_device"] == "xdut.xout.xmkap sg13_hv_nmos"
+    assert notes["mos_stress_pair"].startswith("vgs xdut.xout.vka 0 3 V of 3.6 V at 8 ns")
     assert notes["vce_spread_stack"] == "outp"
     assert notes["vce_on_min_stack"] == "outp"
     assert notes["stack_on_min_level"] == "outp bottom"
@@ -209,6 +225,31 @@ def test_broken_eye_table_prints_no_figure(eye_case, generated, post, case):
 def test_missing_eye_table(eye_case, generated, post):
     folder = copy_case(eye_case, generated)
     (folder / "eye.txt").unlink()
+    assert_failed(post("eye", "--dir", folder, *STACKS))
+
+
+BROKEN_MOS = {
+    "missing_terminal": drop_column("v(xdut.xout.vka)"),
+    "garbled": garble,
+    "cut_mid_row": cut_mid_row,
+    "not_a_number": not_a_number,
+    "empty": empty,
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_MOS))
+def test_broken_mos_table_prints_no_figure(eye_case, generated, post, case):
+    folder = copy_case(eye_case, generated)
+    rewrite(folder / "mos.txt", BROKEN_MOS[case])
+    result = post("eye", "--dir", folder, *STACKS)
+    assert_failed(result)
+    if case == "missing_terminal":
+        assert "xdut.xout.vka (xdut.xout.xmkap)" in result.stderr
+
+
+def test_missing_mos_table(eye_case, generated, post):
+    folder = copy_case(eye_case, generated)
+    (folder / "mos.txt").unlink()
     assert_failed(post("eye", "--dir", folder, *STACKS))
 
 

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from hamstack import MeasureError
-from hamstack.netlist import Device
-from hamstack.stress import check_stacks, parse_stack, stack_on_minimum, vce_on_minimum, vce_peak, vce_spread
+from hamstack.netlist import Device, MosDevice
+from hamstack.stress import (MOS_RATING_V, check_stacks, mos_stress, parse_stack, stack_on_minimum, vce_on_minimum,
+                             vce_peak, vce_spread)
 from hamstack.waves import Table, WaveError
 
 TIME = np.linspace(0.0, 10e-9, 10001)
@@ -161,3 +162,83 @@ def test_stack_on_minimum_ignores_dips_outside_the_window():
         columns[f"out{side}"] = columns[f"x2{side}"] + dip(0.3, 0.5e-9)
     stacks = [["outp", "x2p", "x1p", "tail"], ["outn", "x2n", "x1n", "tail"]]
     assert stack_on_minimum(table(columns), stacks, 2e-9, 9e-9).value == pytest.approx(0.7, abs=1e-6)
+
+
+# MOS STRESS
+def mos(name, model, drain, gate, source, bulk="0"):
+    return MosDevice(name, model, drain, gate, source, bulk)
+
+
+def test_mos_ratings():
+    assert MOS_RATING_V == {"sg13_lv_nmos": 1.32, "sg13_lv_pmos": 1.32, "sg13_hv_nmos": 3.6, "sg13_hv_pmos": 3.6}
+
+
+MOS_PEAKS = {
+    # source, gate, drain at 6 ns, and the magnitude that wins
+    "vds": ((4.7, 3.0, 1.0), 3.7),
+    "vgs": ((4.7, 0.9, 2.0), 3.8),
+    "vgd": ((2.5, 4.5, 0.8), 3.7),
+}
+
+
+@pytest.mark.parametrize("pair", sorted(MOS_PEAKS))
+def test_mos_terminal_pair_and_magnitude(pair):
+    (source, gate, drain), expected = MOS_PEAKS[pair]
+    columns = {"s": bump(source, 6e-9, base=4.0), "g": bump(gate, 6e-9, base=3.0), "d": bump(drain, 6e-9, base=2.5)}
+    worst = mos_stress(table(columns), [mos("xp", "sg13_hv_pmos", "d", "g", "s", "s")])
+    assert worst.pair == pair
+    assert worst.nodes == {"vds": ("d", "s"), "vgs": ("g", "s"), "vgd": ("g", "d")}[pair]
+    assert worst.value == pytest.approx(expected, abs=1e-6)
+    assert worst.share == pytest.approx(expected / 3.6, abs=1e-6)
+    assert worst.time == pytest.approx(6e-9, abs=2e-12)
+    assert worst.row == 6000
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("lv_worse", [False, True])
+def test_worst_mos_by_share_of_rating_either_order(reverse, lv_worse):
+    # 1.25 V on the LV device is 94.7 % of 1.32 V; 3.2 V on the HV device is 88.9 % of 3.6 V,
+    # and 1.1 V on the LV device is 83.3 %, so the higher voltage loses in one case
+    lv_peak = 1.25 if lv_worse else 1.1
+    columns = {"lvd": bump(lv_peak, 3e-9, base=0.5), "lvg": np.full_like(TIME, 0.6),
+               "hvd": bump(3.2, 7e-9, base=1.0), "hvg": np.full_like(TIME, 1.2)}
+    devices = [mos("xlv", "sg13_lv_nmos", "lvd", "lvg", "0"), mos("xhv", "sg13_hv_nmos", "hvd", "hvg", "0")]
+    if reverse:
+        devices.reverse()
+    worst = mos_stress(table(columns, reverse), devices)
+    if lv_worse:
+        assert (worst.device, worst.pair, worst.nodes) == ("xlv", "vds", ("lvd", "0"))
+        assert worst.share == pytest.approx(1.25 / 1.32, abs=1e-6)
+        assert worst.time == pytest.approx(3e-9, abs=2e-12)
+    else:
+        assert (worst.device, worst.pair, worst.nodes) == ("xhv", "vds", ("hvd", "0"))
+        assert worst.share == pytest.approx(3.2 / 3.6, abs=1e-6)
+        assert worst.time == pytest.approx(7e-9, abs=2e-12)
+
+
+def test_parallel_mos_either_way_round_report_the_first_name():
+    # an extracted layout writes some fingers with drain and source swapped
+    columns = {"x1": bump(2.9, 4e-9, base=1.0), "vka": np.full_like(TIME, 1.6)}
+    devices = [mos("x1", "sg13_hv_nmos", "x1", "vka", "0"), mos("x17", "sg13_hv_nmos", "0", "vka", "x1"),
+               mos("x24", "sg13_hv_nmos", "x1", "vka", "0")]
+    worst = mos_stress(table(columns), devices)
+    assert (worst.device, worst.parallel) == ("x1", ["x17", "x24"])
+    assert worst.value == pytest.approx(2.9, abs=1e-6)
+
+
+def test_mos_node_missing_from_the_table_fails():
+    columns = {"d": np.full_like(TIME, 1.0), "g": np.full_like(TIME, 0.7)}
+    devices = [mos("xm1", "sg13_lv_nmos", "d", "g", "0"), mos("xm2", "sg13_lv_nmos", "d", "g", "casc")]
+    with pytest.raises(MeasureError, match=r"no column for the MOS terminal casc \(xm2\)"):
+        mos_stress(table(columns), devices)
+
+
+def test_unrated_mos_fails():
+    columns = {"d": np.full_like(TIME, 1.0)}
+    with pytest.raises(MeasureError, match="no voltage rating for sg13_nokit_nmos"):
+        mos_stress(table(columns), [mos("xm", "sg13_nokit_nmos", "d", "d", "0")])
+
+
+def test_no_mos_devices_fails():
+    with pytest.raises(MeasureError, match="no MOS device"):
+        mos_stress(table({"d": TIME}), [])
