@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := hs_predrv hs_lvlshift hs_outstage hs_tail hs_bias
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := build/stimuli/prbs7.pwl build/stimuli/step.pwl
+STIMULI := build/stimuli/prbs7.pwl build/stimuli/step.pwl build/stimuli/prbs15_window.pwl
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists stimuli layout layout-png test signoff crossings datasheet clean block
@@ -33,6 +33,10 @@ build/stimuli/prbs7.pwl: hamstack/stimulus.py
 build/stimuli/step.pwl: hamstack/stimulus.py
 	@mkdir -p build/stimuli
 	$(PYTHON) -m hamstack.stimulus step $@
+
+build/stimuli/prbs15_window.pwl: hamstack/stimulus.py
+	@mkdir -p build/stimuli
+	$(PYTHON) -m hamstack.stimulus prbs15_window $@
 
 # LAYOUT
 # The npn13G2 come from the kit's KLayout PCell (Nx=10) and are read into Magic as

@@ -168,3 +168,50 @@ def level_swing(time, values, bits):
     """Mean of the ones minus mean of the zeros at the bit centres, after the own latency."""
     one_level, zero_level, latency = input_levels(time, values, bits)
     return one_level - zero_level, latency
+
+
+# CROSSINGS
+def zero_crossings(time, values):
+    """Crossing times through zero, by linear interpolation, and the slope at each."""
+    negative = values < 0
+    index = np.nonzero(negative[:-1] != negative[1:])[0]
+    step = time[index + 1] - time[index]
+    slope = (values[index + 1] - values[index]) / step
+    return time[index] - values[index] / slope, slope
+
+
+def edge_phases(time, values, bits, measured):
+    """UI from its own bit start to the zero crossing of every edge among the measured bits.
+
+    Bit k starts at T_START + k UI. The crossings are matched to the edges at the one
+    whole-UI latency for which every measured edge has exactly one crossing, so a missing
+    or doubled crossing fails.
+    """
+    bits = np.asarray(bits)
+    measured = np.asarray(measured)
+    if len(measured) == 0 or measured[0] < 1 or measured[-1] >= len(bits):
+        raise MeasureError(f"the measured bits must lie within bits 1 to {len(bits) - 1} of the pattern")
+    edges = measured[bits[measured] != bits[measured - 1]]
+    if len(edges) == 0:
+        raise MeasureError("the measured bits hold no edge")
+
+    crossings, _ = zero_crossings(time, values)
+    if len(crossings) == 0:
+        raise MeasureError("the waveform does not cross zero")
+    position = (crossings - T_START) / UI
+
+    # phases within one UI, taken about their circular mean so that no cluster wraps
+    centre = np.angle(np.mean(np.exp(2j * np.pi * position))) / (2 * np.pi)
+    index = np.round(position - centre).astype(int)
+    for lag in range(LATENCY_MAX_UI + 1):
+        chosen = (index - lag >= measured[0]) & (index - lag <= measured[-1])
+        if np.array_equal(index[chosen] - lag, edges):
+            return position[chosen] - edges
+    raise MeasureError(f"the zero crossings do not match the {len(edges)} edges of bits {measured[0]} to "
+                       f"{measured[-1]} at any latency up to {LATENCY_MAX_UI} UI")
+
+
+def crossing_spread(time, values, bits, measured):
+    """Peak-to-peak spread in UI of the measured edges' crossings, each against its own edge."""
+    phases = edge_phases(time, values, bits, measured)
+    return float(phases.max() - phases.min())

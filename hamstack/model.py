@@ -9,8 +9,9 @@ from scipy.optimize import least_squares
 from scipy.signal import cont2discrete, sosfilt, sosfilt_zi, zpk2sos
 
 from hamstack import MeasureError
-from hamstack.eye import measure_eye
-from hamstack.stimulus import DIFF_LEVEL, RAMP, T_START, UI, emf_points, prbs7, prbs7_points
+from hamstack.eye import crossing_spread, measure_eye, zero_crossings
+from hamstack.stimulus import (DIFF_LEVEL, RAMP, T_START, UI, WINDOW_MEASURED, bit_points, emf_points, prbs7,
+                               prbs7_points, prbs15, prbs15_window, window_stop)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -31,11 +32,14 @@ GAIN_TOLERANCE = 0.02  # params gain against the ac table at 100 MHz
 STEPS_PER_UI = 64
 STEP = UI / STEPS_PER_UI
 PRBS7_STOP = 27.6e-9  # the eye bench's transient stop
-PRBS15_LENGTH = 32767
 SETTLING_TIME_CONSTANTS = 30
 SEARCH_UI = 8
 PULSE_UI = 8
 EYE_TRACES = 128
+
+# JITTER AGAINST THE TRANSISTORS' PRBS15 WINDOW
+DJ_WINDOW_SHARE = 0.25
+DJ_WINDOW_FLOOR_UI = 0.003
 
 # STATIC LEVELS
 STATES = ("one", "zero")
@@ -351,14 +355,21 @@ def rational_fit(freq, response, low_value, max_poles=MAX_POLES):
 
 
 # SHAPING FILTER
-def shaping_sections(fit, step=STEP):
-    """First-order-hold discretisation of the shape, exact for a waveform that is linear between samples."""
+def unity_sections(zeros, poles, step=STEP):
+    """First-order-hold discretisation of prod (1 - s/zero) over prod (1 - s/pole), unity at DC.
+
+    The hold is exact for a waveform that is linear between samples.
+    """
     # Poles and zeros are taken in units of the step, because companion matrices in rad/s overflow.
-    zeros = fit.zeros * step
-    poles = fit.poles * step
+    zeros = np.asarray(zeros) * step
+    poles = np.asarray(poles) * step
     gain = np.real(np.prod(-poles) / np.prod(-zeros))
     zeros_z, poles_z, gain_z, _ = cont2discrete((zeros, poles, gain), 1.0, method="foh")
     return zpk2sos(zeros_z, poles_z, gain_z)
+
+
+def shaping_sections(fit, step=STEP):
+    return unity_sections(fit.zeros, fit.poles, step)
 
 
 def shaped(values, sections):
@@ -371,27 +382,49 @@ def limited(emf, amplitude, gain):
     return amplitude * np.tanh(gain * emf / amplitude)
 
 
-def settling_bits(fit):
-    slowest = 1 / np.abs(fit.poles.real).min()
-    return int(math.ceil(SETTLING_TIME_CONSTANTS * slowest / UI)) + 1
+def settling_bits(fit, thermal=False):
+    """Bits for the slowest pole to settle; with thermal, the slowest of the thermal loop too."""
+    rates = np.abs(np.concatenate([fit.poles, fit.slow_zeros] if thermal else [fit.poles]).real)
+    return int(math.ceil(SETTLING_TIME_CONSTANTS / rates.min() / UI)) + 1
+
+
+# CROSSING PATH
+# The slow pairs are the npn13G2 self-heating, which the eye height leaves out. Their product
+# P(s) = prod (z/p)(1 - s/z)/(1 - s/p), unity above them, is the thermal loop 1/(1 + T(s)) with
+# T(s) = 1/P(s) - 1. The swing of a switched stage is set by its tail current, not by its gain,
+# so the loop acts as an offset T[y]/G at the limiter's input, from the limiter's output y.
+def thermal_offset(held, gain, fit, step=STEP):
+    """T(s) applied to the limiter output, over G: the thermal offset referred to the EMF."""
+    if len(fit.slow_poles) == 0:
+        return np.zeros_like(held)
+    if np.any(fit.slow_zeros.real >= 0):
+        raise MeasureError("a slow zero of the fit lies in the right half-plane, so the thermal loop is unstable")
+    inverse = unity_sections(fit.slow_poles, fit.slow_zeros, step)
+    scale = np.real(np.prod(fit.slow_poles / fit.slow_zeros))
+    return (shaped(held, inverse) * scale - held) / gain
+
+
+def crossing_wave(emf, amplitude, gain, fit):
+    """Output with the thermal offset at the limiter's input, from which the crossings are taken.
+
+    At the balanced point the pairs lower the gain, but in switching the offset turns sign.
+    The device that holds a run is the hot one and its lower Vbe holds the state, which makes
+    each edge after a run late, as the transistors' PRBS15 window at tt shows. The offset
+    therefore adds to the EMF. It is taken from the limiter output without it, because it
+    moves the edges by picoseconds, which the nanosecond thermal loop does not follow.
+    """
+    held = limited(emf, amplitude, gain)
+    return shaped(limited(emf + thermal_offset(held, gain, fit), amplitude, gain), shaping_sections(fit))
 
 
 # PATTERNS
-def prbs15(length=PRBS15_LENGTH):
-    """PRBS15 bits of x^15 + x^14 + 1 from an all-ones seed, built as the PRBS7 of the stimulus."""
-    bits = np.ones(length + 15, dtype=int)
-    for index in range(length):
-        bits[index + 15] = bits[index] ^ bits[index + 1]
-    return bits[:length]
-
-
 def prbs7_wave(amplitude, gain, sections):
     time = np.arange(int(math.ceil(PRBS7_STOP / STEP)) + 1) * STEP
     corners, emf = prbs7_points()
     return time, shaped(limited(np.interp(time, corners, emf), amplitude, gain), sections)
 
 
-def periodic_wave(bits, lead, trail, amplitude, gain, sections):
+def periodic_emf(bits, lead, trail):
     """One period of the pattern with lead bits of its tail ahead and trail bits of its head behind.
 
     Bit k of the period starts on sample (lead + k) x 64.
@@ -400,7 +433,12 @@ def periodic_wave(bits, lead, trail, amplitude, gain, sections):
     starts = T_START + np.arange(len(sequence)) * UI
     corners, emf = emf_points(starts, np.where(sequence == 1, DIFF_LEVEL, -DIFF_LEVEL), starts[-1] + UI)
     time = T_START + np.arange(len(sequence) * STEPS_PER_UI) * STEP
-    return time, shaped(limited(np.interp(time, corners, emf), amplitude, gain), sections)
+    return time, np.interp(time, corners, emf)
+
+
+def periodic_wave(bits, lead, trail, amplitude, gain, sections):
+    time, emf = periodic_emf(bits, lead, trail)
+    return time, shaped(limited(emf, amplitude, gain), sections)
 
 
 def pulse_response(amplitude, gain, sections, length_ui=PULSE_UI):
@@ -439,11 +477,16 @@ def best_phase_eye(values, bits, first, search_ui=SEARCH_UI):
     return float(heights[offset]), offset
 
 
-def prbs15_run(amplitude, gain, fit, bits=None):
+def prbs15_run(amplitude, gain, fit, bits=None, thermal=False):
+    """PRBS15 through the shape alone, or with thermal through the crossing path."""
     bits = prbs15() if bits is None else np.asarray(bits)
     sections = shaping_sections(fit)
-    lead = min(len(bits), settling_bits(fit))
-    time, values = periodic_wave(bits, lead, SEARCH_UI, amplitude, gain, sections)
+    lead = min(len(bits), settling_bits(fit, thermal))
+    if thermal:
+        time, emf = periodic_emf(bits, lead, SEARCH_UI)
+        values = crossing_wave(emf, amplitude, gain, fit)
+    else:
+        time, values = periodic_wave(bits, lead, SEARCH_UI, amplitude, gain, sections)
     first = lead * STEPS_PER_UI
     height, offset = best_phase_eye(values, bits, first)
     pulse = pulse_response(amplitude, gain, sections, max(PULSE_UI, SEARCH_UI))
@@ -467,15 +510,6 @@ def overshoot(pattern):
 
 
 # JITTER
-def zero_crossings(time, values):
-    """Crossing times through zero, by linear interpolation, and the slope at each."""
-    negative = values < 0
-    index = np.nonzero(negative[:-1] != negative[1:])[0]
-    step = time[index + 1] - time[index]
-    slope = (values[index + 1] - values[index]) / step
-    return time[index] - values[index] / slope, slope
-
-
 def jitter_ui(crossings, centre):
     """Peak-to-peak spread of the crossings modulo the UI, counted from an eye centre so that no cluster wraps."""
     if len(crossings) == 0:
@@ -488,6 +522,20 @@ def pattern_jitter(pattern):
     """Deterministic jitter in UI and the mean |dV/dt| at the crossings of one settled period."""
     crossings, slopes = zero_crossings(pattern.time[pattern.period], pattern.values[pattern.period])
     return jitter_ui(crossings, pattern.time[pattern.centre]), float(np.abs(slopes).mean())
+
+
+def window_jitter(amplitude, gain, fit):
+    """Crossing spread of the crossing path over the transistors' PRBS15 window, on the same bits."""
+    bits = prbs15_window()
+    corners, emf = bit_points(bits)
+    time = np.arange(int(math.ceil(window_stop() / STEP)) + 1) * STEP
+    values = crossing_wave(np.interp(time, corners, emf), amplitude, gain, fit)
+    return crossing_spread(time, values, bits, WINDOW_MEASURED)
+
+
+def window_ratio(transistor, model):
+    """Distance of the two spreads in units of the larger of a quarter of the transistors' and a floor."""
+    return abs(transistor - model) / max(DJ_WINDOW_SHARE * transistor, DJ_WINDOW_FLOOR_UI)
 
 
 def noise_rms(freq, density):
@@ -592,6 +640,7 @@ def evaluate(params):
     noise_freq = frequencies(params, "noise.freq_hz")
     noise_density = array(params, "noise.output_v_per_rthz", len(noise_freq))
     transistor_eye = positive(params, "transistor_prbs7.eye_v")
+    transistor_dj = positive(params, "transistor_window.dj_ui") if "transistor_window" in params else None
     if number(params, "transistor_prbs7.bit_errors") != 0:
         raise MeasureError("params: the transistors' PRBS7 run has bit errors, so its eye is no reference")
     if np.any(seed_swings <= 0):
@@ -618,7 +667,7 @@ def evaluate(params):
     losses = loss_split(amplitude, pattern,
                         mismatch_loss(seed_swings, seed_offsets, predriver_swing(levels), amplitude, temp),
                         supply)
-    dj, slope = pattern_jitter(pattern)
+    dj, slope = pattern_jitter(prbs15_run(amplitude, gain, fit, thermal=True))
     noise = noise_rms(noise_freq, noise_density)
     stress = worst_stress(levels_4v7, overshoot(pattern), tail + keepalive, keepalive, temp)
 
@@ -643,6 +692,12 @@ def evaluate(params):
         "fit_poles": len(fit.poles) + len(fit.slow_poles),
         "fit_error_db": fit.error_db,
     }
+
+    if transistor_dj is not None:
+        model_dj = window_jitter(amplitude, gain, fit)
+        figures.update({"dj_window_transistor_ui": transistor_dj,
+                        "dj_window_model_ui": model_dj,
+                        "dj_window_ratio": window_ratio(transistor_dj, model_dj)})
 
     fold_time, fold = eye_fold(pattern)
     fitted = fit.response(freq)

@@ -12,13 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from hamstack import MeasureError
-from hamstack.eye import measure_eye
-from hamstack.stimulus import prbs7
+from hamstack.eye import crossing_spread, measure_eye
+from hamstack.stimulus import WINDOW_MEASURED, prbs7, prbs15_window, window_stop
 from hamstack.waves import normalise_name, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 STIMULUS = ROOT / "build" / "stimuli" / "prbs7.pwl"
+WINDOW_STIMULUS = ROOT / "build" / "stimuli" / "prbs15_window.pwl"
 
 PARALLEL_RUNS = 4
 MISMATCH_SEEDS = tuple(range(1, 9))
@@ -31,6 +32,10 @@ POINTS_PER_DECADE = 50
 RPPD_BAND = (10e6, 1e9)
 RPPD_RATIO_MIN = 0.5
 BOLTZMANN = 1.380649e-23
+
+# The transistors' PRBS15 window costs a transient as long as the PRBS7 eye, so it runs at
+# tt alone, the one corner at which the model's jitter is held against it.
+WINDOW_CORNER = "tt"
 
 # OPERATING POINT WINDOW, AS IN THE AC BENCH
 ISW_RANGE_MA = (0.9, 1.1)
@@ -366,6 +371,25 @@ def rppd_noise_ratio(folder, name, temp):
     return ratio
 
 
+# PRBS15 WINDOW
+def window_runs(corner_name):
+    if corner_name != WINDOW_CORNER:
+        return []
+    if not WINDOW_STIMULUS.is_file():
+        raise MeasureError(f"{WINDOW_STIMULUS}: no such file, run make stimuli")
+    return [Run("prbs15_window", "prbs15_window", ["prbs15_window_op.txt", "prbs15_window.txt"],
+                numbers={"STOP": window_stop()})]
+
+
+def read_window(folder):
+    """Crossing spread of the transistors over the window's measured bits."""
+    read_operating_point(folder / "prbs15_window_op.txt")
+    table = read_table(folder / "prbs15_window.txt")
+    spread = crossing_spread(table.time, table.column("outp") - table.column("outn"), prbs15_window(),
+                             WINDOW_MEASURED)
+    return {"file": "prbs15_window.txt", "dj_ui": spread}
+
+
 # WHOLE BENCH
 def supply_name(vdd):
     return f"{vdd:g}"
@@ -375,6 +399,7 @@ def simulate(corner):
     folder = corner.folder
     if not STIMULUS.is_file():
         raise MeasureError(f"{STIMULUS}: no such file, run make stimuli")
+    window = window_runs(corner.name)
     header = corner.header.read_text()
 
     # HEADER COPIES
@@ -393,7 +418,7 @@ def simulate(corner):
 
     # WHOLE DRIVER RUNS, LONGEST FIRST
     numbers = {"TEST_CURRENT": TEST_CURRENT}
-    runs = [
+    runs = window + [
         Run("prbs7", "prbs7", ["prbs7_op.txt", "prbs7.txt"]),
         Run("static", "static", static_outputs("static"), numbers=numbers),
         Run("ac", "ac", ["ac_op.txt", "ac_response.txt"]),
@@ -435,7 +460,7 @@ def simulate(corner):
     table = read_table(folder / "prbs7.txt")
     eye = measure_eye(table.time, table.column("outp") - table.column("outn"), prbs7())
 
-    return {
+    params = {
         "corner": corner.name,
         "process": corner.process,
         "vdd": corner.vdd,
@@ -458,6 +483,9 @@ def simulate(corner):
         "transistor_prbs7": {"file": "prbs7.txt", "eye_v": eye.height, "bit_errors": eye.bit_errors},
         "static_hold_v": hold,
     }
+    if window:
+        params["transistor_window"] = read_window(folder)
+    return params
 
 
 # OUTPUT

@@ -16,8 +16,19 @@ PRBS7_LENGTH = 127
 PRBS7_PATTERNS = 3
 SETTLED_BITS = np.arange(PRBS7_LENGTH, PRBS7_PATTERNS * PRBS7_LENGTH)
 STEP_SPAN = 2e-9
+PRBS15_LENGTH = 32767
 
-PATTERNS = ("prbs7", "step")
+# PRBS15 WINDOW
+# From the all-ones seed the period opens with its longest runs, 15 ones and then 14 zeros,
+# followed by runs of 13, 12 and 11 zeros. The window takes the end of the period ahead of
+# them, five of the npn13G2 thermal time constants (5.5 ns, 77 UI), so the tails settle on
+# the pattern's own history, and its crossings are read from 20 bits before the runs on.
+WINDOW_LEAD = 390
+WINDOW_TRAIL = 80
+WINDOW_MEASURED = np.arange(WINDOW_LEAD - 20, WINDOW_LEAD + WINDOW_TRAIL)
+WINDOW_TAIL_TIME = 0.3e-9  # simulated beyond the last bit, for the last crossing
+
+PATTERNS = ("prbs7", "step", "prbs15_window")
 
 
 def prbs7(patterns=PRBS7_PATTERNS):
@@ -28,6 +39,25 @@ def prbs7(patterns=PRBS7_PATTERNS):
         bits.append(register[0])
         register = register[1:] + [register[0] ^ register[1]]
     return np.array(bits, dtype=int)
+
+
+def prbs15(length=PRBS15_LENGTH):
+    """PRBS15 bits of x^15 + x^14 + 1 from an all-ones seed, built as the PRBS7 above."""
+    bits = np.ones(length + 15, dtype=int)
+    for index in range(length):
+        bits[index + 15] = bits[index] ^ bits[index + 1]
+    return bits[:length]
+
+
+def prbs15_window():
+    """The window's bits: the period's last WINDOW_LEAD bits, then its first WINDOW_TRAIL."""
+    period = prbs15()
+    return np.concatenate([period[-WINDOW_LEAD:], period[:WINDOW_TRAIL]])
+
+
+def window_stop():
+    """End of the window's transient."""
+    return T_START + (WINDOW_LEAD + WINDOW_TRAIL) * UI + WINDOW_TAIL_TIME
 
 
 def emf_points(starts, levels, stop):
@@ -50,9 +80,12 @@ def emf_points(starts, levels, stop):
 
 
 def prbs7_points(patterns=PRBS7_PATTERNS):
-    bits = prbs7(patterns)
+    return bit_points(prbs7(patterns))
+
+
+def bit_points(bits):
     starts = T_START + np.arange(len(bits)) * UI
-    levels = np.where(bits == 1, DIFF_LEVEL, -DIFF_LEVEL)
+    levels = np.where(np.asarray(bits) == 1, DIFF_LEVEL, -DIFF_LEVEL)
     return emf_points(starts, levels, T_START + len(bits) * UI)
 
 
@@ -67,6 +100,8 @@ def pattern_points(pattern):
         return prbs7_points()
     if pattern == "step":
         return step_points()
+    if pattern == "prbs15_window":
+        return bit_points(prbs15_window())
     raise ValueError(f"unknown pattern {pattern!r}, expected one of {', '.join(PATTERNS)}")
 
 

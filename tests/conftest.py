@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hamstack.stimulus import DIFF_LEVEL, STEP_SPAN, T_START, UI, prbs7_points
+from hamstack.stimulus import DIFF_LEVEL, RAMP, STEP_SPAN, T_START, UI, prbs7_points
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -70,6 +70,28 @@ class SyntheticEye:
 @pytest.fixture
 def synthetic_eye():
     return SyntheticEye
+
+
+# EDGES MOVED ONE BY ONE
+def shifted_edges(bits, latency, rising, falling, glitch=None):
+    """+-0.4 V output whose edges follow the bit starts by latency plus rising or falling, each a callable of k."""
+    times, values = [0.0], [-0.4 if bits[0] == 0 else 0.4]
+    current = values[0]
+    for index in range(1, len(bits)):
+        level = 0.4 if bits[index] else -0.4
+        if level != current:
+            start = T_START + index * UI + latency + (rising(index) if level > current else falling(index))
+            times += [start, start + RAMP]
+            values += [current, level]
+            current = level
+        elif glitch == index:
+            start = T_START + index * UI + latency
+            times += [start, start + RAMP, start + 2 * RAMP]
+            values += [current, -current, current]
+    times.append(T_START + (len(bits) + 12) * UI)
+    values.append(current)
+    time = np.arange(0.0, times[-1], 0.25e-12)
+    return time, np.interp(time, times, values)
 
 
 # SYNTHETIC STEP

@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
+from conftest import shifted_edges
 from hamstack import MeasureError
-from hamstack.eye import LATENCY_STEPS_PER_UI, input_levels, level_swing, measure_eye
-from hamstack.stimulus import DIFF_LEVEL, RAMP, SETTLED_BITS, T_START, UI, prbs7, prbs7_points
+from hamstack.eye import LATENCY_STEPS_PER_UI, crossing_spread, edge_phases, input_levels, level_swing, measure_eye
+from hamstack.stimulus import (DIFF_LEVEL, RAMP, SETTLED_BITS, T_START, UI, WINDOW_MEASURED, prbs7, prbs7_points,
+                               prbs15, prbs15_window)
 
 SETTLED = len(SETTLED_BITS)
 
@@ -138,3 +140,72 @@ def test_flat_output_fails():
     time = np.linspace(0.0, 30e-9, 3001)
     with pytest.raises(MeasureError, match="does not correlate"):
         measure_eye(time, np.full_like(time, 0.2), prbs7())
+
+
+# CROSSINGS AGAINST THEIR OWN EDGES
+WINDOW_BITS = prbs15_window()
+
+
+@pytest.mark.parametrize("latency", [30e-12, 100e-12, 600e-12])
+@pytest.mark.parametrize("late_rise", [False, True])
+def test_edge_phases_known_offsets_either_edge(latency, late_rise):
+    late, early = (lambda k: 1.5e-12), (lambda k: -0.5e-12)
+    rising, falling = (late, early) if late_rise else (early, late)
+    time, values = shifted_edges(WINDOW_BITS, latency, rising, falling)
+    phases = edge_phases(time, values, WINDOW_BITS, WINDOW_MEASURED)
+
+    edges = WINDOW_MEASURED[WINDOW_BITS[WINDOW_MEASURED] != WINDOW_BITS[WINDOW_MEASURED - 1]]
+    rises = WINDOW_BITS[edges] == 1
+    expected = (latency + RAMP / 2 + np.where(rises == late_rise, 1.5e-12, -0.5e-12)) / UI
+    assert len(phases) == len(edges)
+    assert phases == pytest.approx(expected, abs=1e-4)
+    assert crossing_spread(time, values, WINDOW_BITS, WINDOW_MEASURED) == pytest.approx(2e-12 / UI, abs=1e-4)
+
+
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_one_late_edge_sets_the_spread_wherever_it_is(position):
+    edges = WINDOW_MEASURED[WINDOW_BITS[WINDOW_MEASURED] != WINDOW_BITS[WINDOW_MEASURED - 1]]
+    late_edge = edges[0] if position == "first" else edges[-1]
+    shift = lambda k: 3e-12 if k == late_edge else 0.0
+    time, values = shifted_edges(WINDOW_BITS, 50e-12, shift, shift)
+    assert crossing_spread(time, values, WINDOW_BITS, WINDOW_MEASURED) == pytest.approx(3e-12 / UI, abs=1e-4)
+
+
+def test_edges_before_the_measured_bits_are_left_out():
+    early = WINDOW_MEASURED[0] - 30
+    shift = lambda k: -10e-12 if k < early else 0.0
+    time, values = shifted_edges(WINDOW_BITS, 50e-12, shift, shift)
+    assert crossing_spread(time, values, WINDOW_BITS, WINDOW_MEASURED) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_glitch_in_a_run_fails():
+    run = WINDOW_MEASURED[0] + 30  # inside the 15 ones
+    assert WINDOW_BITS[run] == WINDOW_BITS[run - 1] == 1
+    time, values = shifted_edges(WINDOW_BITS, 50e-12, lambda k: 0.0, lambda k: 0.0, glitch=run)
+    with pytest.raises(MeasureError, match="do not match the .* edges"):
+        edge_phases(time, values, WINDOW_BITS, WINDOW_MEASURED)
+
+
+def test_waveform_ending_before_the_last_edge_fails():
+    time, values = shifted_edges(WINDOW_BITS, 50e-12, lambda k: 0.0, lambda k: 0.0)
+    edges = WINDOW_MEASURED[WINDOW_BITS[WINDOW_MEASURED] != WINDOW_BITS[WINDOW_MEASURED - 1]]
+    keep = time < T_START + edges[-1] * UI
+    with pytest.raises(MeasureError, match="do not match"):
+        edge_phases(time[keep], values[keep], WINDOW_BITS, WINDOW_MEASURED)
+
+
+def test_other_bits_fail():
+    time, values = shifted_edges(WINDOW_BITS, 50e-12, lambda k: 0.0, lambda k: 0.0)
+    with pytest.raises(MeasureError, match="do not match"):
+        edge_phases(time, values, 1 - prbs15()[:len(WINDOW_BITS)], WINDOW_MEASURED)
+
+
+def test_measured_bits_without_edge_or_outside_the_pattern_fail():
+    time, values = shifted_edges(WINDOW_BITS, 50e-12, lambda k: 0.0, lambda k: 0.0)
+    run = np.arange(WINDOW_MEASURED[0] + 21, WINDOW_MEASURED[0] + 34)  # inside the 15 ones
+    with pytest.raises(MeasureError, match="no edge"):
+        edge_phases(time, values, WINDOW_BITS, run)
+    with pytest.raises(MeasureError, match="must lie within"):
+        edge_phases(time, values, WINDOW_BITS, np.arange(0, 20))
+    with pytest.raises(MeasureError, match="does not cross zero"):
+        edge_phases(time, np.full_like(time, 0.4), WINDOW_BITS, WINDOW_MEASURED)

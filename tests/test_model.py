@@ -7,10 +7,12 @@ import numpy as np
 import pytest
 
 from hamstack import MeasureError
-from hamstack.model import (STEP, STEPS_PER_UI, Fit, evaluate, is_stable, left_half_poles, limited, loss_split,
-                            mismatch_loss, overshoot, pattern_jitter, prbs15, prbs15_run, rational_fit, read_params, shaped,
-                            shaping_sections, side_stress, supply_loss, thermal_voltage, worst_stress)
-from hamstack.stimulus import DIFF_LEVEL, RAMP, UI
+from hamstack.eye import zero_crossings
+from hamstack.model import (STEP, STEPS_PER_UI, Fit, crossing_wave, evaluate, is_stable, left_half_poles, limited,
+                            loss_split, mismatch_loss, overshoot, pattern_jitter, prbs15, prbs15_run, rational_fit,
+                            read_params, shaped, shaping_sections, side_stress, supply_loss, thermal_offset,
+                            thermal_voltage, window_ratio, worst_stress)
+from hamstack.stimulus import DIFF_LEVEL, RAMP, T_START, UI, bit_points
 
 FREQ = 10 ** np.arange(7.0, math.log10(50e9) + 1e-9, 0.02)
 GHZ = 2 * np.pi * 1e9
@@ -290,6 +292,76 @@ def test_fit_refuses_a_band_too_narrow():
         rational_fit(FREQ[:8], measured, 10.0)
 
 
+# CROSSING PATH
+# A slow pair with its pole at twice its zero gives the thermal loop T(s) = 1/(1 - s/zero)
+THERMAL_ZERO = -2 * np.pi * 27e6
+THERMAL_POLE = 2 * THERMAL_ZERO
+SOFT_GAIN = 4.0
+
+
+def thermal_fit(slow_zeros=(THERMAL_ZERO,), slow_poles=(THERMAL_POLE,)):
+    # a 1 ps pole follows the limiter closely, so an output crossing is the limiter's plus a fixed lag
+    return Fit(zeros=np.array([]), poles=np.array([-1 / 1e-12]), dc=1.0, delay=0.0, error_db=0.0, error_deg=0.0,
+               band_hz=50e9, slow_zeros=np.array(slow_zeros), slow_poles=np.array(slow_poles))
+
+
+def edge_crossing(bits, fit, edge):
+    corners, emf = bit_points(bits)
+    time = np.arange(int((T_START + (len(bits) + 2) * UI) / STEP)) * STEP
+    crossings, _ = zero_crossings(time, crossing_wave(np.interp(time, corners, emf), AMPLITUDE, SOFT_GAIN, fit))
+    return crossings[np.argmin(np.abs(crossings - (T_START + edge * UI + RAMP / 2)))]
+
+
+@pytest.mark.parametrize("run", [10, 40])
+@pytest.mark.parametrize("level", [1, 0])
+def test_thermal_pair_delays_the_edge_after_a_run_by_a_known_amount(run, level):
+    bits = [level] * run + [1 - level] * 10
+    shift = edge_crossing(bits, thermal_fit(), run) - edge_crossing(bits, thermal_fit((), ()), run)
+
+    # The held limiter output steps to +-A_lim about a quarter ramp after the start and feeds
+    # 1/(1 - s/zero) - 1 of itself back over G; the EMF then crosses minus that offset late.
+    held = AMPLITUDE * math.tanh(SOFT_GAIN * DIFF_LEVEL / AMPLITUDE)
+    elapsed = run * UI + RAMP / 2 - RAMP / 4
+    offset = held * (1 - math.exp(elapsed * THERMAL_ZERO)) / SOFT_GAIN
+    assert shift == pytest.approx(RAMP * offset / (2 * DIFF_LEVEL), rel=0.01)
+    assert shift > 0
+
+
+def test_thermal_pairs_in_either_order():
+    zeros, poles = (THERMAL_ZERO, 3 * THERMAL_ZERO), (1.5 * THERMAL_ZERO, 4 * THERMAL_ZERO)
+    corners, emf = bit_points(prbs15()[:200])
+    time = np.arange(int(T_START / STEP) + 200 * STEPS_PER_UI) * STEP
+    held = limited(np.interp(time, corners, emf), AMPLITUDE, 10.0)
+    forward = thermal_offset(held, 10.0, thermal_fit(zeros, poles))
+    backward = thermal_offset(held, 10.0, thermal_fit(zeros[::-1], poles[::-1]))
+    assert np.allclose(forward, backward, rtol=0, atol=1e-9)
+    # T at DC is 1.5 x 4 / 3 - 1 = 1, so a long run of ones settles towards +A_lim / G
+    assert 0 < forward.max() < held.max() / 10.0
+
+
+def test_crossing_path_without_slow_pairs_is_the_shape():
+    corners, emf = bit_points(prbs15()[:100])
+    time = np.arange(int(T_START / STEP) + 100 * STEPS_PER_UI) * STEP
+    x = np.interp(time, corners, emf)
+    fit = single_pole(30e-12)
+    assert np.array_equal(crossing_wave(x, AMPLITUDE, 10.0, fit),
+                          shaped(limited(x, AMPLITUDE, 10.0), shaping_sections(fit)))
+
+
+def test_slow_zero_in_the_right_half_plane_fails():
+    with pytest.raises(MeasureError, match="right half-plane"):
+        thermal_offset(np.ones(100), 10.0, thermal_fit((-THERMAL_ZERO,), (THERMAL_POLE,)))
+
+
+def test_window_ratio_known_values_either_order():
+    # the scale is a quarter of the transistors' spread, not the model's
+    assert window_ratio(0.020, 0.016) == pytest.approx(0.004 / 0.005, rel=1e-9)
+    assert window_ratio(0.016, 0.020) == pytest.approx(0.004 / 0.004, rel=1e-9)
+    # below 0.012 UI the 0.003 UI floor sets the scale
+    assert window_ratio(0.004, 0.006) == pytest.approx(0.002 / 0.003, rel=1e-9)
+    assert window_ratio(0.006, 0.004) == pytest.approx(0.002 / 0.003, rel=1e-9)
+
+
 # LOSS SPLIT
 def test_losses_sum_to_ideal_swing_less_eye(two_pole_result):
     figures = two_pole_result.figures
@@ -327,6 +399,36 @@ def test_figures_and_curves(two_pole_result):
     assert len(curves["ac_fitted_db"]) == len(curves["ac_freq_hz"]) == len(FREQ)
     assert len(curves["pulse_time_s"]) == len(curves["pulse_v"])
     json.dumps({"figures": figures, "curves": curves})
+
+
+def test_window_figures_only_with_a_transistor_window(two_pole_result):
+    assert "dj_window_ratio" not in two_pole_result.figures
+    params = chain_params()
+    params["transistor_window"] = {"file": "prbs15_window.txt", "dj_ui": 0.0134}
+    figures = evaluate(params).figures
+    assert figures["dj_window_transistor_ui"] == 0.0134
+    assert 0 < figures["dj_window_model_ui"] < 0.2
+    assert figures["dj_window_ratio"] == pytest.approx(window_ratio(0.0134, figures["dj_window_model_ui"]), rel=1e-12)
+    assert figures["dj_ui"] == two_pole_result.figures["dj_ui"]
+
+
+@pytest.mark.parametrize("value, message", [(float("nan"), "is not finite"), (-0.01, "must be positive"),
+                                            ("0.0134", "is not a number")])
+def test_bad_transistor_window_raises(value, message):
+    params = chain_params()
+    params["transistor_window"] = {"file": "prbs15_window.txt", "dj_ui": value}
+    with pytest.raises(MeasureError, match=message):
+        evaluate(params)
+    del params["transistor_window"]["dj_ui"]
+    with pytest.raises(MeasureError, match="transistor_window.dj_ui is missing"):
+        evaluate(params)
+
+
+def test_self_heating_lengthens_the_prbs15_jitter():
+    # the same chain with its slow pair and without it
+    with_pair = evaluate(chain_params()).figures["dj_ui"]
+    without = evaluate(chain_params(zeros=(), poles=(-12 * GHZ, -40 * GHZ))).figures["dj_ui"]
+    assert with_pair > 1.5 * without
 
 
 def test_supply_loss_is_zero_when_the_corner_is_lowest():

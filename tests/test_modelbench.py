@@ -1,11 +1,13 @@
 import numpy as np
 import pytest
 
+from conftest import shifted_edges, write_table
 from hamstack import MeasureError
 from hamstack import modelbench
 from hamstack.modelbench import (BAND, LEVEL_NETS, TEST_CURRENT, check_band, check_log, check_operating_point, levels,
                                  mismatch_header, output_resistance, predriver_offset, read_keepalive, read_static,
-                                 read_tail, read_values, render, supply_header, swing)
+                                 read_tail, read_values, read_window, render, supply_header, swing, window_runs)
+from hamstack.stimulus import UI, WINDOW_MEASURED, prbs15_window, window_stop
 from hamstack.waves import normalise_name
 
 # STATE AS NGSPICE PRINTS IT
@@ -243,7 +245,7 @@ def test_render_leaves_no_placeholder():
 
 
 def test_every_template_is_filled():
-    names = {"HEADER", "NETLIST", "ROOT", "RUN", "TEST_CURRENT", "VTAIL", "VX3", "VX2", "VKA", "VCC"}
+    names = {"HEADER", "NETLIST", "ROOT", "RUN", "TEST_CURRENT", "VTAIL", "VX3", "VX2", "VKA", "VCC", "STOP"}
     for template in sorted(modelbench.DECKS.glob("*.sp")):
         render(template.read_text(), {name: "1" for name in names})
 
@@ -253,3 +255,64 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert modelbench.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+# PRBS15 WINDOW
+def test_window_runs_at_tt_alone():
+    runs = window_runs("tt")
+    assert [run.template for run in runs] == ["prbs15_window"]
+    assert runs[0].numbers["STOP"] == pytest.approx(window_stop())
+    for corner in ("slow_cold", "slow_hot", "fast_hot", "fast_cold", "slow_bcs_hot_4v3"):
+        assert window_runs(corner) == []
+
+
+def write_window(folder, late_rise=1e-12, isw=1.0019e-3, drop=None):
+    bits = prbs15_window()
+    time, values = shifted_edges(bits, 45e-12, lambda k: late_rise, lambda k: 0.0)
+    columns = {"time": time, "v(outp)": 3.5 + values / 2, "v(outn)": 3.5 - values / 2}
+    if drop:
+        del columns[drop]
+    write_table(folder / "prbs15_window.txt", columns)
+    write(folder, "prbs15_window_op.txt", text({"v(outp)": 3.46, "v(outn)": 3.46, "v(vcc)": 4.5, "i(visw)": isw}))
+
+
+@pytest.mark.parametrize("late_rise", [1e-12, -2e-12])
+def test_window_spread_either_edge_late(generated, late_rise):
+    write_window(generated, late_rise)
+    window = read_window(generated)
+    assert window["file"] == "prbs15_window.txt"
+    assert window["dj_ui"] == pytest.approx(abs(late_rise) / UI, abs=1e-4)
+
+
+def test_window_with_failed_operating_point_fails(generated):
+    write_window(generated, isw=0.0)
+    with pytest.raises(MeasureError, match="prbs15_window_op.txt: ISW pin current"):
+        read_window(generated)
+
+
+def test_window_missing_or_garbled_fails(generated):
+    write_window(generated, drop="v(outn)")
+    with pytest.raises(MeasureError, match="no column 'outn'"):
+        read_window(generated)
+
+    write_window(generated)
+    path = generated / "prbs15_window.txt"
+    lines = path.read_text().splitlines()
+    lines[4000] = lines[4000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="is not a number"):
+        read_window(generated)
+
+    path.unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        read_window(generated)
+
+
+def test_window_of_a_stage_that_does_not_switch_fails(generated):
+    write_window(generated)
+    flat = {"time": np.linspace(0.0, window_stop(), 1000)}
+    flat["v(outp)"] = np.full_like(flat["time"], 3.0)
+    flat["v(outn)"] = np.full_like(flat["time"], 3.5)
+    write_table(generated / "prbs15_window.txt", flat)
+    with pytest.raises(MeasureError, match="does not cross zero"):
+        read_window(generated)

@@ -5,8 +5,9 @@ import sys
 import numpy as np
 import pytest
 
-from hamstack.stimulus import (DIFF_LEVEL, PRBS7_LENGTH, RAMP, STEP_SPAN, T_START, UI, prbs7,
-                               prbs7_points, step_points, write_stimulus)
+from hamstack.stimulus import (DIFF_LEVEL, PRBS7_LENGTH, PRBS15_LENGTH, RAMP, STEP_SPAN, T_START, UI, WINDOW_LEAD,
+                               WINDOW_MEASURED, WINDOW_TRAIL, prbs7, prbs7_points, prbs15, prbs15_window,
+                               step_points, window_stop, write_stimulus)
 from hamstack.waves import read_table
 
 KNOWN_START = "1111111000000100000110000101000111100100"
@@ -93,6 +94,40 @@ def test_step_pattern():
     assert np.interp(T_START + STEP_SPAN + RAMP / 2, times, diff) == pytest.approx(0.0)
     assert np.all(np.interp(np.linspace(0, T_START, 11), times, diff) == 0.0)
     assert times[-1] == pytest.approx(T_START + 3 * STEP_SPAN)
+
+
+# PRBS15 WINDOW
+def test_window_holds_the_longest_runs_after_its_lead():
+    bits = prbs15_window()
+    period = prbs15()
+    assert len(bits) == WINDOW_LEAD + WINDOW_TRAIL
+    assert np.array_equal(bits[:WINDOW_LEAD], period[PRBS15_LENGTH - WINDOW_LEAD:])
+    assert np.array_equal(bits[WINDOW_LEAD:], period[:WINDOW_TRAIL])
+
+    # 15 ones, then 14 zeros, each bounded by the other level
+    text = "".join(map(str, bits))
+    assert text[WINDOW_LEAD - 1:WINDOW_LEAD + 31] == "0" + "1" * 15 + "0" * 14 + "1" + "0"
+    assert "1" * 16 not in text and "0" * 15 not in text
+
+    # five thermal time constants of 77 UI ahead, and the runs inside the measured bits
+    assert WINDOW_LEAD >= 5 * 77
+    assert WINDOW_MEASURED[0] < WINDOW_LEAD and WINDOW_MEASURED[-1] == len(bits) - 1
+    assert window_stop() > T_START + len(bits) * UI
+
+
+def test_written_window_parses_back(generated):
+    path = generated / "prbs15_window.pwl"
+    write_stimulus("prbs15_window", path)
+    assert ".subckt prbs15_window_emf p n ref" in path.read_text()
+    times_p, values_p = parse_pwl(path)["vp"]
+    times_n, values_n = parse_pwl(path)["vn"]
+    bits = prbs15_window()
+    centres = T_START + (np.arange(len(bits)) + 0.5) * UI
+    diff = np.interp(centres, times_p, values_p) - np.interp(centres, times_n, values_n)
+    assert np.array_equal((diff > 0).astype(int), bits)
+    assert np.allclose(np.abs(diff), DIFF_LEVEL)
+    early = np.linspace(0.0, T_START, 11)
+    assert np.all(np.interp(early, times_p, values_p) == 0.0)
 
 
 # FILE

@@ -184,6 +184,7 @@ with the other benches, so it runs the whole driver's PRBS7 eye again to compare
 | k3, k2 and the levels | operating points with the input held at either bit level, at the corner's supply and at 4.3 V and 4.7 V |
 | mismatch | the same operating points for seeds 1 to 8, with the PDK's mismatch sections |
 | output noise | .noise of the differential output at the balanced point |
+| transistor crossings | the whole driver's transient over a window of PRBS15, at tt only |
 
 The single-ended amplitude is A = I R'. A limiter, A tanh(G x / A), switches the source EMF x,
 which has the testbenches' 20 ps edges, and the fitted poles and zeros shape the result. The fit
@@ -205,6 +206,25 @@ simulated pattern. Deterministic jitter is the peak-to-peak spread of the PRBS15
 random-jitter estimate divides the rms output noise by the mean slope at the crossings. Stress
 at 4.7 V follows from the off side's peak level, k3, k2 and the off devices' Vbe at the
 keep-alive current.
+
+The crossings come from a second path that keeps the slow pairs, because the self-heating
+tails move the edges that follow PRBS15's long runs. The pairs' product P(s), unity above
+them, is read as a thermal loop 1/(1 + T(s)) with T = 1/P - 1. The tail current sets a
+switched stage's swing, so the loop enters as an offset T[y]/G at the limiter's input, where y
+is the limiter's output, and it moves the edges but not the levels. The offset keeps the
+pairs' size and time constant but not their sign. At the balanced point the
+self-heating of the switching pair and the pre-driver lowers the gain, while in switching the
+device that held a run is the hot one and holds its state, so the next edge comes late
+(`doc/failures.md`). The eye height and the loss split keep the path without the pairs.
+
+The model bench holds this path against the transistors at tt. A deck runs the whole driver
+over a window of PRBS15 (its last 390 bits, five thermal time constants, then its first 80,
+which hold the runs of 15 ones and 14 zeros and then 13, 12 and 11 zeros) from the same
+stimulus as the eye. The model runs the same bits. Over the window's last 100 bits each
+crossing is taken against its own bit edge, and `dj_window_transistor_ui` and
+`dj_window_model_ui` are the peak-to-peak spreads. `dj_window_ratio` is their difference over
+the larger of a quarter of the transistors' spread and 0.003 UI, and the row `model_jitter`
+holds it to 1.
 
 The figures below are from the model bench of the same run (commit 1b58e14).
 
@@ -263,7 +283,7 @@ signed-off bandwidth errs on the low side by up to 0.3 GHz.
 ## Running it
 
 `make` netlists the five leaf schematics with xschem, draws hs_outstage with Magic and writes
-the PRBS7 and step stimuli.
+the PRBS7, step and PRBS15 window stimuli.
 The driver runs at typical with
 
     make && signoff sim signoff/hamstack.toml eye --corner tt

@@ -124,6 +124,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the driver's small-signal response rises by 1.5 dB from 10 MHz to 400 MHz. The model's rational fit caught it as a zero at 27 MHz and a pole at 33 MHz, and normalising the fit at DC put that rise into every bit. The rise is the transistors' self-heating. A copy of the ac deck with self-heating turned off on every npn13G2 gave a flat response down to 10 MHz. A switched pair at 14 Gb/s does not follow it.
 - Fix: pole and zero pairs below 100 MHz are fitted and then dropped from the shaping filter, and the small-signal gain is read at 100 MHz, above them. The fit fails if a pole or zero below 100 MHz has no partner. The agreement at tt became 0.44 %.
 
+## Model's thermal jitter of the wrong sign (model)
+- Seen: the first cut of the model's crossing path fed its slow pairs back with their small-signal sign, as a loop that lowers the gain below 30 MHz. On the PRBS15 window of the model bench at tt (`signoff sim signoff/hamstack.toml model --corner tt`) its crossings moved against the transistors' at nearly every edge. The falling edge after the 15 ones came 2.2 mUI early in the model and 6.2 mUI late in the transistors, both against their own mean phase, and the spreads were 0.0105 UI against 0.0134 UI. The spreads alone would have met the row (0.87 against 1), so the edges were compared one by one.
+- Cause: at the balanced point self-heating lowers the gain, but a switched device dissipates only while it is on, so the device that held a run is the hot one and its lower Vbe holds the state. Scratch `.ac` runs with `selft=0` on the switching pair alone cut the 1.52 dB rise from 10 MHz to 400 MHz to 0.58 dB, and on the pre-driver alone to 0.84 dB. Scratch window runs with `selft=0` on the same devices cut the transistors' spread to 0.0090 and 0.0064 UI, and every edge after a run still came late.
+- Fix: the offset keeps the pairs' size and time constant and takes the switched sign. The same model bench then gave 0.0115 UI against 0.0134 UI, with every edge within 2.1 mUI of the transistors' and a correlation of 0.98 between the two sets of phases. Filtering the EMF or the limiter output by the pairs themselves, the other readings tried, gave 0.025 and 0.021 UI with the wrong sign too.
+
 ## Testbench failures
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
 - In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
