@@ -205,10 +205,10 @@ C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R3A w=4e-6 l=20.418e-6 model=rppd body=G
 C {lab_pin.sym} 0 1790 0 1 {name=l107 lab=VCC}
 C {lab_pin.sym} 0 1850 0 1 {name=l108 lab=VX3}
 T {VCC share, sets the slope} -60 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R3B w=20e-6 l=6.904e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R3B w=20e-6 l=20e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1790 0 1 {name=l109 lab=VX3}
 C {lab_pin.sym} 420 1850 0 1 {name=l110 lab=nS3}
-T {trims the level} 360 1870 0 0 0.2 0.2 {}
+T {a larger lower share, so VX3 follows VCC by 0.48 V/V and temperature less: the top cascode keeps 0.5 V on-state at the fast, wcs-passive crossings at 4.3 V} 360 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 840 1820 0 0 {name=DX3A model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 860 1790 0 1 {name=l111 lab=nS3}
 C {lab_pin.sym} 820 1820 0 0 {name=l112 lab=nS3}
@@ -223,16 +223,12 @@ C {lab_pin.sym} 1280 1820 0 1 {name=l118 lab=GND}
 T {as DX3A} 1200 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1680 1820 0 0 {name=QX3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1700 1790 0 1 {name=l119 lab=nS3c}
-C {lab_pin.sym} 1660 1820 0 0 {name=l120 lab=nX3B}
+C {lab_pin.sym} 1660 1820 0 0 {name=l120 lab=nS3c}
 C {lab_pin.sym} 1700 1850 0 1 {name=l121 lab=VTREP}
 C {lab_pin.sym} 1700 1820 0 1 {name=l122 lab=GND}
-T {1.32 Vbe in place of a third diode, so the string's temperature slope matches 3 Vbe at keep-alive} 1620 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 1820 0 0 {name=RXT w=1e-6 l=4.685e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2520 1790 0 1 {name=l143 lab=nS3c}
-C {lab_pin.sym} 2520 1850 0 1 {name=l144 lab=nX3B}
-T {ratio 1.32} 2460 1870 0 0 0.2 0.2 {}
+T {third diode; with R3B's larger share VX3 follows VCC more and temperature less} 1620 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 1820 0 0 {name=RXB w=1e-6 l=15.21e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2940 1790 0 1 {name=l145 lab=nX3B}
+C {lab_pin.sym} 2940 1790 0 1 {name=l145 lab=nS3c}
 C {lab_pin.sym} 2940 1850 0 1 {name=l146 lab=VTREP}
 T {0.2 mA bleed} 2880 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1820 0 0 {name=CX3 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
