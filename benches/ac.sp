@@ -14,11 +14,15 @@ set num_threads=1
 op
 
 * OPERATING POINT CHECK
-* A failed operating point would pass on silently as a transient one, so the tail
-* current and the output common mode are checked before any figure is printed.
-let tail_ma = i(visw)*1e3
+* A failed operating point would pass on silently as a transient one, so the supply
+* current, the TAIL level, the swing reference and the output common mode are checked
+* before any figure is printed.
+let supply_ma = -i(vsup)*1e3
 let outcm = (v(outp)+v(outn))/2
-let ok_op = (tail_ma gt 0.9) & (tail_ma lt 1.1) & (outcm gt v(vcc)-1.5) & (outcm lt v(vcc)-0.5)
+let ref_error = abs(v(xdut.xtail.vref)/v(xdut.xtail.vset) - 1)
+let ok_supply = (supply_ma gt 60) & (supply_ma lt 100)
+let ok_tail = (v(xdut.tail) gt 0.4) & (v(xdut.tail) lt 0.9) & (ref_error lt 0.01)
+let ok_op = ok_supply & ok_tail & (outcm gt v(vcc)-1.5) & (outcm lt v(vcc)-0.5)
 set op_good = 0
 if ok_op
   set op_good = 1

@@ -3,9 +3,6 @@ vsup vcc 0 {vdd}
 iiref vcc iref_src 200u
 riref vcc iref_src 2meg
 viref iref_src iref 0
-iisw vcc isw_src 1m
-risw vcc isw_src 2meg
-visw isw_src isw 0
 
 * SOURCE IMPEDANCE AND COUPLING
 * The EMF between emfp and emfn comes from the deck that includes this file.
@@ -15,7 +12,8 @@ ccplp srcp inp 10n
 ccpln srcn inn 10n
 
 * DRIVER
-xdut vcc 0 inp inn outp outn iref isw hs_driver
+* SW1 and SW0 are left open, which is the default setting.
+xdut vcc 0 inp inn outp outn iref sw1 sw0 hs_driver
 
 * PAD AND MODULATOR
 cpadp outp 0 50f

@@ -1,39 +1,50 @@
-hs_tail tail current against the TAIL voltage
+hs_tail tail current against the TAIL voltage, at the largest setting
 
-* ISW fed from the supply, as at the driver pins
+* SUPPLY AND REFERENCE, AS AT THE DRIVER PINS
 Vcc vcc 0 {vdd}
-Iisw vcc feed 1m
-Rfeed vcc feed 2meg
-Visw feed isw 0
+Iiref vcc iref 200u
+Riref vcc iref 2meg
 
-xtail isw tail 0 hs_tail
+* VBN COMES FROM HS_BIAS
+* The pre-driver and followers draw 22 mA from VPD in the driver, so VPD carries that
+* load here too.
+xbias vcc 0 iref vpd vterm vbn vx3 vx2 vka hs_bias
+Ivpd vpd 0 22m
+
+* LARGEST SETTING
+* SW0 tied and SW1 open give the largest reference current.
+xtail vcc 0 vbn sw1 sw0 tail hs_tail
+Vsw0 sw0 0 0
 Vtail tail 0 0.55
 
 .control
 set num_threads=1
 dc Vtail 0.3 1.0 0.005
 let itail = -i(vtail)
-let ipin = i(visw)
 
 * a failed measure keeps the sentinel
 let tail55 = -1
-let pin55 = -1
 let tailmax = -1
 let tailmin = -1
 let vend = -1
+let vset55 = -1
+let vref55 = -1
 meas dc tail55 find itail at=0.55
-meas dc pin55 find ipin at=0.55
+meas dc vset55 find v(xtail.vset) at=0.55
+meas dc vref55 find v(xtail.vref) at=0.55
 meas dc tailmax max itail from=0.40 to=1.0
 meas dc tailmin min itail from=0.40 to=1.0
 meas dc vend find v(tail) at=1.0
 
-if tail55 > 0
+* The converter must regulate, or the figures describe a failed operating point.
+let ref_error_pct = 100
+if vset55 > 0 & vref55 > 0
+  let ref_error_pct = 100 * abs(vref55 / vset55 - 1)
+end
+if tail55 > 0 & ref_error_pct < 1
   let tail_ma = tail55 * 1000
   echo tail_ma = $&tail_ma
-  if pin55 > 0
-    let tail_ratio = tail55 / pin55
-    echo tail_ratio = $&tail_ratio
-  end
+  echo ref_error_pct = $&ref_error_pct
   if tailmax > 0 & tailmin > 0 & vend > 0
     let rise = (tailmax - tail55) / tail55
     let fall = (tail55 - tailmin) / tail55
@@ -43,6 +54,8 @@ if tail55 > 0
     end
     echo tail_error_pct = $&tail_error_pct
   end
+else
+  echo "tail_dc bench: the converter is out of regulation or a measure failed"
 end
 .endc
 .end

@@ -1,12 +1,12 @@
 * hs_driver: hamstack modulator driver, leaves wired with estimated wire loads
 
-.subckt hs_driver VCC GND INP INN OUTP OUTN IREF ISW
+.subckt hs_driver VCC GND INP INN OUTP OUTN IREF SW1 SW0
 
 * BLOCKS
 xbias VCC GND IREF VPD VTERM VBN VX3 VX2 VKA hs_bias
 xpre VPD GND INP INN VTERM VBN PDP PDN hs_predrv
 xshift VPD GND PDP PDN VBN SWP SWN hs_lvlshift
-xtail ISW TAIL GND hs_tail
+xtail VCC GND VBN SW1 SW0 TAIL hs_tail
 xout VCC GND SWP SWN TAIL OUTP OUTN VX3 VX2 VKA hs_outstage
 
 * WIRE LOADS
@@ -26,7 +26,9 @@ cw_vx3 VX3 GND 5f      $ 50 um, hs_bias beside the stage to its bias pins
 cw_vx2 VX2 GND 5f
 cw_vka VKA GND 5f
 cw_vpd VPD GND 20f     $ 200 um rail to the pre-driver and followers
-cw_vbn VBN GND 15f
+cw_vbn VBN GND 20f     $ as VPD, and 50 um on from hs_bias to the converter in hs_tail
 cw_vterm VTERM GND 8f
+cw_sw1 SW1 GND 10f     $ 100 um from the setting pads to hs_tail
+cw_sw0 SW0 GND 10f
 
 .ends hs_driver

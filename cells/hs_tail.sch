@@ -4,143 +4,329 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -200 0 0 {name=p1 lab=ISW}
-C {iopin.sym} -300 -170 0 0 {name=p2 lab=TAIL}
-C {iopin.sym} -300 -140 0 0 {name=p3 lab=GND}
+C {iopin.sym} -300 -3300 0 0 {name=p1 lab=VCC}
+C {iopin.sym} -300 -3280 0 0 {name=p2 lab=GND}
+C {ipin.sym} -300 -3260 0 0 {name=p3 lab=VBN}
+C {ipin.sym} -300 -3240 0 0 {name=p4 lab=SW1}
+C {ipin.sym} -300 -3220 0 0 {name=p5 lab=SW0}
+C {iopin.sym} -300 -3200 0 0 {name=p6 lab=TAIL}
+T {SET STRING} -60 -2900 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -2800 0 0 {name=RA1 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -2830 0 1 {name=l1 lab=VCC}
+C {lab_pin.sym} 0 -2770 0 1 {name=l2 lab=nS1}
+T {2 kohm unit; 7 above VSET and 8 below it, so VSET = 8/15 VCC, 2.40 V at 4.5 V} -60 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -2800 0 0 {name=RA2 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -2830 0 1 {name=l3 lab=nS1}
+C {lab_pin.sym} 420 -2770 0 1 {name=l4 lab=nS2}
+T {as RA1} 360 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 -2800 0 0 {name=RA3 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -2830 0 1 {name=l5 lab=nS2}
+C {lab_pin.sym} 840 -2770 0 1 {name=l6 lab=nS3}
+T {as RA1} 780 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 -2800 0 0 {name=RA4 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -2830 0 1 {name=l7 lab=nS3}
+C {lab_pin.sym} 1260 -2770 0 1 {name=l8 lab=nS4}
+T {as RA1} 1200 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 -2800 0 0 {name=RA5 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 -2830 0 1 {name=l9 lab=nS4}
+C {lab_pin.sym} 1680 -2770 0 1 {name=l10 lab=nS5}
+T {as RA1} 1620 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -2800 0 0 {name=RA6 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -2830 0 1 {name=l11 lab=nS5}
+C {lab_pin.sym} 2100 -2770 0 1 {name=l12 lab=nS6}
+T {as RA1} 2040 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 -2800 0 0 {name=RA7 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 -2830 0 1 {name=l13 lab=nS6}
+C {lab_pin.sym} 2520 -2770 0 1 {name=l14 lab=VSET}
+T {as RA1} 2460 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 -2800 0 0 {name=RB1 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 -2830 0 1 {name=l15 lab=VSET}
+C {lab_pin.sym} 2940 -2770 0 1 {name=l16 lab=nS7}
+T {as RA1} 2880 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -2540 0 0 {name=RB2 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -2570 0 1 {name=l17 lab=nS7}
+C {lab_pin.sym} 0 -2510 0 1 {name=l18 lab=nS8}
+T {as RA1} -60 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -2540 0 0 {name=RB3 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -2570 0 1 {name=l19 lab=nS8}
+C {lab_pin.sym} 420 -2510 0 1 {name=l20 lab=nS9}
+T {as RA1} 360 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 -2540 0 0 {name=RB4 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -2570 0 1 {name=l21 lab=nS9}
+C {lab_pin.sym} 840 -2510 0 1 {name=l22 lab=nS10}
+T {as RA1} 780 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 -2540 0 0 {name=RB5 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -2570 0 1 {name=l23 lab=nS10}
+C {lab_pin.sym} 1260 -2510 0 1 {name=l24 lab=nS11}
+T {as RA1} 1200 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 -2540 0 0 {name=RB6 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 -2570 0 1 {name=l25 lab=nS11}
+C {lab_pin.sym} 1680 -2510 0 1 {name=l26 lab=nS12}
+T {as RA1} 1620 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -2540 0 0 {name=RB7 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -2570 0 1 {name=l27 lab=nS12}
+C {lab_pin.sym} 2100 -2510 0 1 {name=l28 lab=nS13}
+T {as RA1} 2040 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 -2540 0 0 {name=RB8 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 -2570 0 1 {name=l29 lab=nS13}
+C {lab_pin.sym} 2520 -2510 0 1 {name=l30 lab=GND}
+T {as RA1} 2460 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 -2540 0 0 {name=RL w=1e-6 l=154.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 -2570 0 1 {name=l31 lab=VSET}
+C {lab_pin.sym} 2940 -2510 0 1 {name=l32 lab=SW1}
+T {39.9 kohm; SW1 tied takes VSET to 0.845 of its level, the smallest swing (3.00 V); open, SW1 rests at VSET} 2880 -2490 0 0 0.2 0.2 {}
+T {REFERENCE RESISTOR} -60 -2120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -2020 0 0 {name=RR1 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -2050 0 1 {name=l33 lab=VREF}
+C {lab_pin.sym} 0 -1990 0 1 {name=l34 lab=nR1}
+T {one load segment of hs_outstage (200 ohm, same w and l as RLP1); 12 make R_ref = 2.4 kohm, so I_ref = VSET/R_ref and the swing are ratios of like resistors} -60 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -2020 0 0 {name=RR2 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -2050 0 1 {name=l35 lab=nR1}
+C {lab_pin.sym} 420 -1990 0 1 {name=l36 lab=nR2}
+T {as RR1} 360 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 -2020 0 0 {name=RR3 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -2050 0 1 {name=l37 lab=nR2}
+C {lab_pin.sym} 840 -1990 0 1 {name=l38 lab=nR3}
+T {as RR1} 780 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 -2020 0 0 {name=RR4 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -2050 0 1 {name=l39 lab=nR3}
+C {lab_pin.sym} 1260 -1990 0 1 {name=l40 lab=nR4}
+T {as RR1} 1200 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 -2020 0 0 {name=RR5 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 -2050 0 1 {name=l41 lab=nR4}
+C {lab_pin.sym} 1680 -1990 0 1 {name=l42 lab=nR5}
+T {as RR1} 1620 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -2020 0 0 {name=RR6 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -2050 0 1 {name=l43 lab=nR5}
+C {lab_pin.sym} 2100 -1990 0 1 {name=l44 lab=nR6}
+T {as RR1} 2040 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 -2020 0 0 {name=RR7 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 -2050 0 1 {name=l45 lab=nR6}
+C {lab_pin.sym} 2520 -1990 0 1 {name=l46 lab=nR7}
+T {as RR1} 2460 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 -2020 0 0 {name=RR8 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 -2050 0 1 {name=l47 lab=nR7}
+C {lab_pin.sym} 2940 -1990 0 1 {name=l48 lab=nR8}
+T {as RR1} 2880 -1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -1760 0 0 {name=RR9 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -1790 0 1 {name=l49 lab=nR8}
+C {lab_pin.sym} 0 -1730 0 1 {name=l50 lab=nR9}
+T {as RR1} -60 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -1760 0 0 {name=RR10 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -1790 0 1 {name=l51 lab=nR9}
+C {lab_pin.sym} 420 -1730 0 1 {name=l52 lab=nR10}
+T {as RR1} 360 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 -1760 0 0 {name=RR11 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -1790 0 1 {name=l53 lab=nR10}
+C {lab_pin.sym} 840 -1730 0 1 {name=l54 lab=nR11}
+T {as RR1} 780 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 -1760 0 0 {name=RR12 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -1790 0 1 {name=l55 lab=nR11}
+C {lab_pin.sym} 1260 -1730 0 1 {name=l56 lab=GND}
+T {as RR1} 1200 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RP w=1e-6 l=162.77e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 -1790 0 1 {name=l57 lab=VREF}
+C {lab_pin.sym} 1680 -1730 0 1 {name=l58 lab=SW0}
+T {42.1 kohm; SW0 tied adds 5.6 % to I_ref, the largest swing (3.75 V); trimmed later to the on-state headroom at the fast, wcs-passive crossings; open, SW0 rests at VREF} 1620 -1710 0 0 0.2 0.2 {}
+T {ERROR AMPLIFIER AND FOLLOWER} -60 -1340 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 -1240 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}
+C {lab_pin.sym} -20 -1240 0 0 {name=l60 lab=VBN}
+C {lab_pin.sym} 20 -1210 0 1 {name=l61 lab=nAE}
+C {lab_pin.sym} 20 -1240 0 1 {name=l62 lab=GND}
+T {tail, half IREF from VBN; Vce 0.40 to 1.03 V over corners, settings and 4.3 to 4.7 V} -60 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -1240 0 0 {name=RET w=2e-6 l=22.88e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -1270 0 1 {name=l63 lab=nAE}
+C {lab_pin.sym} 420 -1210 0 1 {name=l64 lab=GND}
+T {3 kohm, twice R0 of hs_bias} 360 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -1240 0 0 {name=MI1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10p ad=5p ps=42u pd=21u}
+C {lab_pin.sym} 860 -1270 0 1 {name=l65 lab=nAD}
+C {lab_pin.sym} 820 -1240 0 0 {name=l66 lab=VSET}
+C {lab_pin.sym} 860 -1210 0 1 {name=l67 lab=nAT}
+C {lab_pin.sym} 860 -1240 0 1 {name=l68 lab=GND}
+T {pair at 50 uA; L=2u for 35 to 45 dB of loop gain, so VREF sits within 6 mV of VSET} 780 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -1240 0 0 {name=MI2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10p ad=5p ps=42u pd=21u}
+C {lab_pin.sym} 1280 -1270 0 1 {name=l69 lab=nAO}
+C {lab_pin.sym} 1240 -1240 0 0 {name=l70 lab=VREF}
+C {lab_pin.sym} 1280 -1210 0 1 {name=l71 lab=nAT}
+C {lab_pin.sym} 1280 -1240 0 1 {name=l72 lab=GND}
+T {as MI1} 1200 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -1240 0 0 {name=ML1 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5p ad=2.5p ps=22u pd=11u}
+C {lab_pin.sym} 1700 -1210 0 1 {name=l73 lab=nAD}
+C {lab_pin.sym} 1660 -1240 0 0 {name=l74 lab=nAD}
+C {lab_pin.sym} 1700 -1270 0 1 {name=l75 lab=VCC}
+C {lab_pin.sym} 1700 -1240 0 1 {name=l76 lab=VCC}
+T {mirror load} 1620 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -1240 0 0 {name=ML2 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5p ad=2.5p ps=22u pd=11u}
+C {lab_pin.sym} 2120 -1210 0 1 {name=l77 lab=nAO}
+C {lab_pin.sym} 2080 -1240 0 0 {name=l78 lab=nAD}
+C {lab_pin.sym} 2120 -1270 0 1 {name=l79 lab=VCC}
+C {lab_pin.sym} 2120 -1240 0 1 {name=l80 lab=VCC}
+T {as ML1} 2040 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 -1240 0 0 {name=CC model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 -1270 0 1 {name=l81 lab=nAO}
+C {lab_pin.sym} 2520 -1210 0 1 {name=l82 lab=GND}
+T {1 pF, the dominant pole; 26 to 40 MHz crossover with 75 to 79 degrees of margin} 2460 -1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -1240 0 0 {name=MF l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=110p ad=100p ps=451u pd=410u}
+C {lab_pin.sym} 2960 -1270 0 1 {name=l83 lab=nPG}
+C {lab_pin.sym} 2920 -1240 0 0 {name=l84 lab=nAO}
+C {lab_pin.sym} 2960 -1210 0 1 {name=l85 lab=VREF}
+C {lab_pin.sym} 2960 -1240 0 1 {name=l86 lab=GND}
+T {forces VSET across R_ref; wide, so nAO stays 0.75 V below VCC at slow_cold and 4.3 V; Vds under 1.5 V} 2880 -1190 0 0 0.2 0.2 {}
+T {MIRROR INTO THE TAIL MIRROR} -60 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -720 0 0 {name=MP1 l=2u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=110p ad=100p ps=451u pd=410u}
+C {lab_pin.sym} 20 -690 0 1 {name=l87 lab=nPG}
+C {lab_pin.sym} -20 -720 0 0 {name=l88 lab=nPG}
+C {lab_pin.sym} 20 -750 0 1 {name=l89 lab=VCC}
+C {lab_pin.sym} 20 -720 0 1 {name=l90 lab=VCC}
+T {1.14 to 1.31 V Vsg at 1 mA; L=2u for the output conductance} -60 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -720 0 0 {name=MP2 l=2u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=110p ad=100p ps=451u pd=410u}
+C {lab_pin.sym} 440 -690 0 1 {name=l91 lab=nPD}
+C {lab_pin.sym} 400 -720 0 0 {name=l92 lab=nPG}
+C {lab_pin.sym} 440 -750 0 1 {name=l93 lab=VCC}
+C {lab_pin.sym} 440 -720 0 1 {name=l94 lab=VCC}
+T {as MP1, 1:1} 360 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 -720 0 0 {name=RD w=2e-6 l=16.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -750 0 1 {name=l95 lab=nPD}
+C {lab_pin.sym} 840 -690 0 1 {name=l96 lab=FEED}
+T {2.2 kohm drops about VSET, so MP2 sits at 1.3 to 2.1 V Vsd, near MP1 and within 3.6 V} 780 -670 0 0 0.2 0.2 {}
+T {I_ref = VSET/R_ref. VSET is 8/15 of VCC, so the swing follows VCC by its own ratio and is flat over the rppd corner and temperature. Settings, with the ideal swing at 4.5 V: SW1 tied, SW0 open 3.00 V; both tied 3.17 V; both open 3.55 V (default); SW1 open, SW0 tied 3.75 V} -300 -3150 0 0 0.25 0.25 {}
+T {The loop has no zero-current state: QT is biased from VBN, which the IREF pin sets, and with VREF at 0 V the amplifier drives MF fully on} -300 -3100 0 0 0.25 0.25 {}
+T {TAIL MIRROR} -60 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4u l=2.81u model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ISW}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=GATE}
+C {lab_pin.sym} 0 -30 0 1 {name=l97 lab=FEED}
+C {lab_pin.sym} 0 30 0 1 {name=l98 lab=GATE}
 T {200 ohm sets main Vds near 0.27 V} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MRC l=0.5u w=120u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=27.3p ad=22.8p ps=153.6u pd=123u}
-C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=GATE}
-C {lab_pin.sym} 280 0 0 0 {name=l4 lab=ISW}
-C {lab_pin.sym} 320 30 0 1 {name=l5 lab=REF}
-C {lab_pin.sym} 320 0 0 1 {name=l6 lab=GND}
+C {lab_pin.sym} 320 -30 0 1 {name=l99 lab=GATE}
+C {lab_pin.sym} 280 0 0 0 {name=l100 lab=FEED}
+C {lab_pin.sym} 320 30 0 1 {name=l101 lab=REF}
+C {lab_pin.sym} 320 0 0 1 {name=l102 lab=GND}
 T {8 x 15u, L=0.5u, reference cascode} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MR l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18.2p ad=15.2p ps=103.6u pd=83.04u}
-C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=REF}
-C {lab_pin.sym} 580 0 0 0 {name=l8 lab=GATE}
-C {lab_pin.sym} 620 30 0 1 {name=l9 lab=GND}
-C {lab_pin.sym} 620 0 0 1 {name=l10 lab=GND}
+C {lab_pin.sym} 620 -30 0 1 {name=l103 lab=REF}
+C {lab_pin.sym} 580 0 0 0 {name=l104 lab=GATE}
+C {lab_pin.sym} 620 30 0 1 {name=l105 lab=GND}
+C {lab_pin.sym} 620 0 0 1 {name=l106 lab=GND}
 T {8 x 10u, L=1u, low Vdsat at 1 mA} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC1 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=TAIL}
-C {lab_pin.sym} 880 0 0 0 {name=l12 lab=ISW}
-C {lab_pin.sym} 920 30 0 1 {name=l13 lab=CASC}
-C {lab_pin.sym} 920 0 0 1 {name=l14 lab=GND}
+C {lab_pin.sym} 920 -30 0 1 {name=l107 lab=TAIL}
+C {lab_pin.sym} 880 0 0 0 {name=l108 lab=FEED}
+C {lab_pin.sym} 920 30 0 1 {name=l109 lab=CASC}
+C {lab_pin.sym} 920 0 0 1 {name=l110 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MC2 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=TAIL}
-C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=ISW}
-C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=CASC}
-C {lab_pin.sym} 1220 0 0 1 {name=l18 lab=GND}
+C {lab_pin.sym} 1220 -30 0 1 {name=l111 lab=TAIL}
+C {lab_pin.sym} 1180 0 0 0 {name=l112 lab=FEED}
+C {lab_pin.sym} 1220 30 0 1 {name=l113 lab=CASC}
+C {lab_pin.sym} 1220 0 0 1 {name=l114 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MC3 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=TAIL}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=ISW}
-C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=CASC}
-C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=GND}
+C {lab_pin.sym} 1520 -30 0 1 {name=l115 lab=TAIL}
+C {lab_pin.sym} 1480 0 0 0 {name=l116 lab=FEED}
+C {lab_pin.sym} 1520 30 0 1 {name=l117 lab=CASC}
+C {lab_pin.sym} 1520 0 0 1 {name=l118 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MC4 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 20 230 0 1 {name=l23 lab=TAIL}
-C {lab_pin.sym} -20 260 0 0 {name=l24 lab=ISW}
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=CASC}
-C {lab_pin.sym} 20 260 0 1 {name=l26 lab=GND}
+C {lab_pin.sym} 20 230 0 1 {name=l119 lab=TAIL}
+C {lab_pin.sym} -20 260 0 0 {name=l120 lab=FEED}
+C {lab_pin.sym} 20 290 0 1 {name=l121 lab=CASC}
+C {lab_pin.sym} 20 260 0 1 {name=l122 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} -60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MC5 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 320 230 0 1 {name=l27 lab=TAIL}
-C {lab_pin.sym} 280 260 0 0 {name=l28 lab=ISW}
-C {lab_pin.sym} 320 290 0 1 {name=l29 lab=CASC}
-C {lab_pin.sym} 320 260 0 1 {name=l30 lab=GND}
+C {lab_pin.sym} 320 230 0 1 {name=l123 lab=TAIL}
+C {lab_pin.sym} 280 260 0 0 {name=l124 lab=FEED}
+C {lab_pin.sym} 320 290 0 1 {name=l125 lab=CASC}
+C {lab_pin.sym} 320 260 0 1 {name=l126 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MC6 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 620 230 0 1 {name=l31 lab=TAIL}
-C {lab_pin.sym} 580 260 0 0 {name=l32 lab=ISW}
-C {lab_pin.sym} 620 290 0 1 {name=l33 lab=CASC}
-C {lab_pin.sym} 620 260 0 1 {name=l34 lab=GND}
+C {lab_pin.sym} 620 230 0 1 {name=l127 lab=TAIL}
+C {lab_pin.sym} 580 260 0 0 {name=l128 lab=FEED}
+C {lab_pin.sym} 620 290 0 1 {name=l129 lab=CASC}
+C {lab_pin.sym} 620 260 0 1 {name=l130 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MC7 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 920 230 0 1 {name=l35 lab=TAIL}
-C {lab_pin.sym} 880 260 0 0 {name=l36 lab=ISW}
-C {lab_pin.sym} 920 290 0 1 {name=l37 lab=CASC}
-C {lab_pin.sym} 920 260 0 1 {name=l38 lab=GND}
+C {lab_pin.sym} 920 230 0 1 {name=l131 lab=TAIL}
+C {lab_pin.sym} 880 260 0 0 {name=l132 lab=FEED}
+C {lab_pin.sym} 920 290 0 1 {name=l133 lab=CASC}
+C {lab_pin.sym} 920 260 0 1 {name=l134 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 840 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MC8 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 1220 230 0 1 {name=l39 lab=TAIL}
-C {lab_pin.sym} 1180 260 0 0 {name=l40 lab=ISW}
-C {lab_pin.sym} 1220 290 0 1 {name=l41 lab=CASC}
-C {lab_pin.sym} 1220 260 0 1 {name=l42 lab=GND}
+C {lab_pin.sym} 1220 230 0 1 {name=l135 lab=TAIL}
+C {lab_pin.sym} 1180 260 0 0 {name=l136 lab=FEED}
+C {lab_pin.sym} 1220 290 0 1 {name=l137 lab=CASC}
+C {lab_pin.sym} 1220 260 0 1 {name=l138 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MC9 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 1520 230 0 1 {name=l43 lab=TAIL}
-C {lab_pin.sym} 1480 260 0 0 {name=l44 lab=ISW}
-C {lab_pin.sym} 1520 290 0 1 {name=l45 lab=CASC}
-C {lab_pin.sym} 1520 260 0 1 {name=l46 lab=GND}
+C {lab_pin.sym} 1520 230 0 1 {name=l139 lab=TAIL}
+C {lab_pin.sym} 1480 260 0 0 {name=l140 lab=FEED}
+C {lab_pin.sym} 1520 290 0 1 {name=l141 lab=CASC}
+C {lab_pin.sym} 1520 260 0 1 {name=l142 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} 1440 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MC10 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
-C {lab_pin.sym} 20 490 0 1 {name=l47 lab=TAIL}
-C {lab_pin.sym} -20 520 0 0 {name=l48 lab=ISW}
-C {lab_pin.sym} 20 550 0 1 {name=l49 lab=CASC}
-C {lab_pin.sym} 20 520 0 1 {name=l50 lab=GND}
+C {lab_pin.sym} 20 490 0 1 {name=l143 lab=TAIL}
+C {lab_pin.sym} -20 520 0 0 {name=l144 lab=FEED}
+C {lab_pin.sym} 20 550 0 1 {name=l145 lab=CASC}
+C {lab_pin.sym} 20 520 0 1 {name=l146 lab=GND}
 T {30 x 15u, ten make 37.5 x MRC} -60 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M1 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 320 490 0 1 {name=l51 lab=CASC}
-C {lab_pin.sym} 280 520 0 0 {name=l52 lab=GATE}
-C {lab_pin.sym} 320 550 0 1 {name=l53 lab=GND}
-C {lab_pin.sym} 320 520 0 1 {name=l54 lab=GND}
+C {lab_pin.sym} 320 490 0 1 {name=l147 lab=CASC}
+C {lab_pin.sym} 280 520 0 0 {name=l148 lab=GATE}
+C {lab_pin.sym} 320 550 0 1 {name=l149 lab=GND}
+C {lab_pin.sym} 320 520 0 1 {name=l150 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 240 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=M2 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 620 490 0 1 {name=l55 lab=CASC}
-C {lab_pin.sym} 580 520 0 0 {name=l56 lab=GATE}
-C {lab_pin.sym} 620 550 0 1 {name=l57 lab=GND}
-C {lab_pin.sym} 620 520 0 1 {name=l58 lab=GND}
+C {lab_pin.sym} 620 490 0 1 {name=l151 lab=CASC}
+C {lab_pin.sym} 580 520 0 0 {name=l152 lab=GATE}
+C {lab_pin.sym} 620 550 0 1 {name=l153 lab=GND}
+C {lab_pin.sym} 620 520 0 1 {name=l154 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 540 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=M3 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 920 490 0 1 {name=l59 lab=CASC}
-C {lab_pin.sym} 880 520 0 0 {name=l60 lab=GATE}
-C {lab_pin.sym} 920 550 0 1 {name=l61 lab=GND}
-C {lab_pin.sym} 920 520 0 1 {name=l62 lab=GND}
+C {lab_pin.sym} 920 490 0 1 {name=l155 lab=CASC}
+C {lab_pin.sym} 880 520 0 0 {name=l156 lab=GATE}
+C {lab_pin.sym} 920 550 0 1 {name=l157 lab=GND}
+C {lab_pin.sym} 920 520 0 1 {name=l158 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 840 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M4 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 1220 490 0 1 {name=l63 lab=CASC}
-C {lab_pin.sym} 1180 520 0 0 {name=l64 lab=GATE}
-C {lab_pin.sym} 1220 550 0 1 {name=l65 lab=GND}
-C {lab_pin.sym} 1220 520 0 1 {name=l66 lab=GND}
+C {lab_pin.sym} 1220 490 0 1 {name=l159 lab=CASC}
+C {lab_pin.sym} 1180 520 0 0 {name=l160 lab=GATE}
+C {lab_pin.sym} 1220 550 0 1 {name=l161 lab=GND}
+C {lab_pin.sym} 1220 520 0 1 {name=l162 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 1140 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=M5 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 1520 490 0 1 {name=l67 lab=CASC}
-C {lab_pin.sym} 1480 520 0 0 {name=l68 lab=GATE}
-C {lab_pin.sym} 1520 550 0 1 {name=l69 lab=GND}
-C {lab_pin.sym} 1520 520 0 1 {name=l70 lab=GND}
+C {lab_pin.sym} 1520 490 0 1 {name=l163 lab=CASC}
+C {lab_pin.sym} 1480 520 0 0 {name=l164 lab=GATE}
+C {lab_pin.sym} 1520 550 0 1 {name=l165 lab=GND}
+C {lab_pin.sym} 1520 520 0 1 {name=l166 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 1440 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M6 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 20 750 0 1 {name=l71 lab=CASC}
-C {lab_pin.sym} -20 780 0 0 {name=l72 lab=GATE}
-C {lab_pin.sym} 20 810 0 1 {name=l73 lab=GND}
-C {lab_pin.sym} 20 780 0 1 {name=l74 lab=GND}
+C {lab_pin.sym} 20 750 0 1 {name=l167 lab=CASC}
+C {lab_pin.sym} -20 780 0 0 {name=l168 lab=GATE}
+C {lab_pin.sym} 20 810 0 1 {name=l169 lab=GND}
+C {lab_pin.sym} 20 780 0 1 {name=l170 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} -60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=M7 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 320 750 0 1 {name=l75 lab=CASC}
-C {lab_pin.sym} 280 780 0 0 {name=l76 lab=GATE}
-C {lab_pin.sym} 320 810 0 1 {name=l77 lab=GND}
-C {lab_pin.sym} 320 780 0 1 {name=l78 lab=GND}
+C {lab_pin.sym} 320 750 0 1 {name=l171 lab=CASC}
+C {lab_pin.sym} 280 780 0 0 {name=l172 lab=GATE}
+C {lab_pin.sym} 320 810 0 1 {name=l173 lab=GND}
+C {lab_pin.sym} 320 780 0 1 {name=l174 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 240 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=M8 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 620 750 0 1 {name=l79 lab=CASC}
-C {lab_pin.sym} 580 780 0 0 {name=l80 lab=GATE}
-C {lab_pin.sym} 620 810 0 1 {name=l81 lab=GND}
-C {lab_pin.sym} 620 780 0 1 {name=l82 lab=GND}
+C {lab_pin.sym} 620 750 0 1 {name=l175 lab=CASC}
+C {lab_pin.sym} 580 780 0 0 {name=l176 lab=GATE}
+C {lab_pin.sym} 620 810 0 1 {name=l177 lab=GND}
+C {lab_pin.sym} 620 780 0 1 {name=l178 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 540 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=M9 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 920 750 0 1 {name=l83 lab=CASC}
-C {lab_pin.sym} 880 780 0 0 {name=l84 lab=GATE}
-C {lab_pin.sym} 920 810 0 1 {name=l85 lab=GND}
-C {lab_pin.sym} 920 780 0 1 {name=l86 lab=GND}
+C {lab_pin.sym} 920 750 0 1 {name=l179 lab=CASC}
+C {lab_pin.sym} 880 780 0 0 {name=l180 lab=GATE}
+C {lab_pin.sym} 920 810 0 1 {name=l181 lab=GND}
+C {lab_pin.sym} 920 780 0 1 {name=l182 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 840 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M10 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
-C {lab_pin.sym} 1220 750 0 1 {name=l87 lab=CASC}
-C {lab_pin.sym} 1180 780 0 0 {name=l88 lab=GATE}
-C {lab_pin.sym} 1220 810 0 1 {name=l89 lab=GND}
-C {lab_pin.sym} 1220 780 0 1 {name=l90 lab=GND}
+C {lab_pin.sym} 1220 750 0 1 {name=l183 lab=CASC}
+C {lab_pin.sym} 1180 780 0 0 {name=l184 lab=GATE}
+C {lab_pin.sym} 1220 810 0 1 {name=l185 lab=GND}
+C {lab_pin.sym} 1220 780 0 1 {name=l186 lab=GND}
 T {30 x 10u, ten make 37.5 x MR} 1140 830 0 0 0.2 0.2 {}
-T {Wide-swing cascode: the R1 drop holds both main devices near 0.27 V, so TAIL may fall to 0.4 V} -300 -320 0 0 0.25 0.25 {}
+T {Wide-swing cascode: the R1 drop holds both main devices near 0.27 V, so TAIL may fall to 0.4 V} -300 -40 0 0 0.25 0.25 {}

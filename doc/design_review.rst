@@ -71,7 +71,8 @@ First review
      - A 100 kohm resistor across each reference source added 18 % to IREF.
      - medium
      - 2 Mohm in parallel with each reference source in every testbench.
-     - ``eye`` at every corner, ``iref_ua`` and ``isw_ua``.
+     - ``eye`` at every corner, ``iref_ua``. The swing is now set inside hs_tail by two
+       pins that carry no reference current.
    * - DR8
      - The stress line left out the range of Vt, the spread allowance and the larger slow
        swing, which gave 1.51 V at slow_cold and 4.7 V.

@@ -33,8 +33,10 @@ RPPD_RATIO_MIN = 0.5
 BOLTZMANN = 1.380649e-23
 
 # OPERATING POINT WINDOW, AS IN THE AC BENCH
-ISW_RANGE_MA = (0.9, 1.1)
+SUPPLY_RANGE_MA = (60, 100)
+TAIL_RANGE_V = (0.4, 0.9)
 COMMON_BELOW_VCC = (0.5, 1.5)
+REFERENCE_ERROR_MAX = 0.01  # VREF against VSET in hs_tail
 
 # LEVEL NAMES AND THEIR NETS
 LEVEL_NETS = {
@@ -57,7 +59,7 @@ LEVEL_NETS = {
     "swn": "xdut.swn",
     "vcc": "vcc",
 }
-OP_VECTORS = ("v(outp)", "v(outn)", "v(vcc)", "i(visw)")
+OP_VECTORS = ("v(outp)", "v(outn)", "v(vcc)", "i(vsup)", "v(xdut.tail)")
 STATE_VECTORS = OP_VECTORS + tuple(f"v({net})" for net in LEVEL_NETS.values()) + ("v(xdut.vka)",)
 STATES = ("one", "zero")
 SIDES = ("outp", "outn")
@@ -237,12 +239,15 @@ def read_values(path, names):
 
 
 def check_operating_point(values, what):
-    """ISW pin current and output common mode in the window of the ac bench."""
-    isw_ma = values["visw#branch"] * 1e3
+    """Supply current, TAIL level and output common mode in the window of the ac bench."""
+    supply_ma = -values["vsup#branch"] * 1e3
+    tail = values["xdut.tail"]
     vcc = values["vcc"]
     common = (values["outp"] + values["outn"]) / 2
-    if not ISW_RANGE_MA[0] < isw_ma < ISW_RANGE_MA[1]:
-        raise MeasureError(f"{what}: ISW pin current {isw_ma:.4g} mA, so the operating point failed")
+    if not SUPPLY_RANGE_MA[0] < supply_ma < SUPPLY_RANGE_MA[1]:
+        raise MeasureError(f"{what}: supply current {supply_ma:.4g} mA, so the operating point failed")
+    if not TAIL_RANGE_V[0] < tail < TAIL_RANGE_V[1]:
+        raise MeasureError(f"{what}: TAIL at {tail:.4g} V, so the operating point failed")
     if not vcc - COMMON_BELOW_VCC[1] < common < vcc - COMMON_BELOW_VCC[0]:
         raise MeasureError(f"{what}: output common mode {common:.4g} V at VCC {vcc:.4g} V, "
                            f"so the operating point failed")
@@ -307,10 +312,11 @@ def output_resistance(folder, name):
 
 # SINGLE BLOCKS
 def read_tail(path):
-    values = read_values(path, ("tail_current", "v(vcc)", "i(visw)"))
-    isw_ma = values["visw#branch"] * 1e3
-    if not ISW_RANGE_MA[0] < isw_ma < ISW_RANGE_MA[1]:
-        raise MeasureError(f"{Path(path).name}: ISW pin current {isw_ma:.4g} mA, so the operating point failed")
+    values = read_values(path, ("tail_current", "v(vcc)", "v(xtail.vset)", "v(xtail.vref)"))
+    vset, vref = values["xtail.vset"], values["xtail.vref"]
+    if not (vset > 0 and abs(vref / vset - 1) < REFERENCE_ERROR_MAX):
+        raise MeasureError(f"{Path(path).name}: VREF {vref:.4g} V against VSET {vset:.4g} V, "
+                           f"so the swing reference is out of regulation")
     if not values["tail_current"] > 0:
         raise MeasureError(f"{Path(path).name}: tail current {values['tail_current']:.4g} A")
     return values["tail_current"]

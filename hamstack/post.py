@@ -12,7 +12,9 @@ from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
 from hamstack.stress import (check_stacks, parse_stack, stack_on_minimum, stack_peak, tail_minimum,
                              vce_on_minimum, vce_peak, vce_spread)
-from hamstack.waves import read_table
+from hamstack.waves import read_table, window_mean
+
+NOMINAL_VCC = 4.5
 
 
 def pair(text):
@@ -20,6 +22,16 @@ def pair(text):
     if len(names) != 2 or not all(names):
         raise argparse.ArgumentTypeError(f"{text!r} must name two columns, positive first")
     return names
+
+
+def volts(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive swing")
+    return value
 
 
 def difference(table, names):
@@ -70,9 +82,14 @@ def eye_figures(args):
         ("input_offset_mv", (input_one + input_zero) / 2 * 1e3),
         ("power_mw", supply_power(table, args.vcc, args.supply, start, stop) * 1e3),
         ("iref_ua", pin_current(table, args.iref, start, stop) * 1e6),
-        ("isw_ua", pin_current(table, args.isw, start, stop) * 1e6),
         ("latency_ps", eye.latency * 1e12),
     ]
+    if args.ideal is not None:
+        # the setting's ideal swing follows VCC by its own ratio
+        vcc = window_mean(table.time, table.voltage(args.vcc), start, stop)
+        if not vcc > 0:
+            raise MeasureError(f"{args.vcc} averages {vcc:.4g} V, so the ideal swing cannot follow it")
+        figures.append(("eye_to_ideal_pct", 100 * eye.height / (args.ideal * vcc / NOMINAL_VCC)))
     notes = [
         ("vce_peak_device", peak.device),
         ("vce_peak_nodes", f"{peak.collector} {peak.emitter}"),
@@ -141,7 +158,8 @@ def parser():
     eye.add_argument("--vcc", default="vcc")
     eye.add_argument("--supply", default="i(vsup)")
     eye.add_argument("--iref", default="i(viref)")
-    eye.add_argument("--isw", default="i(visw)")
+    eye.add_argument("--ideal", type=volts, metavar="VOLTS",
+                     help="the setting's ideal differential swing at 4.5 V; adds eye_to_ideal_pct")
     eye.add_argument("--stack", action="append", required=True,
                      help="top collector to bottom emitter, e.g. outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail")
     eye.set_defaults(measure=eye_figures)

@@ -15,7 +15,7 @@ ONE = {
     "v(xdut.xout.b3n)": 2.90, "v(xdut.xout.b2n)": 2.23, "v(xdut.xout.x2n)": 1.98, "v(xdut.xout.x1n)": 1.31,
     "v(xdut.tail)": 0.62, "v(xdut.vx3)": 3.32, "v(xdut.vx2)": 2.16, "v(xdut.vka)": 1.57,
     "v(xdut.pdp)": 2.42, "v(xdut.pdn)": 2.17, "v(xdut.swp)": 1.54, "v(xdut.swn)": 1.29,
-    "v(vcc)": 4.5, "i(visw)": 1.0019e-3,
+    "v(vcc)": 4.5, "i(vsup)": -76.3e-3,
 }
 SWAPPED = {"outp": "outn", "b3p": "b3n", "b2p": "b2n", "x2p": "x2n", "x1p": "x1n", "pdp": "pdn", "swp": "swn"}
 SWAPPED.update({value: key for key, value in SWAPPED.items()})
@@ -56,16 +56,17 @@ def write(folder, name, content):
     return path
 
 
-def write_static(folder, name="static", resistance=47.0, isw=1.0019e-3):
+def write_static(folder, name="static", resistance=47.0, supply=-76.3e-3):
     states = {"one": dict(ONE), "zero": zero_state()}
     for state in states.values():
-        state["i(visw)"] = isw
-    write(folder, f"{name}_balanced.txt", text({"v(outp)": 3.46, "v(outn)": 3.46, "v(vcc)": 4.5, "i(visw)": isw}))
+        state["i(vsup)"] = supply
+    write(folder, f"{name}_balanced.txt",
+          text({"v(outp)": 3.46, "v(outn)": 3.46, "v(vcc)": 4.5, "i(vsup)": supply, "v(xdut.tail)": 0.62}))
     for state, values in states.items():
         write(folder, f"{name}_{state}.txt", text(values))
         for side in ("outp", "outn"):
             for sign, current in (("plus", TEST_CURRENT), ("minus", -TEST_CURRENT)):
-                shifted = {key: values[key] for key in ("v(outp)", "v(outn)", "v(vcc)", "i(visw)")}
+                shifted = {key: values[key] for key in ("v(outp)", "v(outn)", "v(vcc)", "i(vsup)", "v(xdut.tail)")}
                 shifted[f"v({side})"] += resistance * current
                 write(folder, f"{name}_{state}_{side}_{sign}.txt", text(shifted))
 
@@ -75,7 +76,7 @@ def test_good_file_parses(generated):
     values = read_values(write(generated, "one.txt", text(ONE)), ONE)
     assert values["outp"] == pytest.approx(4.34)
     assert values["xdut.xout.b3p"] == pytest.approx(3.86)
-    assert values["visw#branch"] == pytest.approx(1.0019e-3)
+    assert values["vsup#branch"] == pytest.approx(-76.3e-3)
     check_operating_point(values, "one")
 
 
@@ -106,8 +107,11 @@ def test_broken_file_fails(generated, case):
 
 # OPERATING POINT
 @pytest.mark.parametrize("change, message", [
-    ({"i(visw)": 0.0}, "ISW pin current"),
-    ({"i(visw)": 1.2e-3}, "ISW pin current"),
+    ({"i(vsup)": 0.0}, "supply current"),
+    ({"i(vsup)": -0.15}, "supply current"),
+    ({"i(vsup)": 76.3e-3}, "supply current"),
+    ({"v(xdut.tail)": 0.05}, "TAIL at"),
+    ({"v(xdut.tail)": 1.3}, "TAIL at"),
     ({"v(outp)": 4.5, "v(outn)": 4.5}, "common mode"),
     ({"v(outp)": 2.5, "v(outn)": 2.5}, "common mode"),
 ])
@@ -164,8 +168,8 @@ def test_static_states(generated):
 
 
 def test_static_state_with_failed_operating_point_fails(generated):
-    write_static(generated, isw=0.0)
-    with pytest.raises(MeasureError, match="static_balanced.txt: ISW pin current"):
+    write_static(generated, supply=0.0)
+    with pytest.raises(MeasureError, match="static_balanced.txt: supply current"):
         read_static(generated, "static")
 
 
@@ -191,10 +195,15 @@ def test_output_resistance_of_wrong_sign_fails(generated):
 
 # SINGLE BLOCKS
 def test_tail(generated):
-    good = "tail_current = 3.7683e-02\nv(vcc) = 4.5\ni(visw) = 1.0019e-03\n"
+    good = "tail_current = 3.7683e-02\nv(vcc) = 4.5\nv(xtail.vset) = 2.4000\nv(xtail.vref) = 2.3965\n"
     assert read_tail(write(generated, "tail_op.txt", good)) == pytest.approx(3.7683e-2)
-    with pytest.raises(MeasureError, match="ISW pin current"):
-        read_tail(write(generated, "tail_op.txt", good.replace("1.0019e-03", "0")))
+    for vref in ("2.3700", "2.4300", "0"):
+        with pytest.raises(MeasureError, match="out of regulation"):
+            read_tail(write(generated, "tail_op.txt", good.replace("2.3965", vref)))
+    with pytest.raises(MeasureError, match="out of regulation"):
+        read_tail(write(generated, "tail_op.txt", good.replace("v(xtail.vset) = 2.4000", "v(xtail.vset) = 0")))
+    with pytest.raises(MeasureError, match="no value for v\\(xtail.vref\\)"):
+        read_tail(write(generated, "tail_op.txt", good.replace("v(xtail.vref) = 2.3965\n", "")))
     with pytest.raises(MeasureError, match="tail current"):
         read_tail(write(generated, "tail_op.txt", good.replace("3.7683e-02", "-1e-9")))
 

@@ -12,7 +12,7 @@ from hamstack.stimulus import RAMP, UI, prbs7_points
 STACKS = ["--stack", "outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail",
           "--stack", "outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail"]
 EYE_FIGURES = ["eye_height_v", "eye_width_ui", "crossing_pct", "bit_errors", "vce_peak_v", "vce_peak_time_ns",
-               "vce_spread_v", "vce_on_min_v", "stack_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "isw_ua", "latency_ps"]
+               "vce_spread_v", "vce_on_min_v", "stack_on_min_v", "tail_min_v", "input_swing_mv", "input_offset_mv", "power_mw", "iref_ua", "latency_ps"]
 
 
 def eye_columns():
@@ -26,7 +26,7 @@ def eye_columns():
     columns = {"time": time, "v(outp)": 2.8 + output / 2, "v(outn)": 2.8 - output / 2,
                "v(inp)": 1.5 + np.interp(time - 3e-12, corners, emf) / 4,
                "v(inn)": 1.5 - np.interp(time - 3e-12, corners, emf) / 4,
-               "v(vcc)": 3.3 * flat, "i(vsup)": -0.12 * flat, "i(viref)": 200e-6 * flat, "i(visw)": 1e-3 * flat,
+               "v(vcc)": 3.3 * flat, "i(vsup)": -0.12 * flat, "i(viref)": 200e-6 * flat,
                "v(xdut.swp)": 2.0 * flat, "v(xdut.swn)": 2.0 * flat, "v(xdut.tail)": 0.9 * flat}
     columns["v(xdut.xtail.em)"] = 0.2 - 0.88 * np.exp(-((time - 5e-9) / 0.1e-9) ** 2)
     for side, sign, (top, middle, bottom) in (("p", 1, (1.25, 1.0, 0.75)), ("n", -1, (1.2, 1.05, 0.8))):
@@ -81,13 +81,30 @@ def test_eye_figures(eye_case, post, parse_figures, parse_notes):
     assert values["input_offset_mv"] == pytest.approx(0, abs=5)
     assert values["power_mw"] == pytest.approx(396, rel=0.01)
     assert values["iref_ua"] == pytest.approx(200, rel=0.01)
-    assert values["isw_ua"] == pytest.approx(1000, rel=0.01)
 
     notes = parse_notes(result.stdout)
     assert notes["vce_peak_device"] == "xdut.xtail.xqm"
     assert notes["vce_spread_stack"] == "outp"
     assert notes["vce_on_min_stack"] == "outp"
     assert notes["stack_on_min_level"] == "outp bottom"
+
+
+# The ideal swing is given at 4.5 V and follows VCC, which is 3.3 V in the synthetic table.
+@pytest.mark.parametrize("ideal, percent", [("0.75", 100 * 0.6 / (0.75 * 3.3 / 4.5)),
+                                            ("1.5", 100 * 0.6 / (1.5 * 3.3 / 4.5))])
+def test_eye_to_ideal(eye_case, post, parse_figures, ideal, percent):
+    result = post("eye", "--dir", eye_case, "--ideal", ideal, *STACKS)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert list(values) == EYE_FIGURES + ["eye_to_ideal_pct"]
+    assert values["eye_to_ideal_pct"] == pytest.approx(percent, rel=0.01)
+
+
+@pytest.mark.parametrize("ideal", ["0", "-3.0", "nan", "three"])
+def test_eye_with_a_bad_ideal_fails(eye_case, post, ideal):
+    result = post("eye", "--dir", eye_case, "--ideal", ideal, *STACKS)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_eye_reads_signoff_dir(eye_case, post, parse_figures):

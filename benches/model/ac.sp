@@ -17,7 +17,7 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_op.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_op.txt
 ac dec 50 10meg 50g
 let re_diff = real(v(outp) - v(outn))
 let im_diff = imag(v(outp) - v(outn))

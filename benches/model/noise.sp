@@ -19,7 +19,7 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_op.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_op.txt
 noise v(outp,outn) vemfp dec 50 10meg 50g
 setplot noise1
 wrdata @RUN@_density.txt onoise_spectrum

@@ -19,7 +19,7 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_op.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_op.txt
 save outp outn
 tran 1p 27.6n 0 2p
 wrdata prbs7.txt v(outp) v(outn)

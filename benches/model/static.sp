@@ -26,7 +26,7 @@ set numdgt=10
 
 * BALANCED
 op
-print v(inp) v(inn) v(outp) v(outn) v(vcc) i(visw) > @RUN@_balanced.txt
+print v(inp) v(inn) v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_balanced.txt
 let inp0 = v(inp)
 let inn0 = v(inn)
 alter rholdp = 1e-3
@@ -36,39 +36,39 @@ alter rholdn = 1e-3
 alter vemfp dc = op1.inp0 + 0.25
 alter vemfn dc = op1.inn0 - 0.25
 op
-print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(visw) > @RUN@_one.txt
+print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(vsup) > @RUN@_one.txt
 alter itestp dc = @TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_one_outp_plus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_one_outp_plus.txt
 alter itestp dc = -@TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_one_outp_minus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_one_outp_minus.txt
 alter itestp dc = 0
 alter itestn dc = @TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_one_outn_plus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_one_outn_plus.txt
 alter itestn dc = -@TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_one_outn_minus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_one_outn_minus.txt
 alter itestn dc = 0
 
 * ZERO
 alter vemfp dc = op1.inp0 - 0.25
 alter vemfn dc = op1.inn0 + 0.25
 op
-print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(visw) > @RUN@_zero.txt
+print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(vsup) > @RUN@_zero.txt
 alter itestp dc = @TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_zero_outp_plus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_zero_outp_plus.txt
 alter itestp dc = -@TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_zero_outp_minus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_zero_outp_minus.txt
 alter itestp dc = 0
 alter itestn dc = @TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_zero_outn_plus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_zero_outn_plus.txt
 alter itestn dc = -@TEST_CURRENT@
 op
-print v(outp) v(outn) v(vcc) i(visw) > @RUN@_zero_outn_minus.txt
+print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_zero_outn_minus.txt
 .endc
 .end

@@ -14,12 +14,12 @@ random-jitter estimate and the main curves. `make datasheet` writes it from the 
 ## Block diagram
 
 ```
-                 IREF                                     ISW
+                 IREF                                   SW1, SW0
                   |                                        |
             +-----v-----+   VX3, VX2, VKA             +----v----+
-            |  hs_bias  |-----------------------+     | hs_tail |
+            |  hs_bias  |-----------------------+     | hs_tail |<--- VBN
             +-----+-----+                       |     +----+----+
-      VPD, VTERM, VBN                           |          | TAIL, 37.5 mA
+      VPD, VTERM, VBN                           |          | TAIL, 37.5 mA (default)
                   |                             v          v
  INP, INN  +------v-----+ PDP, PDN +-------------+ SWP, SWN +-------------+  OUTP, OUTN
  --------->| hs_predrv  |--------->| hs_lvlshift |--------->| hs_outstage |------------->
@@ -33,7 +33,7 @@ random-jitter estimate and the main curves. `make datasheet` writes it from the 
 | hs_predrv | 50 ohm input terminations, degenerated npn pair with 0.49 pF across the degeneration, 41.7 ohm loads, 6 mA tail |
 | hs_lvlshift | two npn followers (Nx=8) with 8 mA degenerated sinks |
 | hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (11.5 um wide). Drawn in Magic and simulated from its extraction. |
-| hs_tail | LV NMOS cascode mirror, TAIL = 37.5 x ISW |
+| hs_tail | the swing reference, an error amplifier that forces 8/15 of VCC across 12 load segments, an HV PMOS mirror and the LV NMOS cascode mirror (37.5:1) into TAIL; SW1 and SW0 select one of four swings |
 | hs_bias | VPD follower, VTERM, VBN with a beta helper, VKA, and the two strings for VX3 and VX2. Every buffer is an open-loop follower. |
 
 ## Levels
@@ -67,10 +67,40 @@ whole driver at zero input, run from a scratch deck that is not committed.
 | INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V). Must be AC coupled with at least 1 nF per side, because the input common mode is set on chip. A DC-coupled CML source saturates the pre-driver. |
 | OUTP, OUTN | output | 3.5 Vpp differential (typical) | 50 ohm per side to VCC; OUTP follows INP |
 | IREF | input | 200 uA, sunk | bias reference, static |
-| ISW | input | 1.0 mA, sunk | swing setting, TAIL = 37.5 x ISW, static |
+| SW1 | input | tied to GND or open | swing setting (see below), static; rests at about 2.4 V when open |
+| SW0 | input | tied to GND or open | swing setting (see below), static; rests at about 2.4 V when open |
 
 With 1 nF per side the coupling time constant is 100 ns. A run of 31 identical bits
 (2.2 ns) then droops by about 2 %.
+
+## Swing settings
+
+The tail current is set by a reference current I_ref = VSET/R_ref, mirrored 37.5:1 into TAIL.
+R_ref is twelve rppd segments equal to a segment of the output loads, and VSET is a tap at
+8/15 of VCC on a string of equal rppd units. The ideal swing 2 x TAIL x R' is then a ratio of
+like resistors times VCC, so it is flat over the rppd corner and temperature and follows VCC
+by its own ratio. The tail current moves against the load instead, so at the default setting
+it is 32.4 to 32.9 mA at the slow corners (wcs loads, 4.3 V) and 39.6 mA at fast_hot and 43.9 mA
+at fast_cold (bcs loads, 4.3 V and 4.7 V).
+
+Two static pins select the setting. A tied SW1 loads the VSET tap through 39.9 kohm, and a tied
+SW0 adds a 42.1 kohm branch beside R_ref. Neither pin drives a MOS gate, and an open pin rests
+at VSET or at the top of R_ref, about 2.4 V.
+
+| SW1 | SW0 | setting | ideal swing at 4.5 V | static swing, tt | tail current, tt | current of a tied pin, tt |
+|---|---|---|---|---|---|---|
+| tied | open | 0 | 3.00 V | 2.965 V | 31.8 mA | SW1 51 uA |
+| tied | tied | 1 | 3.17 V | 3.130 V | 33.6 mA | SW1 51 uA, SW0 48 uA |
+| open | open | 2 (default) | 3.55 V | 3.503 V | 37.6 mA | none |
+| open | tied | 3 | 3.75 V | 3.698 V | 39.8 mA | SW0 57 uA |
+
+The static swing is the difference of the differential output between the two bit levels, from
+`signoff sim signoff/hamstack.toml swing --corner tt`. At the default it lies 1.2 % below the
+ideal swing of the same operating point (3.546 V, from 37.64 mA and R' = 47.1 ohm in the model
+bench's tail and static decks, run by hand at tt), because part of the tail current, such as
+the cascodes' base currents, never reaches the on-side load. Every ideal swing scales with
+VCC/4.5. A tied pin carries its current out of the pin into GND. The largest setting is set by the SW0 resistor alone, which can be trimmed
+once the on-state headroom at the fast, wcs-passive crossings is known.
 
 ## Results
 
@@ -176,7 +206,7 @@ with the other benches, so it runs the whole driver's PRBS7 eye again to compare
 
 | quantity | taken from |
 |---|---|
-| tail current I | hs_tail alone, TAIL held at its level in the static operating point |
+| tail current I | hs_tail with hs_bias at the default setting, TAIL held at its level in the static operating point |
 | output resistance R' | operating points with 100 uA into and out of each output |
 | keep-alive current | hs_outstage alone with its bias pins held and both inputs off |
 | gain G | differential .ac of the whole driver at 100 MHz, at the balanced point |

@@ -124,6 +124,32 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the driver's small-signal response rises by 1.5 dB from 10 MHz to 400 MHz. The model's rational fit caught it as a zero at 27 MHz and a pole at 33 MHz, and normalising the fit at DC put that rise into every bit. The rise is the transistors' self-heating. A copy of the ac deck with self-heating turned off on every npn13G2 gave a flat response down to 10 MHz. A switched pair at 14 Gb/s does not follow it.
 - Fix: pole and zero pairs below 100 MHz are fitted and then dropped from the shaping filter, and the small-signal gain is read at 100 MHz, above them. The fit fails if a pole or zero below 100 MHz has no partner. The agreement at tt became 0.44 %.
 
+## Converter tail short of headroom (hs_tail)
+- Seen: with VSET at 2.0 V across ten load segments, a hand estimate put QT, the npn tail of the converter's HV NMOS pair, at 0.17 V Vce at the smallest setting, slow_cold and 4.3 V. The pair's Vgs was 1.10 to 1.24 V at 50 uA with its source near 1 V, from a scratch deck of the device at the five corners.
+- Cause: QT's collector sits one Vgs below VSET, and VSET falls to 0.81 of its 4.5 V level at 4.3 V with SW1 tied, while QT's emitter stays at 0.3 V.
+- Fix: VSET at 8/15 of VCC (2.4 V) across twelve segments. QT then sits at 0.40 to 1.03 V over the corners, the settings and 4.3 to 4.7 V (scratch deck of hs_tail and hs_bias with TAIL held).
+
+## Setting ratios off their resistor ratios (hs_tail)
+- Seen: the smallest setting gave 0.849 of the default tail current and both pins tied 0.896, against 0.845 and 0.893 from the resistors (scratch deck of hs_tail and hs_bias, TAIL held at 0.6 V, tt, 4.5 V).
+- Cause: RD's drop scales with the current, so MP2's Vsd grows at the smaller settings while MP1 stays at its Vsg, and the 1:1 HV PMOS mirror gains. The converter's offset also moves with VSET (-3.4 mV at 2.40 V, -0.7 mV at 2.03 V).
+- Fix: MP1 and MP2 at L = 2 um, and RL and RP trimmed against tt (154.2 and 162.77 um). The ratios are now within 0.07 % of their design values at all five corners.
+
+## Tail compliance at the largest setting, fast and hot at 4.7 V (hs_tail, open)
+- Seen: 2.07 % at ff with bcs passives, 85 C and 4.7 V with SW0 tied (45.6 mA), in a scratch copy of `tail_dc`, against 2 %. The locked corners give at most 1.67 % (fast_hot, 4.3 V) and `tail_dc` at slow_hot 1.23 %.
+- Cause: the current falls as TAIL approaches 0.40 V, and the fall grows with the current and the temperature. The largest setting at bcs passives and 4.7 V is the largest reference current that the tail mirror has seen.
+- Tried: R1 from 2.81 to 2.2 um. The fall at 0.40 V moved only from 2.07 to 1.97 % and the rise towards 1.0 V grew, so R1 was kept. The case is not a locked corner. It needs a wider output mirror or a lower setting, and the crossings run will show it.
+
+## Largest setting short of on-state headroom at the fast, wcs-passive cold crossing (hs_tail, open)
+- Seen: `signoff sim crossings/crossings.toml eye eye_max --corner fast_wcs_cold_4v3` gave the least on-state Vce of the three stacked levels as 0.506 V at the default setting and 0.472 V at the largest, against 0.5 V. `--corner fast_wcs_hot_4v3` gave 0.545 and 0.512 V. Before the swing followed the load, the default gave 0.42 and 0.45 V there.
+- Cause: at 4.3 V the largest setting's swing (3.75 V x 4.3/4.5) takes about 0.17 V of on-state Vce per volt of swing from the stack, and the cold ff devices leave TAIL high.
+- Status: RP alone sets the largest setting. By that slope the cold crossing allows about 3.58 V at 4.5 V, below the 3.6 V that the plan asks for, so the largest value stays at 3.75 V for now and stands in `signoff/pending`.
+
+## Eye post refused the new tail (benches)
+- Seen: the first `eye` run with the new hs_tail stopped in the post with "no column 'xdut.xtail.nat'".
+- Cause: the stress code reads every npn13G2 of the netlist, and the decks did not save QT, the converter's tail.
+- Fix: `eye`, `eye_min` and `eye_max` save QT's collector and emitter, so the peak Vce covers it.
+
 ## Testbench failures
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
 - In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
+- After a `dc` or `ac` analysis ngspice makes the new plot the current one, and vectors made with `let` before it are no longer found. `tail_dc` takes its regulation check from `meas` after the sweep, and `tail_settle` keeps its transient figures in `set` variables before its `ac`.
