@@ -17,17 +17,17 @@ C {ipin.sym} -800 -740 0 0 {name=p9 lab=VX2}
 C {ipin.sym} -800 -720 0 0 {name=p10 lab=VKA}
 
 T {OUTP STACK} 100 -860 0 0 0.3 0.3 {}
-T {50 ohm load as 4 x 200 ohm, 46 um wide: one contact row a head carries 38.6 mA held, and the loads heat by about 13 K on PRBS} 100 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -700 0 0 {name=RLP1 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {50 ohm load as 4 x 200 ohm, 55.6 um wide: the 41 contacts of a head carry 49 mA held at 99.6% of their rating, and the loads heat by about 14.5 K on PRBS} 100 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -700 0 0 {name=RLP1 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -730 0 1 {name=l1 lab=VCC}
 C {lab_pin.sym} 100 -670 0 1 {name=l2 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RLP2 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RLP2 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -730 0 1 {name=l3 lab=VCC}
 C {lab_pin.sym} 200 -670 0 1 {name=l4 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RLP3 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RLP3 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -730 0 1 {name=l5 lab=VCC}
 C {lab_pin.sym} 300 -670 0 1 {name=l6 lab=OUTP}
-C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RLP4 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -700 0 0 {name=RLP4 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -730 0 1 {name=l7 lab=VCC}
 C {lab_pin.sym} 400 -670 0 1 {name=l8 lab=OUTP}
 
@@ -98,17 +98,17 @@ C {lab_pin.sym} -300 -480 0 1 {name=l51 lab=VX2}
 C {lab_pin.sym} -300 -420 0 1 {name=l52 lab=B2P}
 
 T {OUTN STACK} 1500 -860 0 0 0.3 0.3 {}
-T {50 ohm load as 4 x 200 ohm, 46 um wide: one contact row a head carries 38.6 mA held, and the loads heat by about 13 K on PRBS} 1500 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -700 0 0 {name=RLN1 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {50 ohm load as 4 x 200 ohm, 55.6 um wide: the 41 contacts of a head carry 49 mA held at 99.6% of their rating, and the loads heat by about 14.5 K on PRBS} 1500 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -700 0 0 {name=RLN1 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -730 0 1 {name=r1 lab=VCC}
 C {lab_pin.sym} 1500 -670 0 1 {name=r2 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=RLN2 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=RLN2 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -730 0 1 {name=r3 lab=VCC}
 C {lab_pin.sym} 1600 -670 0 1 {name=r4 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1700 -700 0 0 {name=RLN3 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -700 0 0 {name=RLN3 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -730 0 1 {name=r5 lab=VCC}
 C {lab_pin.sym} 1700 -670 0 1 {name=r6 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 1800 -700 0 0 {name=RLN4 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -700 0 0 {name=RLN4 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -730 0 1 {name=r7 lab=VCC}
 C {lab_pin.sym} 1800 -670 0 1 {name=r8 lab=OUTN}
 

@@ -56,7 +56,7 @@ First review
        the chain gave 8.5 to 9.1 GHz at slow_hot.
      - high
      - Output node capacitance budgeted, earlier poles above 60 GHz. The pre-driver's
-       degeneration carries 0.49 pF, which places a zero near 16 GHz.
+       degeneration carries 0.54 pF, which places a zero near 15 GHz.
      - ``ac`` at slow_hot, ``bw_ghz``; row ``bandwidth``.
    * - DR6
      - Both switches carry half the tail at each crossing, so TAIL dips by about 67 mV, below

@@ -53,8 +53,8 @@ proc pair {cell name_p name_n u y} {
 # DEVICES
 # Resistors get bar 0 (CntB.h1) and no guard ring; cap_cmim gets no guard, which
 # would make it a cap_rfcmim.
-set load_w 11.5
-set rload [generate rppd w $load_w l 8.58 guard 0 bar 0]
+set load_w 13.9
+set rload [generate rppd w $load_w l 10.43 guard 0 bar 0]
 set r31 [generate rppd w 2 l 5.154 guard 0 bar 0]
 set r32 [generate rppd w 2 l 5.846 guard 0 bar 0]
 set r21 [generate rppd w 2 l 8.846 guard 0 bar 0]
@@ -80,7 +80,8 @@ set strip_u1 [expr {$ox_b - 0.925}]
 set strip_u2 [expr {$ox_a + 17.575}]
 
 # The collector pickup is widened on Metal1 and taken up 0.98 um above the
-# emitter strip: at the strip's own 0.25 um they added 9 fF from OUT to X2.
+# emitter strip: at the strip's own 0.25 um they added 9 fF from OUT to X2. Its
+# two rows of Via1, 90 cuts, carry 24.5 mA held at 68%.
 foreach {level y} $row_y {
     foreach ox [list $ox_b $ox_a] {
         set u1 [expr {$ox - 0.925}]
@@ -109,20 +110,24 @@ rect m6 [expr {-$strip_u2 - 0.5}] -1.5 [expr {$strip_u2 + 0.5}] 1.5
 rect m6 -1.5 $bottom 1.5 -1.5
 
 # LOADS
-# Four 200 ohm rppd segments a side, w = 11.5 um and l = 8.58 um, 1 um apart so
+# Four 200 ohm rppd segments a side, w = 13.9 um and l = 10.43 um, 1 um apart so
 # that SalBlock, pSD and EXTBlock do not merge. Ratings are the SG13G2 Process
-# Specification's (11 years at 105 C), for 19.8 mA a side on the PRBS average (on
-# half the time at 38.6 mA, 1 mA keep-alive when off) and 38.6 mA held:
-#   contacts  33 a head at 0.3 mA = 9.9 mA: 50% on average, 97% held
-#   via1, 2   28 a head at 0.4 mA = 11.2 mA: 44% and 86%
-#   body      46 um of width at 1.2 mA/um = 55 mA a side
-# Self-heating, 37.3 mW a side on average in 434 um2 of poly over 0.40 um of STI:
-#   kit model's gtha and gthp      340 K/W, 13 K (98 C at 85 C ambient)
-#   oxide alone, no spreading      660 K/W, 25 K (upper bound)
-# The first 10 um segments gave 16 K and 32 K, and 29 contacts were 111% held.
-# The cost is body capacitance at OUT in the rppd model: 5.2 fF a segment
-# instead of 4.0 fF, +4.8 fF an output, 0.17 GHz at slow_hot on the schematic.
-set load_y 18.6
+# Specification's (11 years at 105 C), for 26.3 mA a side on the PRBS average (on
+# half the time at 49 mA, 3.5 mA of keep-alive and divider current when off) and
+# 49 mA held, the largest tail over settings, bcs passives and 4.7 V:
+#   contacts  41 a head at 0.3 mA = 12.3 mA: 53% on average, 99.6% held
+#   via1, 2   34 a head at 0.4 mA = 13.6 mA: 48% and 90%
+#   body      55.6 um of width at 1.2 mA/um = 66.7 mA a side: 39% and 73%
+# Self-heating, 60.3 mW a side on average in 628 um2 of poly over 0.40 um of STI:
+#   kit model's gtha and gthp      240 K/W, 14.5 K (99.5 C at 85 C ambient)
+#   oxide alone, no spreading      455 K/W, 27.5 K (upper bound)
+# The 11.5 um segments drawn for 38.6 mA would hold 49 mA at 124% of their contacts.
+# The cost is body capacitance at OUT in the rppd model, 7.5 fF a segment instead
+# of 5.2 fF, and 2.7 fF more of extracted heads and plate: +11.7 fF an output and
+# 0.33 GHz at slow_hot.
+# The loads' pSD overlaps the Q3 guard ring's, which keeps the plate below as short
+# as the rules allow (kept apart, pSD.b needs 0.31 um).
+set load_y 18.15
 set load_h $height($rload)
 set load_pitch [expr {$load_w + 1.0}]
 set load_u0 0.6
@@ -133,7 +138,7 @@ for {set k 0} {$k < 4} {incr k} {
     pair $rload RLP[expr {$k + 1}] RLN[expr {$k + 1}] [expr {($u1 + $u2) / 2}] [expr {$load_y + $load_h / 2}]
     # OUT head
     both via2 $u1 [expr {$load_y + 0.005}] $u2 [expr {$load_y + 0.375}]
-    # VCC head
+    # VCC head, with 87 Via3, 87 Via4 and 32 TopVia1 cuts: at most 35% held
     set top [expr {$load_y + $load_h}]
     both via2 $u1 [expr {$top - 0.375}] $u2 [expr {$top - 0.005}]
     both m3 $u1 [expr {$top - 0.375}] $u2 [expr {$top + 1.8}]
@@ -142,16 +147,30 @@ for {set k 0} {$k < 4} {incr k} {
     }
 }
 
-# VCC bus, 3 um of TopMetal1 for 40 mA from either end
-set vcc_y1 [expr {$load_y + $load_h - 0.3}]
+# VCC bus, 4 um of TopMetal1 for 52.5 mA from either end (88%). It reaches 1.3 um
+# over the bodies, so that the cell grows no taller.
+set vcc_y1 [expr {$load_y + $load_h - 1.3}]
 set vcc_y2 [expr {$load_y + $load_h + 2.7}]
 rect m6 [expr {-$load_u1}] $vcc_y1 $load_u1 $vcc_y2
 
 # OUT PLATE
-# Metal3 between the Q3 collectors and the load heads, 3.0 um by 49 um. Currents
-# cross it vertically, and the largest lateral one is 3.9 mA held against the
-# plate's 6 mA. Metal5 with via stacks at every collector and head cost 7 fF more.
-both m3 $load_u0 15.97 $load_u1 [expr {$load_y + 0.375}]
+# Metal3 from the Q3 collectors to the load heads, 2.6 um tall, over Metal2 that
+# stops 0.25 um short of the heads, so that each head reaches the plate through
+# its own Via2 row alone. The loads overhang the collectors by 14 um, so the plate
+# also carries current sideways, 12.3 mA held at most, at the outer device's edge:
+#   Metal3 and Metal2, 2.6 and 1.9 um       9.0 mA; 8.0 mA held at most, 89%
+#   with Metal4 over the outer device      14.1 mA; 12.3 mA, 87%
+#   beyond the divider, from 17.0 um        4.9 mA; 3.9 mA, 79%
+# Metal5 with via stacks at every collector and head cost 7 fF more.
+both m3 $load_u0 15.97 54.8 [expr {$load_y + 0.375}]
+both m3 54.8 17.0 $load_u1 [expr {$load_y + 0.375}]
+set m2_top [expr {$load_y - 0.25}]
+both m2 $load_u0 15.97 54.8 $m2_top
+both m2 54.8 17.0 $load_u1 $m2_top
+both via2 [expr {$load_u0 + 0.15}] 15.97 54.6 $m2_top
+both via2 55.0 17.0 [expr {$load_u1 - 0.07}] $m2_top
+both m4 36.0 15.97 50.5 [expr {$load_y + 0.375}]
+both via3 36.1 16.07 50.4 [expr {$load_y + 0.275}]
 
 # SWITCHING BASES
 both via1 23.0 -2.2 24.4 -1.02
@@ -239,11 +258,11 @@ both m5 [expr {$cap_u + 6.4}] 2.7 [expr {$cap_u + 6.7}] 9.1
 head_stack $ri_u $r31_top {via2}
 head_stack $ro_u $r21_top {via2}
 both m3 47.0 [expr {$r31_top - 0.1}] 54.8 [expr {$load_y + 0.375}]
-both m3 $ro_u [expr {$r21_top - 0.1}] 54.8 [expr {$load_y + 0.375}]
+both m3 $ro_u [expr {$r21_top - 0.1}] [expr {$ro_u + 2.0}] [expr {$load_y + 0.375}]
 foreach layer {via3 via4 via5} {
-    both $layer 53.3 14.5 54.6 17.3
+    both $layer 53.3 16.2 54.6 18.3
 }
-both m6 52.8 14.3 [expr {$cap_u + 1.0}] 17.5
+both m6 52.8 16.0 [expr {$cap_u + 2.5}] 18.5
 both m6 [expr {$cap_u + 0.8}] 8.3 [expr {$cap_u + 2.44}] 10.5
 
 # Vias over a resistor head would overlap the generator's own via1 there, so the

@@ -30,9 +30,9 @@ random-jitter estimate and the main curves. `make datasheet` writes it from the 
 
 | block | contents |
 |---|---|
-| hs_predrv | 50 ohm input terminations, degenerated npn pair with 0.49 pF across the degeneration, 41.7 ohm loads, 6 mA tail |
+| hs_predrv | 50 ohm input terminations, degenerated npn pair with 0.54 pF across the degeneration, 41.7 ohm loads, 6 mA tail |
 | hs_lvlshift | two npn followers (Nx=8) with 8 mA degenerated sinks |
-| hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (11.5 um wide). Drawn in Magic and simulated from its extraction. |
+| hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (13.9 um wide). Drawn in Magic and simulated from its extraction. |
 | hs_tail | LV NMOS cascode mirror, TAIL = 37.5 x ISW |
 | hs_bias | VPD follower, VTERM, VBN with a beta helper, VKA, and the two strings for VX3 and VX2. Every buffer is an open-loop follower. |
 
@@ -236,24 +236,31 @@ hs_outstage is drawn by one Magic script, `layout/hs_outstage.tcl`, and `make la
 `build/layout/hs_outstage.gds`. The npn13G2 devices are the kit's KLayout PCell at Nx=10
 (`layout/npn13g2.py`), read into Magic as fixed cells. The rppd and cap_cmim are Magic's own
 devices, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves out of the
-resistors. The cell is 153 um by 45 um (6874.6 um2).
+resistors. The cell is 154 um by 46 um (7090.2 um2).
 
 - The two halves are mirror images about the centre line, and each stack is one column from
   its loads down to its switching devices, with the two devices of each level side by side.
 - The pair's emitters meet on the centre line in one TopMetal1 TAIL strap.
 - Each divider stands beside the stack that it drives. C31 and C32 share one bottom plate on
   B3, and C21 and C22 one on B2, so each capacitor sees the same node wiring.
-- Each load is four 200 ohm segments, 11.5 um wide. The head contacts carry 97 % of their
-  rating for a held level and 50 % on the PRBS average, and the loads heat by about 13 K on
-  PRBS by the rppd model's own thermal conductances (25 K with oxide alone as the bound). The
-  comments in the script give each rating of the SG13G2 Process Specification that was used.
+- Each load is four 200 ohm segments, 13.9 um wide and 10.43 um long, sized for 49 mA held a
+  side, the largest tail over the swing settings with bcs passives at 4.7 V. The head contacts
+  carry 99.6 % of their rating for a held level and 53 % on the PRBS average, and the loads
+  heat by about 14.5 K on PRBS by the rppd model's own thermal conductances (27.5 K with oxide
+  alone as the bound). The comments in the script give each rating of the SG13G2 Process
+  Specification that was used.
+- The loads overhang the collectors by 14 um, so the output plate carries up to 12.3 mA
+  sideways. It is Metal3 over Metal2, with Metal4 added over the outer device, and the Metal2
+  stops short of the load heads, so that each head reaches the plate through its own Via2 row.
 - X1P, X2P, X1N and X2N are labelled with the ports, so that a testbench can probe them.
 
-The extraction is capacitance only. It adds 30.3 fF to each output, against the 12 fF wire
-estimate that it replaces, 9.2 fF to SWP and SWN and 46.7 fF to TAIL, with 438.6 fF of wiring
-in all (`signoff run signoff/hs_outstage.toml` of commit 83521fd). At slow_hot the
+The extraction is capacitance only. It adds 32.8 fF to each output, against the 12 fF wire
+estimate that it replaces, 9.2 fF to SWP and SWN and 46.7 fF to TAIL, with 487.6 fF of wiring
+in all (`signoff run signoff/hs_outstage.toml --only drc,lvs,pex`). At slow_hot the
 bandwidth falls by about 0.03 GHz for every femtofarad on the outputs, which is why the loads
-are kept compact and the output plate is on Metal3.
+are kept compact and the output plate is on Metal3. The loads' width cost 0.33 GHz at
+slow_hot, which the layout could not give back, so the pre-driver's degeneration capacitor
+went from 0.49 to 0.54 pF.
 
 Note that the extracted netlist calls rppd without `postsim=1`, so the resistor model's own
 area capacitance and Magic's extracted head and body capacitance may both be counted. A

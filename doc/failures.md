@@ -92,6 +92,12 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the collector pickups ran on Metal2 and Metal3 0.25 um from the Q3 emitter strip and the X2 plate, the output plate was on Metal5 with via stacks at every collector and load head, and the MIM bottom plates of C31 and C21 were on OUT.
 - Fix: the pickups rise 0.98 um above the emitter strip, the output plate moved to Metal3, and the divider capacitors were turned over so that their bottom plates sit on B3 and B2. The same extraction gave 31.2 fF, and 30.3 fF with the final 11.5 um load segments.
 
+## Output loads redrawn for 49 mA held (hs_outstage layout)
+- Seen: with the loads widened to four 13.9 um segments a side for 49 mA held, `signoff sim signoff/hamstack.toml ac --corner slow_hot -j 2 --samples 0` gave 8.884 GHz against 9.214 GHz before. The Metal3 output plate, stretched over the wider loads, would have carried 12.3 mA held sideways against its 6 mA.
+- Cause: the contacts bind (164 a side at 0.3 mA), so the loads need 55.6 um of width. Their body capacitance in the rppd model is 9.0 fF more on each output, and the extracted heads and plate add 2.7 fF. The loads then overhang the collectors by 14 um, and the outer segment's current must cross the plate to the outer device.
+- Fix: Metal2 under the plate and Metal4 over the outer device's edge hold the side currents at 89 % of their rating at most. The Metal2 stops 0.25 um short of the heads, because a Metal2 plate joined to the heads would bypass each head's Via2 row, and an open head would no longer break LVS. Lowering the load row onto the guard ring's pSD, moving the divider's via stack over the plate and pulling the plate back from the centre line gave back only 0.011 GHz net (8.895 GHz), so C1 in the pre-driver went from 18 to 19 um square (0.49 to 0.54 pF), which gave 9.228 GHz. The step bench's overshoot and ringing stayed at 0.33 % and 0.25 % at slow_cold.
+- After: the zero does not act on large signals, because the pre-driver switches fully. The transistor eye at tt fell from 3.321 to 3.305 V and the step's 20 to 80 % edges slowed by 0.7 to 0.9 ps at slow_cold and fast_cold.
+
 ## TAIL below its floor with bcs passives (hs_bias)
 - Seen: `signoff sim crossings/crossings.toml eye --corner slow_bcs_hot_4v3 --samples 0` gave tail_min_v = 0.419 V (ss, wcs HBT, bcs passives, 85 C, 4.3 V) against the level plan's 0.43 V. At 4.7 V the same corner put 1.461 V on the VPD follower QF0, over the plan's 1.45 V.
 - Cause: about 0.57 V of VPD is the IREF share of the reference chain (0.8 mA) in RV, an absolute rppd value. In operating points of the whole driver at zero input (both switches at half the tail, as at a crossing), bcs passives took 58 mV off VPD against slow_hot. The pre-driver and follower drops below VPD are also set by fixed currents in rppd and gave 37 mV of it back, so TAIL fell by 21 mV, to 0.414 V. The lower VPD also left more of the supply across QF0.
