@@ -99,7 +99,9 @@ foreach {level y} $row_y {
 both m3 $strip_u1 8.86 $strip_u2 14.99
 both m3 $strip_u1 1.75 $strip_u2 7.88
 
-# TAIL strap and stub
+# TAIL strap and stub. The stub carries the whole tail, 48 mA at the largest swing
+# setting, on 4 um of TopMetal1 (80%); each Q1's 117 Via2 to Via4 and 44 TopVia1
+# cuts carry its half at most 53%.
 foreach ox [list $ox_b $ox_a] {
     foreach layer {via3 via4 via5} {
         both $layer [expr {$ox - 0.925}] -0.785 [expr {$ox + 17.575}] 0.77
@@ -107,7 +109,7 @@ foreach ox [list $ox_b $ox_a] {
 }
 set bottom -13.9
 rect m6 [expr {-$strip_u2 - 0.5}] -1.5 [expr {$strip_u2 + 0.5}] 1.5
-rect m6 -1.5 $bottom 1.5 -1.5
+rect m6 -2.0 $bottom 2.0 -1.5
 
 # LOADS
 # Four 200 ohm rppd segments a side, w = 13.9 um and l = 10.43 um, 1 um apart so

@@ -240,7 +240,8 @@ resistors. The cell is 154 um by 46 um (7090.2 um2).
 
 - The two halves are mirror images about the centre line, and each stack is one column from
   its loads down to its switching devices, with the two devices of each level side by side.
-- The pair's emitters meet on the centre line in one TopMetal1 TAIL strap.
+- The pair's emitters meet on the centre line in one TopMetal1 TAIL strap, whose 4 um stub
+  carries the largest tail, 48 mA, at 80 % of its rating.
 - Each divider stands beside the stack that it drives. C31 and C32 share one bottom plate on
   B3, and C21 and C22 one on B2, so each capacitor sees the same node wiring.
 - Each load is four 200 ohm segments, 13.9 um wide and 10.43 um long, sized for 49 mA held a
