@@ -256,7 +256,7 @@ resistors. The cell is 154 um by 46 um (7090.2 um2).
 - X1P, X2P, X1N and X2N are labelled with the ports, so that a testbench can probe them.
 
 The extraction is capacitance only. It adds 32.8 fF to each output, against the 12 fF wire
-estimate that it replaces, 9.2 fF to SWP and SWN and 46.7 fF to TAIL, with 487.6 fF of wiring
+estimate that it replaces, 9.2 fF to SWP and SWN and 46.9 fF to TAIL, with 487.8 fF of wiring
 in all (`signoff run signoff/hs_outstage.toml --only drc,lvs,pex`). At slow_hot the
 bandwidth falls by about 0.03 GHz for every femtofarad on the outputs, which is why the loads
 are kept compact and the output plate is on Metal3. The loads' width cost 0.33 GHz at
