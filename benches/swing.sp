@@ -36,7 +36,9 @@ vpin0 pin0 0 0
 * TAIL CURRENT
 * The driver's TAIL net has no probe, so a second hs_tail sees the driver's own VBN and
 * TAIL levels, the same supply and the same pin states, and its TAIL current is measured.
-xprobe vcc 0 vbn_copy sw1_copy sw0_copy tail_copy hs_tail
+* The copy has a supply of its own, so the driver's supply current stays its own.
+vsup_copy vcc_copy 0 {vdd}
+xprobe vcc_copy 0 vbn_copy sw1_copy sw0_copy tail_copy hs_tail
 evbn vbn_copy 0 xdut.vbn 0 1
 etail tail_copy 0 xdut.tail 0 1
 sprobe1 sw1_copy 0 tie1 0 pin_tie
@@ -90,15 +92,17 @@ end
 * of a string across VCC, so the swing follows VCC by its own ratio.
 let design = vector(4)
 let design[0] = 3.000
-let design[1] = 3.169
+let design[1] = 3.200
 let design[2] = 3.550
-let design[3] = 3.750
+let design[3] = 3.600
 let swing = vector(4)
 let current = vector(4)
+let power = vector(4)
 let index = 0
 while index < 4
   let swing[index] = out[2*index + 1] - out[2*index]
   let current[index] = (tail[2*index] + tail[2*index + 1]) / 2
+  let power[index] = v(vcc)[0] * (supply[2*index] + supply[2*index + 1]) / 2
   let index = index + 1
 end
 let nominal = design * v(vcc)[0] / 4.5
@@ -133,6 +137,14 @@ if $op_good = 1
   echo "tail_s1_ma = $&tail_s1_ma"
   echo "tail_s2_ma = $&tail_s2_ma"
   echo "tail_s3_ma = $&tail_s3_ma"
+  let power_s0_mw = power[0] * 1e3
+  echo "power_s0_mw = $&power_s0_mw"
+  let power_s1_mw = power[1] * 1e3
+  echo "power_s1_mw = $&power_s1_mw"
+  let power_s2_mw = power[2] * 1e3
+  echo "power_s2_mw = $&power_s2_mw"
+  let power_s3_mw = power[3] * 1e3
+  echo "power_s3_mw = $&power_s3_mw"
   echo "pin_sw1_ua = $&pin_sw1_ua"
   echo "pin_sw0_ua = $&pin_sw0_ua"
   echo "ref_error_max_pct = $&ref_error_max_pct"

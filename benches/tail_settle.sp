@@ -61,7 +61,8 @@ end
 
 * SETTLING AND OVERSHOOT
 * Settling is the last time outside 1 % of the final current; overshoot is the
-* excursion past the final current in the direction of the step, as a share of the step.
+* excursion past the final current in the direction of the step, as a share of the final
+* current, because the step between the two largest settings is only 1.4 %.
 let settle_worst = 0
 let overshoot_worst = 0
 let index = 1
@@ -88,9 +89,9 @@ while index < 8
   end
   let step = final - before
   if step > 0
-    let overshoot = 100 * (vecmax(window * itail) - final) / step
+    let overshoot = 100 * (vecmax(window * itail) - final) / final
   else
-    let overshoot = 100 * (final - vecmin(window * itail + (1 - window) * 1)) / (-step)
+    let overshoot = 100 * (final - vecmin(window * itail + (1 - window) * 1)) / final
   end
   if overshoot < 0
     let overshoot = 0

@@ -71,63 +71,67 @@ C {sg13g2_pr/rppd.sym} 2520 -2540 0 0 {name=RB8 w=2e-6 l=15.161e-6 model=rppd bo
 C {lab_pin.sym} 2520 -2570 0 1 {name=l29 lab=nS13}
 C {lab_pin.sym} 2520 -2510 0 1 {name=l30 lab=GND}
 T {as RA1} 2460 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 -2540 0 0 {name=RL w=1e-6 l=154.2e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 -2540 0 0 {name=RL w=1e-6 l=127.98e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 -2570 0 1 {name=l31 lab=VSET}
 C {lab_pin.sym} 2940 -2510 0 1 {name=l32 lab=SW1}
-T {39.9 kohm; SW1 tied takes VSET to 0.845 of its level, the smallest swing (3.00 V); open, SW1 rests at VSET} 2880 -2490 0 0 0.2 0.2 {}
+T {34 kohm; SW1 tied takes VSET to 0.82 of its level; with RX and RP to GND as well, the smallest swing (3.00 V); open, SW1 rests at VSET} 2880 -2490 0 0 0.2 0.2 {}
 T {REFERENCE RESISTOR} -60 -2120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -2020 0 0 {name=RR1 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -2020 0 0 {name=RR1 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -2050 0 1 {name=l33 lab=VREF}
 C {lab_pin.sym} 0 -1990 0 1 {name=l34 lab=nR1}
 T {one load segment of hs_outstage (200 ohm, same w and l as RLP1); 12 make R_ref = 2.4 kohm, so I_ref = VSET/R_ref and the swing are ratios of like resistors} -60 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -2020 0 0 {name=RR2 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -2020 0 0 {name=RR2 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -2050 0 1 {name=l35 lab=nR1}
 C {lab_pin.sym} 420 -1990 0 1 {name=l36 lab=nR2}
 T {as RR1} 360 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 -2020 0 0 {name=RR3 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 -2020 0 0 {name=RR3 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -2050 0 1 {name=l37 lab=nR2}
 C {lab_pin.sym} 840 -1990 0 1 {name=l38 lab=nR3}
 T {as RR1} 780 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 -2020 0 0 {name=RR4 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -2020 0 0 {name=RR4 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -2050 0 1 {name=l39 lab=nR3}
 C {lab_pin.sym} 1260 -1990 0 1 {name=l40 lab=nR4}
 T {as RR1} 1200 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 -2020 0 0 {name=RR5 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -2020 0 0 {name=RR5 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -2050 0 1 {name=l41 lab=nR4}
 C {lab_pin.sym} 1680 -1990 0 1 {name=l42 lab=nR5}
 T {as RR1} 1620 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -2020 0 0 {name=RR6 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 -2020 0 0 {name=RR6 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -2050 0 1 {name=l43 lab=nR5}
 C {lab_pin.sym} 2100 -1990 0 1 {name=l44 lab=nR6}
 T {as RR1} 2040 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 -2020 0 0 {name=RR7 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2520 -2020 0 0 {name=RR7 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -2050 0 1 {name=l45 lab=nR6}
 C {lab_pin.sym} 2520 -1990 0 1 {name=l46 lab=nR7}
 T {as RR1} 2460 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 -2020 0 0 {name=RR8 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2940 -2020 0 0 {name=RR8 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 -2050 0 1 {name=l47 lab=nR7}
 C {lab_pin.sym} 2940 -1990 0 1 {name=l48 lab=nR8}
 T {as RR1} 2880 -1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -1760 0 0 {name=RR9 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -1760 0 0 {name=RR9 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -1790 0 1 {name=l49 lab=nR8}
 C {lab_pin.sym} 0 -1730 0 1 {name=l50 lab=nR9}
 T {as RR1} -60 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -1760 0 0 {name=RR10 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -1760 0 0 {name=RR10 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -1790 0 1 {name=l51 lab=nR9}
 C {lab_pin.sym} 420 -1730 0 1 {name=l52 lab=nR10}
 T {as RR1} 360 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 -1760 0 0 {name=RR11 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 -1760 0 0 {name=RR11 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -1790 0 1 {name=l53 lab=nR10}
 C {lab_pin.sym} 840 -1730 0 1 {name=l54 lab=nR11}
 T {as RR1} 780 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 -1760 0 0 {name=RR12 w=11.5e-6 l=8.58e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -1760 0 0 {name=RR12 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -1790 0 1 {name=l55 lab=nR11}
 C {lab_pin.sym} 1260 -1730 0 1 {name=l56 lab=GND}
 T {as RR1} 1200 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RP w=1e-6 l=162.77e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RP w=1e-6 l=91.81e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -1790 0 1 {name=l57 lab=VREF}
 C {lab_pin.sym} 1680 -1730 0 1 {name=l58 lab=SW0}
-T {42.1 kohm; SW0 tied adds 5.6 % to I_ref, the largest swing (3.75 V); trimmed later to the on-state headroom at the fast, wcs-passive crossings; open, SW0 rests at VREF} 1620 -1710 0 0 0.2 0.2 {}
+T {24 kohm; SW0 tied adds 9.9 % to I_ref: with SW1 tied, 3.20 V; with SW1 open, RL and RX load VSET to 0.93, the largest swing (3.60 V), as high as the top cascode's on-state headroom at the fast, wcs-passive crossings allows with the swing 5 % high} 1620 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -1760 0 0 {name=RX w=1e-6 l=206.48e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -1790 0 1 {name=l201 lab=SW1}
+C {lab_pin.sym} 2100 -1730 0 1 {name=l202 lab=SW0}
+T {55 kohm between the pins, so SW0's step depends on SW1 and the four swings spread over 3.0 to 3.6 V} 2040 -1710 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER AND FOLLOWER} -60 -1340 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -1240 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}

@@ -105,21 +105,33 @@ def eye_figures(args):
     return figures, notes + mos_notes
 
 
-def mos_stress_figures(folder):
-    worst = mos_stress(read_table(folder / "mos.txt"), read_mos_devices(folder / "run.sp"))
+def mos_stress_figures(folder, table_name="mos.txt", scope=None, operating_points=False):
+    """Worst MOS device against its rating; a table of operating points is named by row, not time."""
+    devices = read_mos_devices(folder / "run.sp")
+    if scope is not None:
+        devices = [device for device in devices if device.name.startswith(scope + ".")]
+    worst = mos_stress(read_table(folder / table_name), devices)
     figures = [
         ("mos_stress_pct", 100 * worst.share),
         ("mos_stress_v", worst.value),
-        ("mos_stress_time_ns", worst.time * 1e9),
     ]
+    where = f"in data row {worst.row + 1}"
+    if not operating_points:
+        figures.append(("mos_stress_time_ns", worst.time * 1e9))
+        where = f"at {worst.time * 1e9:.4g} ns"
     notes = [
         ("mos_stress_device", f"{worst.device} {worst.model}"),
-        ("mos_stress_pair", f"{worst.pair} {' '.join(worst.nodes)} {worst.value:.4g} V of {worst.rating:g} V "
-                            f"at {worst.time * 1e9:.4g} ns"),
+        ("mos_stress_pair", f"{worst.pair} {' '.join(worst.nodes)} {worst.value:.4g} V of {worst.rating:g} V {where}"),
     ]
     if worst.parallel:
         notes.insert(1, ("mos_stress_parallel", " ".join(worst.parallel)))
     return figures, notes
+
+
+# SWING BENCH
+def swing_figures(args):
+    """MOS stress over the swing bench's operating points, every setting at both bit levels."""
+    return mos_stress_figures(run_directory(args), "swing.txt", args.scope, operating_points=True)
 
 
 # STAGE BENCH
@@ -183,6 +195,11 @@ def parser():
     eye.add_argument("--stack", action="append", required=True,
                      help="top collector to bottom emitter, e.g. outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail")
     eye.set_defaults(measure=eye_figures)
+
+    swing = benches.add_parser("swing", help="MOS stress over the operating points of the swing bench")
+    swing.add_argument("--dir", help="run folder with swing.txt and run.sp (default $SIGNOFF_DIR)")
+    swing.add_argument("--scope", default="xdut", help="instance whose MOS devices are read (default xdut)")
+    swing.set_defaults(measure=swing_figures)
 
     stage = benches.add_parser("stage", help="peak Vce of the six stacked devices of the output stage")
     stage.add_argument("--dir", help="run folder with stage.txt (default $SIGNOFF_DIR)")

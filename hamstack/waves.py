@@ -6,7 +6,7 @@ import numpy as np
 from hamstack import MeasureError
 
 GROUND_NODES = ("0", "gnd")
-SCALE_NAMES = ("time", "frequency")
+SCALE_NAMES = ("time", "frequency", "v-sweep")  # v-sweep: the rows of a dc sweep
 
 
 class WaveError(MeasureError):
@@ -52,8 +52,9 @@ class Table:
         if bad.any():
             row, column = np.argwhere(bad)[0]
             raise WaveError(f"{self.source}: non-finite value in column {self.names[column]!r}, data row {row + 1}")
+        # the rows of a nested dc sweep repeat the inner sweep, so only time and frequency must rise
         steps = np.diff(self.data[:, 0])
-        if np.any(steps <= 0):
+        if self.names[0].lower() != "v-sweep" and np.any(steps <= 0):
             row = int(np.argmax(steps <= 0)) + 2
             raise WaveError(f"{self.source}: {self.names[0]} does not increase at data row {row}")
 

@@ -378,3 +378,67 @@ def test_missing_stage_table(generated, post):
 def test_stage_needs_both_stacks(generated, post):
     write_table(generated / "stage.txt", stage_columns())
     assert_failed(post("stage", "--dir", generated, *STACKS[:2]))
+
+
+# SWING BENCH
+def swing_columns(hv_drain, lv_drain):
+    """Eight operating points of the swing case: the HV and LV devices' drains, both gates at 0.3 V."""
+    rows = np.arange(8)
+    sweep = np.tile([-1.0, 1.0], 4)
+    gate = np.full(8, 0.3)
+    return {"v-sweep": sweep, "v(setting)": rows // 2, "v(state)": sweep,
+            "v(na)": np.asarray(hv_drain, dtype=float), "v(nb)": gate,
+            "v(nc)": np.asarray(lv_drain, dtype=float), "v(nd)": gate}
+
+
+def swing_case(folder, hv_drain, lv_drain):
+    if folder.exists():
+        shutil.rmtree(folder)
+    shutil.copytree(CASES / "swing", folder)
+    write_table(folder / "swing.txt", swing_columns(hv_drain, lv_drain))
+    return folder
+
+
+@pytest.mark.parametrize("hv_peak, lv_peak, device, volts", [
+    (3.0, 0.9, "xdut.xmh sg13_hv_nmos", 3.0),   # HV at 83 % of 3.6 V, LV at 68 % of 1.32 V
+    (2.0, 1.1, "xdut.xml sg13_lv_nmos", 1.1),   # HV at 56 %, LV at 83 %
+])
+def test_swing_mos_stress_picks_the_worst_device(post, parse_figures, parse_notes, hv_peak, lv_peak, device, volts):
+    hv = np.full(8, 0.5)
+    hv[3] = hv_peak
+    lv = np.full(8, 0.4)
+    lv[6] = lv_peak
+    folder = swing_case(GENERATED / f"swing_{hv_peak}_{lv_peak}", hv, lv)
+    result = post("swing", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    rating = 3.6 if "hv" in device else 1.32
+    assert values["mos_stress_pct"] == pytest.approx(100 * volts / rating, abs=1e-3)
+    assert values["mos_stress_v"] == pytest.approx(volts, abs=1e-6)
+    notes = parse_notes(result.stdout)
+    assert notes["mos_stress_device"] == device
+    assert notes["mos_stress_pair"].endswith(f"in data row {4 if 'hv' in device else 7}")
+
+
+def test_swing_reads_the_driver_alone(post, parse_figures):
+    # the probe copy's nodes are not in the table, and only the driver is judged
+    folder = swing_case(GENERATED / "swing_scope", np.full(8, 1.0), np.full(8, 0.5))
+    assert post("swing", "--dir", folder).returncode == 0
+    assert post("swing", "--dir", folder, "--scope", "xprobe").returncode == 1
+
+
+@pytest.mark.parametrize("damage", ["missing node", "garbled", "no table"])
+def test_swing_broken_input_fails(post, damage):
+    folder = swing_case(GENERATED / f"swing_{damage.replace(' ', '_')}", np.full(8, 1.0), np.full(8, 0.5))
+    table = folder / "swing.txt"
+    if damage == "missing node":
+        columns = swing_columns(np.full(8, 1.0), np.full(8, 0.5))
+        del columns["v(nb)"]
+        write_table(table, columns)
+    elif damage == "garbled":
+        table.write_text(table.read_text().replace("e-01", "e-0x", 1))
+    else:
+        table.unlink()
+    result = post("swing", "--dir", folder)
+    assert result.returncode == 1
+    assert "hamstack.post swing" in result.stderr
