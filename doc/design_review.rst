@@ -198,3 +198,74 @@ faults was read by a reviewer who had no part in it. Five faults were shown.
        bandwidth budget.
      - The sizing comments in ``layout/hs_outstage.tcl``; ``ac`` at slow_hot on the extracted
        stage, row ``bandwidth``.
+
+Review of the built specification, and of the plan beyond it
+------------------------------------------------------------
+
+The built driver, with hs_outstage drawn and extracted and the model and datasheet made,
+was read as netlists and waveforms and run outside the project's own benches: other patterns,
+input levels and edges, supply ripple, the least input coupling that the pins allowed, other
+swing currents and the passives-against-transistors crossings. Every binding row held in every
+case. A reviewer who had no part in the plan then read the work planned beyond the
+specification. The findings that the swing settings answer are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The model's deterministic jitter left out the slow pole-zero pairs (the npn13G2
+       self-heating tails) that it drops for its eye height. On a PRBS15 window that holds the
+       pattern's longest runs, the transistors' crossing spread at tt was several times the
+       model's PRBS15 figure.
+     - medium
+     - The model's crossings come from a path that keeps the slow pairs as a thermal offset
+       at the limiter's input. The eye height keeps its own path.
+     - The transistors' PRBS15 window (the 15 ones and 14 zeros with 390 bits before them)
+       in the ``model`` bench at tt, ``dj_window_ratio``; row ``model_jitter``. The sign of
+       the thermal term is noted in ``doc/failures.md``.
+   * - R4-2
+     - The pins allowed AC coupling down to 1 nF a side, but every figure was taken at 10 nF.
+       At 1 nF the PRBS15 window's crossing spread about doubles, from baseline wander over
+       the runs of 15.
+     - low
+     - The pin table asks for the coupling that the figures were taken at, at least 10 nF a
+       side, a 1 us time constant with the 50 ohm source and termination.
+     - The pin tables of the README and the datasheet; ``benches/driver_fixture.sp``, which
+       every bench includes, at 10 nF.
+   * - R4-3
+     - A flat swing needs a tail that follows 1/R'. At the default setting, fast_hot and
+       4.7 V, the tail was 43.8 mA and the held level 44.9 mA, 113 % of the loads' head
+       contacts as drawn for 38.6 mA. A larger setting would reach about 123 %.
+     - high
+     - The loads were redrawn for 49 mA held (four 13.9 um by 10.43 um segments a side, head
+       contacts at 99.6 % of their rating at 49 mA). The bandwidth that the width cost was
+       bought back by the output plate's metal and a larger pre-driver zero. The largest
+       setting is 3.60 V, whose tail is 44.5 mA at fast_cold.
+     - The ratings in ``layout/hs_outstage.tcl``; ``swing`` at every corner and at 4.7 V,
+       ``tail_s3_ma``; rows ``tail_compliance`` (at the largest setting), ``bandwidth``,
+       ``bandwidth_max`` and ``vce_peak_max``.
+   * - R4-4
+     - At the fast, wcs-passive crossing at -20 C and 4.3 V the top cascode was at 0.42 V
+       on-state. A 3.9 V setting would lift it only to about 0.45 V, and within the 5 %
+       accuracy band the default itself could reach 0.48 V.
+     - medium
+     - The swing follows the loads, and the VX3 string gained a larger share of VCC, so VX3
+       falls with VCC and rises less in the cold. The largest setting is 3.60 V, which keeps
+       the top cascode at 0.508 V at fast_wcs_cold_4v3 with its swing 5 % high.
+     - ``make crossings``, rows ``stack_on_state`` and ``stack_on_state_max`` at every crossing
+       (``doc/crossings.md``); the runs with the swing 5 % high in ``doc/failures.md``.
+   * - R4-7
+     - An HV PMOS mirror feeding the tail's input at about 0.8 V would see 3.9 V from drain to
+       source at 4.7 V, over its 3.6 V rating, and no row read MOS voltages.
+     - medium
+     - RD (2.2 kohm) in the HV PMOS mirror's output drain. The stress code reads every MOS
+       device's |Vds|, |Vgs| and |Vgd| against its rating (sg13_hv 3.6 V, sg13_lv 1.32 V) and
+       names the worst.
+     - ``eye`` at every corner at 4.7 V, row ``mos_stress``; ``swing`` at 4.7 V, every setting
+       at both bit levels, row ``swing_mos_stress``.

@@ -1,0 +1,40 @@
+* The ac decks' shared run: operating point check and the differential response
+
+.control
+set num_threads=1
+op
+
+* OPERATING POINT CHECK
+* A failed operating point would pass on silently as a transient one, so the supply
+* current, the TAIL level, the swing reference and the output common mode are checked
+* before any figure is printed.
+let supply_ma = -i(vsup)*1e3
+let outcm = (v(outp)+v(outn))/2
+let ref_error = abs(v(xdut.xtail.vref)/v(xdut.xtail.vset) - 1)
+let ok_supply = (supply_ma gt 60) & (supply_ma lt 100)
+let ok_tail = (v(xdut.tail) gt 0.4) & (v(xdut.tail) lt 0.9) & (ref_error lt 0.01)
+let ok_op = ok_supply & ok_tail & (outcm gt v(vcc)-1.5) & (outcm lt v(vcc)-0.5)
+set op_good = 0
+if ok_op
+  set op_good = 1
+end
+
+ac dec 50 10meg 50g
+let gain = db(v(outp)-v(outn))
+let g0 = -999
+let bw = -1
+let gpk = -999
+meas ac g0 find gain at=100meg
+let g3 = g0 - 3
+meas ac bw when gain=g3 fall=1
+meas ac gpk max gain from=100meg to=50g
+if $op_good & (bw > 0) & (g0 > -100) & (gpk > -100)
+  let bw_ghz = bw/1e9
+  let peaking_db = gpk - g0
+  echo "bw_ghz = $&bw_ghz"
+  echo "gain_db = $&g0"
+  echo "peaking_db = $&peaking_db"
+else
+  echo "ac bench: operating point or a measure failed"
+end
+.endc

@@ -64,14 +64,16 @@ whole driver at zero input, run from a scratch deck that is not committed.
 |---|---|---|---|
 | VCC | supply | 4.3 to 4.7 V, 4.5 V nominal | the only supply |
 | GND | supply | 0 V | substrate |
-| INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V). Must be AC coupled with at least 1 nF per side, because the input common mode is set on chip. A DC-coupled CML source saturates the pre-driver. |
+| INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V). Must be AC coupled with at least 10 nF per side, the coupling that every figure was taken at, because the input common mode is set on chip. A DC-coupled CML source saturates the pre-driver. |
 | OUTP, OUTN | output | 3.5 Vpp differential (typical) | 50 ohm per side to VCC; OUTP follows INP |
 | IREF | input | 200 uA, sunk | bias reference, static |
 | SW1 | input | tied to GND or open | swing setting (see below), static; rests at about 2.4 V when open |
 | SW0 | input | tied to GND or open | swing setting (see below), static; rests at about 2.4 V when open |
 
-With 1 nF per side the coupling time constant is 100 ns. A run of 31 identical bits
-(2.2 ns) then droops by about 2 %.
+With 10 nF per side the coupling time constant is 1 us, so a run of 15 identical bits
+(1.1 ns) droops by about 0.1 %. The pins once allowed 1 nF, at which the design review
+(R4-2 in `doc/design_review.rst`) found the crossing spread of a PRBS15 window about doubled
+by baseline wander. No figure of this project was taken below 10 nF.
 
 ## Swing settings
 

@@ -150,10 +150,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the current falls as TAIL approaches 0.40 V, and the fall grows with the current and the temperature. The largest setting at bcs passives and 4.7 V is the largest reference current that the tail mirror has seen.
 - Tried: R1 from 2.81 to 2.2 um. The fall at 0.40 V moved only from 2.07 to 1.97 % and the rise towards 1.0 V grew, so R1 was kept. The case is not a locked corner. It needs a wider output mirror or a lower setting, and the crossings run will show it.
 
-## Largest setting short of on-state headroom at the fast, wcs-passive cold crossing (hs_tail, open)
-- Seen: `signoff sim crossings/crossings.toml eye eye_max --corner fast_wcs_cold_4v3` gave the least on-state Vce of the three stacked levels as 0.506 V at the default setting and 0.472 V at the largest, against 0.5 V. `--corner fast_wcs_hot_4v3` gave 0.545 and 0.512 V. Before the swing followed the load, the default gave 0.42 and 0.45 V there.
-- Cause: at 4.3 V the largest setting's swing (3.75 V x 4.3/4.5) takes about 0.17 V of on-state Vce per volt of swing from the stack, and the cold ff devices leave TAIL high.
-- Status: RP alone sets the largest setting. By that slope the cold crossing allows about 3.58 V at 4.5 V, below the 3.6 V that the plan asks for, so the largest value stays at 3.75 V for now and stands in `signoff/pending`.
+## Largest setting short of on-state headroom at the fast, wcs-passive crossings (hs_tail, hs_bias)
+- Seen: with the swing set by a resistor ratio, the top cascode's least on-state Vce at fast_wcs_cold_4v3 was 0.508 V at the default setting and 0.469 V at 3.6 V with its swing 5 % high, against 0.5 V. At fast_wcs_cold_4v3 and 4.7 V it was 0.498 V, and `signoff sim crossings/crossings.toml eye eye_max --corner fast_wcs_cold_4v3` on the first cut of hs_tail gave 0.472 V at its 3.75 V largest setting. The first figures come from a scratch copy of the fixture in which an ideal converter forced a share of VCC across twelve 200 ohm load segments in place of ISW, so that the bias could be worked on while hs_tail was built (`signoff sim crossings/crossings.toml eye --at kset=...`).
+- Cause: the switching pair and the middle cascode kept 0.59 to 0.62 V there, while the top took the shortfall. In the cold VX3 rose with its string's 3.3 Vbe, which takes on-state headroom from the top cascode through (1 - k3) = 0.47 of each volt.
+- Fix: QX3 became a plain diode (RXT removed, so the string holds three Vbe) and R3B went from 6.9 to 20 um, a larger share of the string. VX3 then follows VCC by 0.48 V/V and temperature less: 85 mV lower at fast_wcs_cold_4v3 and 4.3 V, 25 mV lower at fast_wcs_hot_4v3, and within 8 mV of its old level hot at 4.7 V. With the same scratch converter at 3.6 V and 5 % high, the top cascode kept 0.508 V at fast_wcs_cold_4v3 and 0.522 V at fast_wcs_hot_4v3, the middle cascode 0.545 and 0.570 V, and slow_cold 0.565 V on its middle cascode. The top cascode's off-state peak at 4.7 V rose to 1.408 V at slow_cold.
+- The largest setting is therefore 3.60 V, the least that the plan allows, and the on-state headroom allows no more with the swing 5 % high. RX (55 kohm between the pins) was added so that the four settings still spread over 3.0 to 3.6 V: without it the setting with both pins tied would have sat 1.4 % above the smallest.
 
 ## Eye post refused the new tail (benches)
 - Seen: the first `eye` run with the new hs_tail stopped in the post with "no column 'xdut.xtail.nat'".
