@@ -22,7 +22,7 @@ import numpy as np
 
 from hamstack import MeasureError
 from hamstack.plot import eye_diagram
-from hamstack.post import difference
+from hamstack.post import NOMINAL_VCC, difference
 from hamstack.post import parser as post_parser
 from hamstack.step import measure_step
 from hamstack.stress import level_vce, parse_stack
@@ -36,6 +36,8 @@ EXTRACTED = re.compile(r"\*\s*(\S+), extracted by Magic\s*$")
 SCHEMATIC = re.compile(r"\*\s*(\S+)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 LEVEL_NAMES = ("top", "middle", "pair")
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
+DESIGN_LINE = re.compile(r"^\s*let\s+design\[(\d+)\]\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 MODEL_FIGURES = (
     "agreement_pct", "dj_ui", "eye_height_v", "ideal_swing_v", "model_prbs7_eye_v", "transistor_eye_v",
@@ -56,6 +58,13 @@ BUDGET_TOLERANCE = 1e-9  # V
 LOSSES = (("bandwidth_loss_v", "bandwidth"), ("isi_loss_v", "ISI"), ("mismatch_loss_v", "mismatch"),
           ("supply_loss_v", "supply"))
 MODEL_MATCH = 1e-5  # relative, values.csv holds six digits
+IDEAL_MATCH = 1e-9  # V
+
+# SW1 and SW0 of each setting, smallest swing first
+SETTING_PINS = (("tied to GND", "open"), ("tied to GND", "tied to GND"), ("open", "open"), ("open", "tied to GND"))
+SETTING_NAMES = ("0 (smallest)", "1", "2 (default)", "3 (largest)")
+SETTINGS = range(len(SETTING_PINS))
+EYE_SETTINGS = (("eye_min", 0), ("eye_max", 3))
 
 
 class DatasheetError(MeasureError):
@@ -220,16 +229,23 @@ def read_configuration(root, name):
     return merged
 
 
-def stacks_of(configuration, bench="eye"):
-    """The --stack options of the eye bench's post command, top collector to bottom emitter."""
+def bench_entry(configuration, bench):
     for entry in configuration["bench"]:
         if entry["name"] == bench:
-            words = shlex.split(entry.get("post", ""))
-            if "hamstack.post" not in words:
-                break
-            args = post_parser().parse_args(words[words.index("hamstack.post") + 1:])
-            return [parse_stack(text) for text in args.stack]
-    raise DatasheetError(f"the configuration has no {bench} bench with a hamstack.post --stack command")
+            return entry
+    raise DatasheetError(f"the configuration has no bench {bench}")
+
+
+def post_arguments(configuration, bench):
+    words = shlex.split(bench_entry(configuration, bench).get("post", ""))
+    if "hamstack.post" not in words:
+        raise DatasheetError(f"bench {bench} of the configuration has no hamstack.post command")
+    return post_parser().parse_args(words[words.index("hamstack.post") + 1:])
+
+
+def stacks_of(configuration, bench="eye"):
+    """The --stack options of the eye bench's post command, top collector to bottom emitter."""
+    return [parse_stack(text) for text in post_arguments(configuration, bench).stack]
 
 
 def spec_row(configuration, name):
@@ -348,21 +364,26 @@ def check_coverage(spec, values, corners):
             raise DatasheetError(f"row {name}: line {value.line} is at {value.where!r}, not at {spec.get('at', {})}")
 
 
+def netlist_label(run, places, kinds, what):
+    """'extracted CELLS' or 'schematic CELLS' for bench runs, given as (bench, where), that must share it."""
+    labels = set()
+    for bench, where in places:
+        cells = bench_cells(run, bench, where)
+        unknown = [cell for cell in cells if cell not in kinds]
+        if unknown:
+            raise DatasheetError(f"bench {bench} at {where} has {', '.join(unknown)}, which the run's netlists lack")
+        extracted = [cell for cell in cells if kinds[cell] == "extracted"]
+        labels.add(f"extracted {', '.join(extracted)}" if extracted else f"schematic {', '.join(cells)}")
+    if len(labels) != 1:
+        raise DatasheetError(f"{what} comes from different netlists at different corners: {sorted(labels)}")
+    return labels.pop()
+
+
 def source_label(spec, values, run, kinds):
     bench = spec["figure"].split(".", 1)[0]
     if bench == "model":
         return "model"
-    labels = set()
-    for value in values:
-        cells = bench_cells(run, bench, value.where)
-        unknown = [cell for cell in cells if cell not in kinds]
-        if unknown:
-            raise DatasheetError(f"bench {bench} at {value.where} has {', '.join(unknown)}, which the run's netlists lack")
-        extracted = [cell for cell in cells if kinds[cell] == "extracted"]
-        labels.add(f"extracted {', '.join(extracted)}" if extracted else f"schematic {', '.join(cells)}")
-    if len(labels) != 1:
-        raise DatasheetError(f"row {spec['name']} comes from different netlists at different corners: {sorted(labels)}")
-    return labels.pop()
+    return netlist_label(run, [(bench, value.where) for value in values], kinds, f"row {spec['name']}")
 
 
 def results(configuration, values, report, run, kinds):
@@ -484,6 +505,10 @@ def general(value):
     return f"{value:.4g}"
 
 
+def decimals(places):
+    return lambda value: f"{value:.{places}f}"
+
+
 # STRESS
 def stack_peaks(folder, stacks):
     """Peak Vce of each stacked level over the whole run, the worse of the two sides."""
@@ -491,6 +516,127 @@ def stack_peaks(folder, stacks):
     sides = [[float(vce.max()) for _, vce in level_vce(table_, stack, table_.time[0], table_.time[-1])]
              for stack in stacks]
     return [max(level) for level in zip(*sides)]
+
+
+# SWING SETTINGS
+def read_figures(folder, names, post=False):
+    """The named figures that a bench folder's run.log, and post.log if it has a post, print as name = number."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such bench folder")
+    logs = [folder / "run.log"] + ([folder / "post.log"] if post else [])
+    found = {}
+    for path in logs:
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file")
+        # an undecodable byte can only garble a line, and a garbled figure fails below
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE_LINE.fullmatch(line)
+
+            # ngspice writes free text around the deck's figures, the post writes figures and notes only
+            if match is None:
+                if path.name == "post.log" and line.strip() and not line.startswith("#"):
+                    raise DatasheetError(f"{path}: line {number} is not understood: {line!r}")
+                continue
+            name, text = match.groups()
+            if name not in names:
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: line {number} gives {name} as {text!r}, not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: line {number} gives {name} as {text}")
+            place = f"{path.name} line {number}"
+            if name in found and found[name][0] != value:
+                raise DatasheetError(f"{folder}: {name} is printed twice with different values, "
+                                     f"{found[name][0]:g} ({found[name][1]}) and {value:g} ({place})")
+            found.setdefault(name, (value, place))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{folder}: {', '.join(missing)} not printed in {' or '.join(path.name for path in logs)}")
+    return {name: found[name][0] for name in names}
+
+
+def bench_figures(run, configuration, bench, where, names):
+    post = "post" in bench_entry(configuration, bench)
+    return read_figures(Path(run) / "spec" / bench / folder_name(where), names, post)
+
+
+def setting_design(root, configuration):
+    """Ideal swing of each setting at 4.5 V, as the swing bench's deck holds it, smallest first."""
+    deck = Path(root) / bench_entry(configuration, "swing")["deck"]
+    if not deck.is_file():
+        raise DatasheetError(f"{deck}: no such file")
+    lines = DESIGN_LINE.findall(deck.read_text())
+    try:
+        design = {int(index): float(value) for index, value in lines}
+    except ValueError:
+        raise DatasheetError(f"{deck}: a design value is not a number: {lines}") from None
+    if len(lines) != len(SETTINGS) or sorted(design) != list(SETTINGS):
+        found = ", ".join(f"design[{index}]" for index, _ in lines)
+        raise DatasheetError(f"{deck}: sets {found or 'no design value'}, not one design value for each of the "
+                             f"{len(SETTINGS)} settings")
+    design = [design[setting] for setting in SETTINGS]
+
+    # the eye benches' share of the ideal swing must use the same design values
+    for bench, setting in EYE_SETTINGS:
+        ideal = post_arguments(configuration, bench).ideal
+        if ideal is None or abs(ideal - design[setting]) > IDEAL_MATCH:
+            raise DatasheetError(f"bench {bench} takes its ideal swing as {ideal}, the swing bench's setting "
+                                 f"{setting} is {design[setting]:g} V")
+    return design
+
+
+def settings_tables(run, configuration, design, kinds, run_name):
+    """The swing bench's table and the eye table of the smallest and largest settings, at every corner."""
+    corners = [corner["name"] for corner in configuration["corner"]]
+    supply = {corner["name"]: corner["vdd"] for corner in configuration["corner"]}
+    per_setting = (("swing_s{}_v", "static swing", "V", volts), ("tail_s{}_ma", "tail current", "mA", decimals(2)),
+                   ("power_s{}_mw", "supply power", "mW", decimals(1)))
+    pins = (("pin_sw1_ua", "SW1"), ("pin_sw0_ua", "SW0"))
+    names = [name.format(setting) for name, *_ in per_setting for setting in SETTINGS] + [name for name, _ in pins]
+    swing = {corner: bench_figures(run, configuration, "swing", corner, names) for corner in corners}
+    eyes = {bench: {corner: bench_figures(run, configuration, bench, corner, ["eye_height_v", "eye_to_ideal_pct"])
+                    for corner in corners}
+            for bench, _ in EYE_SETTINGS}
+
+    def line(label, value, form):
+        return [label, *(form(value(corner)) for corner in corners)]
+
+    swing_lines = [line("VCC (V)", supply.get, lambda value: f"{value:g}")]
+    for name, label, unit, form in per_setting:
+        swing_lines += [line(f"{label}, setting {setting} ({unit})",
+                             lambda corner: swing[corner][name.format(setting)], form)
+                        for setting in SETTINGS]
+    swing_lines += [line(f"current of a tied {pin}, largest (uA)", lambda corner: swing[corner][name],
+                         decimals(1)) for name, pin in pins]
+
+    eye_lines = []
+    for bench, setting in EYE_SETTINGS:
+        eye_lines += [
+            line(f"ideal swing, setting {setting} (V)",
+                 lambda corner: design[setting] * supply[corner] / NOMINAL_VCC, volts),
+            line(f"eye height, setting {setting} (V)", lambda corner: eyes[bench][corner]["eye_height_v"], volts),
+            line(f"eye to ideal, setting {setting} (%)", lambda corner: eyes[bench][corner]["eye_to_ideal_pct"],
+                 decimals(1)),
+        ]
+
+    swing_label = netlist_label(run, [("swing", corner) for corner in corners], kinds, "the swing table")
+    eye_label = netlist_label(run, [(bench, corner) for bench, _ in EYE_SETTINGS for corner in corners], kinds,
+                              "the eye table of the settings")
+    swings = {corner: [swing[corner][f"swing_s{setting}_v"] for setting in SETTINGS] for corner in corners}
+    return {
+        "swing_table": table(["", *corners], swing_lines),
+        "swing_caption": (f"From the `swing` bench of {run_name}, {swing_label}, at each corner's own supply. The "
+                          f"static swing is the change of OUTP - OUTN between the two bit levels, and the tail "
+                          f"current and supply power are the means of the two. A tied pin's current is the "
+                          f"largest over the settings."),
+        "eye_table": table(["", *corners], eye_lines),
+        "eye_caption": (f"From the `eye_min` (setting 0) and `eye_max` (setting 3) benches of {run_name}, "
+                        f"{eye_label}, PRBS7 at 14 Gb/s at each corner's own supply. The ideal swing is the "
+                        f"setting's design value times VCC/4.5."),
+    }, swings
 
 
 # PLOTS
@@ -560,6 +706,20 @@ def stress_plot(peaks, limit, path, title):
     finish(figure, axes, path)
 
 
+def settings_plot(swings, nominals, path, title):
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for index, corner in enumerate(swings):
+        color = f"C{index}"
+        axes.plot(SETTINGS, swings[corner], color=color, lw=1.0, marker="o", ms=3, label=corner)
+        axes.plot(SETTINGS, nominals[corner], color=color, lw=0.8, ls="--")
+    axes.set_xticks(list(SETTINGS))
+    axes.set_xlabel("setting")
+    axes.set_ylabel("static swing (V)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    finish(figure, axes, path)
+
+
 # DATASHEET
 def generate(run, target, root):
     run, target, root = Path(run), Path(target), Path(root)
@@ -574,6 +734,7 @@ def generate(run, target, root):
     models = {corner: read_model(run, corner) for corner in corners}
     check_model_rows(configuration, values, models)
     stacks = stacks_of(configuration)
+    design = setting_design(root, configuration)
     layout = root / "doc" / "hs_outstage_layout.png"
     if not layout.is_file():
         raise DatasheetError(f"{layout}: no such file (make layout-png draws it)")
@@ -587,6 +748,9 @@ def generate(run, target, root):
     schematic = sorted(cell for cell, kind in kinds.items() if kind == "schematic")
     if not extracted:
         raise DatasheetError("no netlist of the run is extracted, so no figure comes from the layout")
+    settings, swings = settings_tables(run, configuration, design, kinds, run_name)
+    nominals = {corner["name"]: [value * corner["vdd"] / NOMINAL_VCC for value in design]
+                for corner in configuration["corner"]}
 
     # plots are drawn in a scratch folder and moved only when every one has been written
     if target.suffix != ".md":
@@ -611,6 +775,9 @@ def generate(run, target, root):
         peaks = {corner: stack_peaks(run / "spec" / "eye" / f"{corner}_vdd_4.7", stacks) for corner in corners}
         vce_limit = spec_row(configuration, "vce_peak")["max"]
         stress_plot(peaks, vce_limit, plot_path("vce_4v7.png"), "Peak Vce of the stacked levels at 4.7 V")
+
+        settings_plot(swings, nominals, plot_path("swing_settings.png"),
+                      "Static swing at each corner's supply, nominal dashed")
 
         tt = models["tt"]
         model_eye_plot(tt, plot_path("model_eye15_tt.png"),
@@ -650,6 +817,16 @@ def generate(run, target, root):
             "eye_worst": eye_worst,
             "step_png": f"{link}/step_tt.png",
             "step_caption": f"The step at tt from the `step` bench of {run_name}, extracted hs_outstage.",
+            "settings_pins": table(
+                ["SW1", "SW0", "setting", "ideal swing at 4.5 V"],
+                [[*pins, name, f"{value:.2f} V"] for pins, name, value in zip(SETTING_PINS, SETTING_NAMES, design)]),
+            "settings_table": settings["swing_table"],
+            "settings_caption": settings["swing_caption"],
+            "settings_png": f"{link}/swing_settings.png",
+            "settings_plot_caption": (f"Static swing against the setting at every corner, from the `swing` bench "
+                                      f"of {run_name}. The dashed lines are the nominals at each corner's supply."),
+            "settings_eye_table": settings["eye_table"],
+            "settings_eye_caption": settings["eye_caption"],
             "stress_table": table(
                 ["level", *corners],
                 [[level, *(f"{peaks[corner][index]:.3f}" for corner in corners)]

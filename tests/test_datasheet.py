@@ -2,12 +2,14 @@ import hashlib
 import importlib.util
 import json
 import shutil
+import subprocess
+from functools import partial
 
 import pytest
 
-from hamstack.datasheet import (DatasheetError, check_inputs, check_model_rows, generate, netlist_kinds, read_model,
-                                read_values, results)
-from conftest import CASES
+from hamstack.datasheet import (DatasheetError, check_inputs, check_model_rows, generate, netlist_kinds,
+                                read_figures, read_model, read_values, results, setting_design, settings_tables)
+from conftest import CASES, ROOT, STEP_TIME, SyntheticEye, edges, second_order, write_table
 
 MODELS = CASES / "datasheet" / "model"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
@@ -263,3 +265,348 @@ def test_synthetic_models_match_their_generator():
     for corner in CORNERS:
         expected = json.loads(json.dumps(module.model(corner)))
         assert json.loads((MODELS / corner / "model.json").read_text()) == expected
+
+
+# FIGURES OF A BENCH FOLDER
+RUN_LOG = """Circuit: * hamstack swing
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 8
+swing_s0_v = 2.96073
+swing_s1_v = 3.15735
+  low                 =  1.250000e-01
+tail_s0_ma = 31.7927
+Note: Simulation executed from .control section
+"""
+
+POST_LOG = """
+# mos_stress_device = xdut.xtail.mf
+# mos_stress_nodes = vcc xdut.xtail.nao
+mos_stress_pct = 71.4
+mos_stress_v = 2.5704
+"""
+
+
+def write_logs(folder, run_log=RUN_LOG, post_log=POST_LOG):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+    return folder
+
+
+def test_figures_of_run_log_and_post_log(generated):
+    folder = write_logs(generated / "swing" / "tt")
+    figures = read_figures(folder, ["swing_s1_v", "tail_s0_ma", "mos_stress_pct", "swing_s0_v"], post=True)
+    assert figures == {"swing_s1_v": 3.15735, "tail_s0_ma": 31.7927, "mos_stress_pct": 71.4, "swing_s0_v": 2.96073}
+    assert read_figures(folder, ["low"]) == {"low": 0.125}
+
+    # the same value printed again is the same figure
+    write_logs(folder, RUN_LOG + "swing_s0_v = 2.96073\n")
+    assert read_figures(folder, ["swing_s0_v"])["swing_s0_v"] == 2.96073
+
+
+@pytest.mark.parametrize("run_log, post_log, names, message", [
+    (RUN_LOG, POST_LOG, ["swing_s2_v"], "swing_s2_v not printed in run.log or post.log"),
+    (RUN_LOG, None, ["mos_stress_pct"], "post.log: no such file"),
+    (RUN_LOG.replace("= 3.15735", "= 3.1x735"), POST_LOG, ["swing_s1_v"], "line 7 gives swing_s1_v as '3.1x735'"),
+    (RUN_LOG.replace("= 3.15735", "= nan"), POST_LOG, ["swing_s1_v"], "line 7 gives swing_s1_v as nan"),
+    (RUN_LOG.replace("= 3.15735", "= -inf"), POST_LOG, ["swing_s1_v"], "gives swing_s1_v as -inf"),
+    (RUN_LOG, POST_LOG + "mos_stress_pct 71.4\n", ["mos_stress_pct"], "post.log: line 6 is not understood"),
+    (RUN_LOG + "swing_s0_v = 2.97\n", POST_LOG, ["swing_s0_v"], r"printed twice with different values, 2\.96073 \(run.log"),
+    (RUN_LOG, POST_LOG + "tail_s0_ma = 31.7\n", ["tail_s0_ma"], r"31\.7927 \(run.log line 9\) and 31\.7 \(post.log"),
+])
+def test_faulty_bench_folder_fails(generated, run_log, post_log, names, message):
+    folder = write_logs(generated / "swing" / "tt", run_log, post_log)
+    with pytest.raises(DatasheetError, match=message):
+        read_figures(folder, names, post=True)
+
+
+def test_missing_bench_folder_or_run_log_fails(generated):
+    with pytest.raises(DatasheetError, match="no such bench folder"):
+        read_figures(generated / "swing" / "tt", ["swing_s0_v"])
+    folder = write_logs(generated / "swing" / "slow_hot")
+    (folder / "run.log").unlink()
+    with pytest.raises(DatasheetError, match="run.log: no such file"):
+        read_figures(folder, ["mos_stress_pct"], post=True)
+
+
+# SWING SETTINGS
+STACKS = ("--stack outp,xdut.xout.x2p,xdut.xout.x1p,xdut.tail --stack outn,xdut.xout.x2n,xdut.xout.x1n,xdut.tail")
+SETTINGS_CONFIGURATION = {
+    "corner": [{"name": "tt", "process": "tt", "vdd": 4.5, "temp": 27},
+               {"name": "slow_hot", "process": "ss", "vdd": 4.3, "temp": 85, "res": "wcs", "cap": "wcs",
+                "hbt": "wcs"}],
+    "bench": [
+        {"name": "eye", "deck": "benches/eye.sp", "post": f"python3 -m hamstack.post eye {STACKS}"},
+        {"name": "swing", "deck": "benches/swing.sp", "post": "python3 -m hamstack.post swing"},
+        {"name": "eye_min", "deck": "benches/eye_min.sp",
+         "post": f"python3 -m hamstack.post eye --ideal 3.000 {STACKS}"},
+        {"name": "eye_max", "deck": "benches/eye_max.sp",
+         "post": f"python3 -m hamstack.post eye --ideal 3.600 {STACKS}"},
+    ],
+    "spec": [],
+}
+
+# made-up figures, unequal over corners and settings
+SWING = {
+    "tt": {"swing": [2.96073, 3.15735, 3.49995, 3.54919], "tail": [31.7927, 33.9121, 37.6176, 38.1489],
+           "power": [321.557, 331.452, 348.571, 351.115], "pin_sw1_ua": 84.9068, "pin_sw0_ua": 118.951},
+    "slow_hot": {"swing": [2.83612, 3.02245, 3.35117, 3.39904], "tail": [30.1244, 32.0517, 35.5436, 36.0331],
+                 "power": [290.215, 299.437, 315.002, 317.318], "pin_sw1_ua": 80.3325, "pin_sw0_ua": 112.704},
+}
+EYES = {
+    "eye_min": {"tt": (2.71222, 90.4073), "slow_hot": (2.54117, 88.6222)},
+    "eye_max": {"tt": (3.15308, 87.5856), "slow_hot": (2.98813, 86.7131)},
+}
+
+
+def swing_log(figures):
+    lines = [f"{name}_s{setting}_{unit} = {figures[name][setting]:g}"
+             for name, unit in (("swing", "v"), ("tail", "ma"), ("power", "mw")) for setting in range(4)]
+    lines += [f"{name} = {figures[name]:g}" for name in ("pin_sw1_ua", "pin_sw0_ua")]
+    return "Circuit: * hamstack swing\nNo. of Data Rows : 8\n" + "\n".join(lines) + "\nNote: done\n"
+
+
+def eye_log(height, share):
+    return (f"\n# vce_peak_device = xdut.xout.x32\neye_height_v = {height:g}\neye_width_ui = 0.81\n"
+            f"vce_peak_v = 1.31\nstack_on_min_v = 0.60\npower_mw = 343.4\neye_to_ideal_pct = {share:g}\n")
+
+
+def write_cells(folder, cells=DRIVER):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text("* cells\n" + "".join(f".subckt {cell} A B\n.ends\n" for cell in cells))
+
+
+def write_settings(run):
+    for corner, figures in SWING.items():
+        folder = write_logs(run / "spec" / "swing" / corner, swing_log(figures), POST_LOG)
+        write_cells(folder)
+        for bench, eyes in EYES.items():
+            folder = write_logs(run / "spec" / bench / corner, "Circuit: * eye\n", eye_log(*eyes[corner]))
+            write_cells(folder)
+    return run
+
+
+def settings_run(folder):
+    run = write_run(folder)
+    return write_settings(run), netlist_kinds(run)
+
+
+def test_design_values_of_the_swing_deck():
+    assert setting_design(ROOT, SETTINGS_CONFIGURATION) == [3.0, 3.2, 3.55, 3.6]
+
+
+def test_eye_bench_with_another_ideal_swing_fails():
+    configuration = json.loads(json.dumps(SETTINGS_CONFIGURATION))
+    configuration["bench"][3]["post"] = configuration["bench"][3]["post"].replace("3.600", "3.750")
+    with pytest.raises(DatasheetError, match="eye_max takes its ideal swing as 3.75, the swing bench's setting 3"):
+        setting_design(ROOT, configuration)
+
+
+def test_deck_without_four_design_values_fails(generated):
+    deck = (ROOT / "benches" / "swing.sp").read_text()
+    (generated / "benches").mkdir()
+    (generated / "benches" / "swing.sp").write_text(deck.replace("let design[2] = 3.550\n", ""))
+    with pytest.raises(DatasheetError, match=r"sets design\[0\], design\[1\], design\[3\], not one"):
+        setting_design(generated, SETTINGS_CONFIGURATION)
+
+
+def test_settings_tables_from_bench_folders(generated):
+    run, kinds = settings_run(generated)
+    fields, swings = settings_tables(run, SETTINGS_CONFIGURATION, [3.0, 3.2, 3.55, 3.6], kinds, "run A")
+    assert fields["swing_table"].splitlines()[0] == "|  | tt | slow_hot |"
+    rows = table_lines(fields["swing_table"])
+    assert rows["VCC (V)"][1:] == ["4.5", "4.3"]
+    assert rows["static swing, setting 0 (V)"][1:] == ["2.961", "2.836"]
+    assert rows["static swing, setting 3 (V)"][1:] == ["3.549", "3.399"]
+    assert rows["tail current, setting 1 (mA)"][1:] == ["33.91", "32.05"]
+    assert rows["supply power, setting 2 (mW)"][1:] == ["348.6", "315.0"]
+    assert rows["current of a tied SW1, largest (uA)"][1:] == ["84.9", "80.3"]
+    assert rows["current of a tied SW0, largest (uA)"][1:] == ["119.0", "112.7"]
+    assert swings == {corner: figures["swing"] for corner, figures in SWING.items()}
+
+    rows = table_lines(fields["eye_table"])
+    assert rows["ideal swing, setting 0 (V)"][1:] == ["3.000", "2.867"]
+    assert rows["ideal swing, setting 3 (V)"][1:] == ["3.600", "3.440"]
+    assert rows["eye height, setting 0 (V)"][1:] == ["2.712", "2.541"]
+    assert rows["eye height, setting 3 (V)"][1:] == ["3.153", "2.988"]
+    assert rows["eye to ideal, setting 0 (%)"][1:] == ["90.4", "88.6"]
+    assert rows["eye to ideal, setting 3 (%)"][1:] == ["87.6", "86.7"]
+    assert fields["swing_caption"].startswith("From the `swing` bench of run A, extracted hs_outstage,")
+    assert fields["eye_caption"].startswith("From the `eye_min` (setting 0) and `eye_max` (setting 3) benches of "
+                                            "run A, extracted hs_outstage,")
+
+
+@pytest.mark.parametrize("bench", ["swing", "eye_min", "eye_max"])
+def test_settings_table_with_a_missing_corner_fails(generated, bench):
+    run, kinds = settings_run(generated)
+    shutil.rmtree(run / "spec" / bench / "slow_hot")
+    with pytest.raises(DatasheetError, match=f"{bench}/slow_hot: no such bench folder"):
+        settings_tables(run, SETTINGS_CONFIGURATION, [3.0, 3.2, 3.55, 3.6], kinds, "run A")
+
+
+def test_settings_table_with_a_missing_figure_fails(generated):
+    run, kinds = settings_run(generated)
+    log = run / "spec" / "eye_max" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("eye_to_ideal_pct", "# eye_to_ideal_pct"))
+    with pytest.raises(DatasheetError, match="eye_max/tt: eye_to_ideal_pct not printed"):
+        settings_tables(run, SETTINGS_CONFIGURATION, [3.0, 3.2, 3.55, 3.6], kinds, "run A")
+
+
+# WHOLE DATASHEET
+E2E_CONFIGURATION = f"""[[corner]]
+name = "tt"
+process = "tt"
+vdd = 4.5
+temp = 27
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 4.3
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[bench]]
+name = "eye"
+deck = "benches/eye.sp"
+post = "python3 -m hamstack.post eye {STACKS}"
+
+[[bench]]
+name = "step"
+deck = "benches/step.sp"
+post = "python3 -m hamstack.post step"
+
+[[bench]]
+name = "swing"
+deck = "benches/swing.sp"
+post = "python3 -m hamstack.post swing"
+
+[[bench]]
+name = "eye_min"
+deck = "benches/eye_min.sp"
+post = "python3 -m hamstack.post eye --ideal 3.000 {STACKS}"
+
+[[bench]]
+name = "eye_max"
+deck = "benches/eye_max.sp"
+post = "python3 -m hamstack.post eye --ideal 3.600 {STACKS}"
+
+[[spec]]
+name = "eye_height"
+figure = "eye.eye_height_v"
+min = 2.8
+unit = "V"
+about = "eye"
+
+[[spec]]
+name = "vce_peak"
+figure = "eye.vce_peak_v"
+max = 1.5
+at = {{vdd = 4.7}}
+unit = "V"
+about = "peak Vce"
+
+[[spec]]
+name = "swing_accuracy"
+figure = "swing.swing_err_pct"
+max = 5
+unit = "%"
+about = "swing against its nominal"
+"""
+
+E2E_VALUES = """row,where,value,unit,netlist
+eye_height,tt,3.32111,V,extracted
+eye_height,slow_hot,3.05129,V,extracted
+vce_peak,tt vdd=4.7,1.31818,V,extracted
+vce_peak,slow_hot vdd=4.7,1.40068,V,extracted
+swing_accuracy,tt,1.41137,%,extracted
+swing_accuracy,slow_hot,1.52004,%,extracted
+"""
+
+
+def write_tree(folder):
+    """A project tree with one commit, holding the configuration, the swing deck and the layout plot."""
+    root = folder / "tree"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "hamstack.toml").write_text(E2E_CONFIGURATION)
+    (root / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "swing.sp", root / "benches" / "swing.sp")
+    (root / "doc").mkdir()
+    shutil.copy(ROOT / "doc" / "hs_outstage_layout.png", root / "doc" / "hs_outstage_layout.png")
+    identity = ["-c", "user.name=hamstack maintainers", "-c", "user.email=maintainers@users.noreply.hamstack.example",
+                "-c", "commit.gpgsign=false"]
+    for command in (["init", "-q"], ["add", "."], [*identity, "commit", "-q", "-m", "Tree of the run"]):
+        subprocess.run(["git", *command], cwd=root, check=True, capture_output=True)
+    return root
+
+
+def write_waves(run):
+    """Eye, stack and step waveforms of a made-up driver, exact at their corners."""
+    eye = SyntheticEye()
+    output = 3.0 * eye.output()
+    columns = {"time": eye.time, "outp": 3.6 + output / 2, "outn": 3.6 - output / 2,
+               "xdut.xout.x2p": 2.4 + output / 4, "xdut.xout.x1p": 1.3 + output / 8,
+               "xdut.xout.x2n": 2.4 - output / 4, "xdut.xout.x1n": 1.3 - output / 8, "xdut.tail": 0.55 + 0 * output}
+    for place in ("tt", "slow_hot", "tt_vdd_4.7", "slow_hot_vdd_4.7"):
+        write_table(run / "spec" / "eye" / place / "eye.txt", columns)
+
+    rise = partial(second_order, damping=0.5, frequency=5e9)
+    step = edges(STEP_TIME, -1.6, 1.75, rise, rise)
+    folder = run / "spec" / "step" / "tt"
+    write_cells(folder)
+    write_table(folder / "step.txt", {"time": STEP_TIME, "outp": 3.6 + step / 2, "outn": 3.6 - step / 2})
+
+
+def e2e_report(root):
+    items = [{"name": name, "status": "pass", "text": text} for name, text in [
+        ("eye_height", "3.05129 V (at least 2.8) at slow_hot"),
+        ("vce_peak", "1.40068 V (at most 1.5) at slow_hot vdd=4.7"),
+        ("swing_accuracy", "1.52004 % (at most 5) at slow_hot"),
+    ]]
+    inputs = {name: hashlib.sha256((root / name).read_bytes()).hexdigest()
+              for name in ("signoff/hamstack.toml", "benches/swing.sp")}
+    return {"name": "hamstack", "version": "1", "verdict": "PASS", "inputs": inputs,
+            "checks": {"spec": {"items": items, "notes": []}}}
+
+
+def e2e_run(folder):
+    root = write_tree(folder)
+    run = write_settings(write_run(folder / "run", E2E_VALUES))
+    (run / "report.json").write_text(json.dumps(e2e_report(root)))
+    for corner in ("tt", "slow_hot"):
+        shutil.copytree(MODELS / corner, run / "spec" / "model" / corner)
+    write_waves(run)
+    target = folder / "doc" / "datasheet.md"
+    target.parent.mkdir()
+    return root, run, target
+
+
+def test_datasheet_of_a_synthetic_run(generated):
+    root, run, target = e2e_run(generated)
+    sizes = generate(run, target, root)
+    assert set(sizes) == {"eye_tt.png", "eye_slow_hot.png", "step_tt.png", "vce_4v7.png", "swing_settings.png",
+                          "model_eye15_tt.png", "bode_tt.png"}
+    assert all(size > 1000 for size in sizes.values())
+    text = target.read_text()
+    assert "$" not in text
+    assert "| open | tied to GND | 3 (largest) | 3.60 V |" in text
+    assert "| tied to GND | open | 0 (smallest) | 3.00 V |" in text
+    assert "| static swing, setting 3 (V) | 3.549 | 3.399 |" in text
+    assert "| eye to ideal, setting 0 (%) | 90.4 | 88.6 |" in text
+    assert "![Static swing per setting](datasheet/swing_settings.png)" in text
+    commit = subprocess.run(["git", "describe", "--always"], cwd=root, capture_output=True, text=True).stdout.strip()
+    assert f"From the `swing` bench of the sign-off run of commit {commit}, extracted hs_outstage," in text
+    assert text.index("## Results") < text.index("## Swing settings") < text.index("## Device stress")
+
+
+def test_datasheet_of_a_run_without_an_eye_max_corner_fails(generated):
+    root, run, target = e2e_run(generated)
+    shutil.rmtree(run / "spec" / "eye_max" / "slow_hot")
+    with pytest.raises(DatasheetError, match="eye_max/slow_hot: no such bench folder"):
+        generate(run, target, root)
+    assert list(target.parent.iterdir()) == []

@@ -8,8 +8,8 @@ the switching pair, and compensated dividers drive their bases with a share of t
 so each device carries about a third of the 1.77 V single-ended swing (3.5 Vpp differential) and
 none sees more than 1.5 V from collector to emitter.
 
-The datasheet, `doc/datasheet.md`, gives the results at every corner, the eye budget, the
-random-jitter estimate and the main curves. `make datasheet` writes it from the last sign-off run.
+The datasheet, `doc/datasheet.md`, gives the results at every corner, the swing settings, the
+eye budget, the random-jitter estimate and the main curves. `make datasheet` writes it from the last sign-off run.
 
 ## Block diagram
 
