@@ -1,5 +1,7 @@
 * hamstack swing: static differential swing at each of the four settings, input held at either bit level
 .include $ROOT/cells/hs_driver.spice
+* The sweep jumps between pin states, so each point gets more iterations than the default
+.option itl2=500
 
 * SOURCE EMF
 * An operating point leaves the coupling capacitors open, so the hold resistors close

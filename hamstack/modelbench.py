@@ -65,7 +65,7 @@ LEVEL_NETS = {
     "vcc": "vcc",
 }
 OP_VECTORS = ("v(outp)", "v(outn)", "v(vcc)", "i(vsup)", "v(xdut.tail)")
-STATE_VECTORS = OP_VECTORS + tuple(f"v({net})" for net in LEVEL_NETS.values()) + ("v(xdut.vka)",)
+STATE_VECTORS = OP_VECTORS + tuple(f"v({net})" for net in LEVEL_NETS.values()) + ("v(xdut.vka)", "v(xdut.vbn)")
 STATES = ("one", "zero")
 SIDES = ("outp", "outn")
 
@@ -449,9 +449,9 @@ def simulate(corner):
     # SINGLE BLOCKS AT THE STATIC POINT
     hold = {key: float(np.mean([states[state][net] for state in STATES]))
             for key, net in (("tail", "xdut.tail"), ("vx3", "xdut.vx3"), ("vx2", "xdut.vx2"),
-                             ("vka", "xdut.vka"), ("vcc", "vcc"))}
+                             ("vka", "xdut.vka"), ("vbn", "xdut.vbn"), ("vcc", "vcc"))}
     run_decks(corner, [
-        Run("tail", "tail", ["tail_op.txt"], numbers={"VTAIL": hold["tail"]}),
+        Run("tail", "tail", ["tail_op.txt"], numbers={"VTAIL": hold["tail"], "VBN": hold["vbn"]}),
         Run("keepalive", "keepalive", ["keepalive_op.txt"],
             numbers={"VTAIL": hold["tail"], "VX3": hold["vx3"], "VX2": hold["vx2"], "VKA": hold["vka"],
                      "VCC": hold["vcc"]}),

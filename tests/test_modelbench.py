@@ -15,7 +15,7 @@ ONE = {
     "v(inp)": 2.14, "v(inn)": 1.89, "v(outp)": 4.34, "v(outn)": 2.59,
     "v(xdut.xout.b3p)": 3.86, "v(xdut.xout.b2p)": 2.62, "v(xdut.xout.x2p)": 3.09, "v(xdut.xout.x1p)": 1.85,
     "v(xdut.xout.b3n)": 2.90, "v(xdut.xout.b2n)": 2.23, "v(xdut.xout.x2n)": 1.98, "v(xdut.xout.x1n)": 1.31,
-    "v(xdut.tail)": 0.62, "v(xdut.vx3)": 3.32, "v(xdut.vx2)": 2.16, "v(xdut.vka)": 1.57,
+    "v(xdut.tail)": 0.62, "v(xdut.vx3)": 3.32, "v(xdut.vx2)": 2.16, "v(xdut.vka)": 1.57, "v(xdut.vbn)": 1.05,
     "v(xdut.pdp)": 2.42, "v(xdut.pdn)": 2.17, "v(xdut.swp)": 1.54, "v(xdut.swn)": 1.29,
     "v(vcc)": 4.5, "i(vsup)": -76.3e-3,
 }
@@ -254,7 +254,7 @@ def test_render_leaves_no_placeholder():
 
 
 def test_every_template_is_filled():
-    names = {"HEADER", "NETLIST", "ROOT", "RUN", "TEST_CURRENT", "VTAIL", "VX3", "VX2", "VKA", "VCC", "STOP"}
+    names = {"HEADER", "NETLIST", "ROOT", "RUN", "TEST_CURRENT", "VTAIL", "VBN", "VX3", "VX2", "VKA", "VCC", "STOP"}
     for template in sorted(modelbench.DECKS.glob("*.sp")):
         render(template.read_text(), {name: "1" for name in names})
 

@@ -2,6 +2,9 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/hs_driver.spice
+* The test currents move the outputs from one solved point to the next. With the new
+* reference one of those steps failed at fast_hot and 4.7 V in the default iterations.
+.option itl1=500
 
 * SOURCE EMF
 * An operating point leaves the coupling capacitors open, so the hold resistors close
@@ -36,7 +39,7 @@ alter rholdn = 1e-3
 alter vemfp dc = op1.inp0 + 0.25
 alter vemfn dc = op1.inn0 - 0.25
 op
-print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(vsup) > @RUN@_one.txt
+print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.vbn) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(vsup) > @RUN@_one.txt
 alter itestp dc = @TEST_CURRENT@
 op
 print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_one_outp_plus.txt
@@ -56,7 +59,7 @@ alter itestn dc = 0
 alter vemfp dc = op1.inp0 - 0.25
 alter vemfn dc = op1.inn0 + 0.25
 op
-print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(vsup) > @RUN@_zero.txt
+print v(inp) v(inn) v(outp) v(outn) v(xdut.xout.b3p) v(xdut.xout.b2p) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.xout.b3n) v(xdut.xout.b2n) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.tail) v(xdut.vx3) v(xdut.vx2) v(xdut.vka) v(xdut.vbn) v(xdut.pdp) v(xdut.pdn) v(xdut.swp) v(xdut.swn) v(vcc) i(vsup) > @RUN@_zero.txt
 alter itestp dc = @TEST_CURRENT@
 op
 print v(outp) v(outn) v(vcc) i(vsup) v(xdut.tail) > @RUN@_zero_outp_plus.txt

@@ -2,16 +2,11 @@
 .include @HEADER@
 .include @NETLIST@
 
-* SUPPLY AND REFERENCE, AS AT THE DRIVER PINS
+* SUPPLY, AND VBN AND TAIL HELD AT THEIR STATIC LEVELS
+* SW1 and SW0 are left open, the default setting. VBN is held where the whole driver's
+* static point puts it, as TAIL is, so hs_bias and its loads stay out of this deck.
 vsup vcc 0 {vdd}
-iiref vcc iref 200u
-riref vcc iref 2meg
-
-* VBN COMES FROM HS_BIAS
-* SW1 and SW0 are left open, the default setting. The pre-driver and followers draw
-* 22 mA from VPD in the driver, so VPD carries that load here too.
-xbias vcc 0 iref vpd vterm vbn vx3 vx2 vka hs_bias
-ivpd vpd 0 22m
+vvbn vbn 0 @VBN@
 xtail vcc 0 vbn sw1 sw0 tail hs_tail
 vtail tail 0 @VTAIL@
 
