@@ -11,7 +11,7 @@ op
 let supply_ma = -i(vsup)*1e3
 let outcm = (v(outp)+v(outn))/2
 let ref_error = abs(v(xdut.xtail.vref)/v(xdut.xtail.vset) - 1)
-let ok_supply = (supply_ma gt 60) & (supply_ma lt 100)
+let ok_supply = (supply_ma gt 20) & (supply_ma lt 150)
 let ok_tail = (v(xdut.tail) gt 0.4) & (v(xdut.tail) lt 0.9) & (ref_error lt 0.01)
 let ok_op = ok_supply & ok_tail & (outcm gt v(vcc)-1.5) & (outcm lt v(vcc)-0.5)
 set op_good = 0

@@ -38,7 +38,9 @@ BOLTZMANN = 1.380649e-23
 WINDOW_CORNER = "tt"
 
 # OPERATING POINT WINDOW, AS IN THE AC BENCH
-SUPPLY_RANGE_MA = (60, 100)
+# Wide enough for a driver whose tail a fault has moved, so that such a driver is measured
+# and judged rather than taken for a failed operating point.
+SUPPLY_RANGE_MA = (20, 150)
 TAIL_RANGE_V = (0.4, 0.9)
 COMMON_BELOW_VCC = (0.5, 1.5)
 REFERENCE_ERROR_MAX = 0.01  # VREF against VSET in hs_tail

@@ -110,7 +110,7 @@ def test_broken_file_fails(generated, case):
 # OPERATING POINT
 @pytest.mark.parametrize("change, message", [
     ({"i(vsup)": 0.0}, "supply current"),
-    ({"i(vsup)": -0.15}, "supply current"),
+    ({"i(vsup)": -0.2}, "supply current"),
     ({"i(vsup)": 76.3e-3}, "supply current"),
     ({"v(xdut.tail)": 0.05}, "TAIL at"),
     ({"v(xdut.tail)": 1.3}, "TAIL at"),
