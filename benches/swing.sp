@@ -1,7 +1,7 @@
 * hamstack swing: static differential swing at each of the four settings, input held at either bit level
 .include $ROOT/cells/hs_driver.spice
 * The sweep jumps between pin states, so each point gets more iterations than the default
-.option itl2=500
+.option itl2=500 method=gear reltol=1e-4
 
 * SOURCE EMF
 * An operating point leaves the coupling capacitors open, so the hold resistors close
@@ -20,7 +20,7 @@ rholdn srcn inn 1e12
 
 * SETTING PINS
 * vsetting steps through the settings from the smallest swing to the largest. A pin is
-* tied to GND through an ideal switch and a 0 V probe, or left open.
+* tied to GND through a bench switch and a 0 V probe, or left open.
 *   setting   SW1    SW0
 *   0         tied   open
 *   1         tied   tied
@@ -29,7 +29,9 @@ rholdn srcn inn 1e12
 vsetting setting 0 dc 2
 btie1 tie1 0 v = 1 - u(v(setting) - 1.5)
 btie0 tie0 0 v = u(v(setting) - 0.5) - u(v(setting) - 1.5) + u(v(setting) - 2.5)
-.model pin_tie sw vt=0.5 vh=0 ron=1e-3 roff=1e12
+* 1 ohm and 1 Gohm against the pins' 24 to 53 kohm: with 1 mohm and 1 Tohm some corners
+* found no operating point in the sweep
+.model pin_tie sw vt=0.5 vh=0 ron=1 roff=1e9
 stie1 sw1 pin1 tie1 0 pin_tie
 vpin1 pin1 0 0
 stie0 sw0 pin0 tie0 0 pin_tie

@@ -74,7 +74,7 @@ T {as RA1} 2460 -2490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2940 -2540 0 0 {name=RL w=1e-6 l=127.98e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2940 -2570 0 1 {name=l31 lab=VSET}
 C {lab_pin.sym} 2940 -2510 0 1 {name=l32 lab=SW1}
-T {34 kohm; SW1 tied takes VSET to 0.82 of its level; with RX and RP to GND as well, the smallest swing (3.00 V); open, SW1 rests at VSET} 2880 -2490 0 0 0.2 0.2 {}
+T {33 kohm; SW1 tied takes VSET to 0.82 of its level; with RX and RP to GND as well, the smallest swing (3.00 V); open, SW1 rests at VSET, or lower through RX when SW0 is tied} 2880 -2490 0 0 0.2 0.2 {}
 T {REFERENCE RESISTOR} -60 -2120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -2020 0 0 {name=RR1 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -2050 0 1 {name=l33 lab=VREF}
@@ -131,7 +131,7 @@ T {24 kohm; SW0 tied adds 9.9 % to I_ref: with SW1 tied, 3.20 V; with SW1 open, 
 C {sg13g2_pr/rppd.sym} 2100 -1760 0 0 {name=RX w=1e-6 l=206.48e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -1790 0 1 {name=l201 lab=SW1}
 C {lab_pin.sym} 2100 -1730 0 1 {name=l202 lab=SW0}
-T {55 kohm between the pins, so SW0's step depends on SW1 and the four swings spread over 3.0 to 3.6 V} 2040 -1710 0 0 0.2 0.2 {}
+T {53 kohm between the pins, so SW0's step depends on SW1 and the four swings spread over 3.0 to 3.6 V} 2040 -1710 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER AND FOLLOWER} -60 -1340 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -1240 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}
@@ -194,85 +194,85 @@ C {sg13g2_pr/rppd.sym} 840 -720 0 0 {name=RD w=2e-6 l=16.8e-6 model=rppd body=GN
 C {lab_pin.sym} 840 -750 0 1 {name=l95 lab=nPD}
 C {lab_pin.sym} 840 -690 0 1 {name=l96 lab=FEED}
 T {2.2 kohm drops about VSET, so MP2 sits at 1.3 to 2.1 V Vsd, near MP1 and within 3.6 V} 780 -670 0 0 0.2 0.2 {}
-T {I_ref = VSET/R_ref. VSET is 8/15 of VCC, so the swing follows VCC by its own ratio and is flat over the rppd corner and temperature. Settings, with the ideal swing at 4.5 V: SW1 tied, SW0 open 3.00 V; both tied 3.17 V; both open 3.55 V (default); SW1 open, SW0 tied 3.75 V} -300 -3150 0 0 0.25 0.25 {}
+T {I_ref = VSET/R_ref. VSET is 8/15 of VCC, so the swing follows VCC by its own ratio and is flat over the rppd corner and temperature. Settings, with the ideal swing at 4.5 V: SW1 tied, SW0 open 3.00 V; both tied 3.20 V; both open 3.55 V (default); SW1 open, SW0 tied 3.60 V} -300 -3150 0 0 0.25 0.25 {}
 T {The loop has no zero-current state: QT is biased from VBN, which the IREF pin sets, and with VREF at 0 V the amplifier drives MF fully on} -300 -3100 0 0 0.25 0.25 {}
 T {TAIL MIRROR} -60 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4u l=2.81u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l97 lab=FEED}
 C {lab_pin.sym} 0 30 0 1 {name=l98 lab=GATE}
 T {200 ohm sets main Vds near 0.27 V} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MRC l=0.5u w=120u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=27.3p ad=22.8p ps=153.6u pd=123u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MRC l=0.5u w=160u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=36.4p ad=30.4p ps=204.8u pd=164u}
 C {lab_pin.sym} 320 -30 0 1 {name=l99 lab=GATE}
 C {lab_pin.sym} 280 0 0 0 {name=l100 lab=FEED}
 C {lab_pin.sym} 320 30 0 1 {name=l101 lab=REF}
 C {lab_pin.sym} 320 0 0 1 {name=l102 lab=GND}
-T {8 x 15u, L=0.5u, reference cascode} 240 50 0 0 0.2 0.2 {}
+T {8 x 20u, L=0.5u, reference cascode, scaled with MC1} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MR l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18.2p ad=15.2p ps=103.6u pd=83.04u}
 C {lab_pin.sym} 620 -30 0 1 {name=l103 lab=REF}
 C {lab_pin.sym} 580 0 0 0 {name=l104 lab=GATE}
 C {lab_pin.sym} 620 30 0 1 {name=l105 lab=GND}
 C {lab_pin.sym} 620 0 0 1 {name=l106 lab=GND}
 T {8 x 10u, L=1u, low Vdsat at 1 mA} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC1 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC1 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 920 -30 0 1 {name=l107 lab=TAIL}
 C {lab_pin.sym} 880 0 0 0 {name=l108 lab=FEED}
 C {lab_pin.sym} 920 30 0 1 {name=l109 lab=CASC}
 C {lab_pin.sym} 920 0 0 1 {name=l110 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MC2 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MC2 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l111 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l112 lab=FEED}
 C {lab_pin.sym} 1220 30 0 1 {name=l113 lab=CASC}
 C {lab_pin.sym} 1220 0 0 1 {name=l114 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MC3 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MC3 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 1520 -30 0 1 {name=l115 lab=TAIL}
 C {lab_pin.sym} 1480 0 0 0 {name=l116 lab=FEED}
 C {lab_pin.sym} 1520 30 0 1 {name=l117 lab=CASC}
 C {lab_pin.sym} 1520 0 0 1 {name=l118 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MC4 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 1440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MC4 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 20 230 0 1 {name=l119 lab=TAIL}
 C {lab_pin.sym} -20 260 0 0 {name=l120 lab=FEED}
 C {lab_pin.sym} 20 290 0 1 {name=l121 lab=CASC}
 C {lab_pin.sym} 20 260 0 1 {name=l122 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MC5 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} -60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MC5 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 320 230 0 1 {name=l123 lab=TAIL}
 C {lab_pin.sym} 280 260 0 0 {name=l124 lab=FEED}
 C {lab_pin.sym} 320 290 0 1 {name=l125 lab=CASC}
 C {lab_pin.sym} 320 260 0 1 {name=l126 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MC6 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MC6 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 620 230 0 1 {name=l127 lab=TAIL}
 C {lab_pin.sym} 580 260 0 0 {name=l128 lab=FEED}
 C {lab_pin.sym} 620 290 0 1 {name=l129 lab=CASC}
 C {lab_pin.sym} 620 260 0 1 {name=l130 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MC7 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 540 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MC7 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 920 230 0 1 {name=l131 lab=TAIL}
 C {lab_pin.sym} 880 260 0 0 {name=l132 lab=FEED}
 C {lab_pin.sym} 920 290 0 1 {name=l133 lab=CASC}
 C {lab_pin.sym} 920 260 0 1 {name=l134 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 840 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MC8 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 840 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MC8 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 1220 230 0 1 {name=l135 lab=TAIL}
 C {lab_pin.sym} 1180 260 0 0 {name=l136 lab=FEED}
 C {lab_pin.sym} 1220 290 0 1 {name=l137 lab=CASC}
 C {lab_pin.sym} 1220 260 0 1 {name=l138 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 1140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MC9 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 1140 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MC9 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 1520 230 0 1 {name=l139 lab=TAIL}
 C {lab_pin.sym} 1480 260 0 0 {name=l140 lab=FEED}
 C {lab_pin.sym} 1520 290 0 1 {name=l141 lab=CASC}
 C {lab_pin.sym} 1520 260 0 1 {name=l142 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} 1440 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MC10 l=0.5u w=450u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=90p ad=85.5p ps=492u pd=461.4u}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} 1440 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MC10 l=0.5u w=600u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=120p ad=114p ps=656u pd=615.2u}
 C {lab_pin.sym} 20 490 0 1 {name=l143 lab=TAIL}
 C {lab_pin.sym} -20 520 0 0 {name=l144 lab=FEED}
 C {lab_pin.sym} 20 550 0 1 {name=l145 lab=CASC}
 C {lab_pin.sym} 20 520 0 1 {name=l146 lab=GND}
-T {30 x 15u, ten make 37.5 x MRC} -60 570 0 0 0.2 0.2 {}
+T {40 x 15u, ten make 37.5 x MRC; wide, so the tail holds 2 % down to TAIL = 0.40 V at the largest setting, ss and 85 C} -60 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M1 l=1u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=60p ad=57p ps=332u pd=311.4u}
 C {lab_pin.sym} 320 490 0 1 {name=l147 lab=CASC}
 C {lab_pin.sym} 280 520 0 0 {name=l148 lab=GATE}

@@ -74,7 +74,12 @@ SIDES = ("outp", "outn")
 # NGSPICE LOG
 # The HBT model's "temperature limiting function received NaN" note comes from an
 # iterate of the gmin stepping in every run of this driver, so it is not matched.
-LOG_FAULT = re.compile(r"error|transient op|aborted|timestep too small|singular matrix", re.IGNORECASE)
+LOG_FAULT = re.compile(r"error|transient op|aborted|timestep too small", re.IGNORECASE)
+# A singular matrix during gmin stepping makes ngspice start the stepping again. It is a fault
+# unless a later stepping completes before the analysis reports its data.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+DATA_ROWS = re.compile(r"no\. of data rows", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 PLACEHOLDER = re.compile(r"@[A-Z][A-Z0-9_]*@")
 PARAM_VDD = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
@@ -170,9 +175,18 @@ def render(text, substitutions):
 def check_log(path):
     if not Path(path).is_file():
         raise MeasureError(f"{path}: no such file")
+    singular = None
     for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
         if LOG_FAULT.search(line):
             raise MeasureError(f"{path}: line {number}: {line.strip()}")
+        if SINGULAR.search(line):
+            singular = singular or (number, line.strip())
+        elif STEPPING_DONE.search(line):
+            singular = None
+        elif singular and DATA_ROWS.search(line):
+            break
+    if singular:
+        raise MeasureError(f"{path}: line {singular[0]}: {singular[1]}")
 
 
 def run_deck(corner, run):

@@ -143,6 +143,22 @@ def test_clean_log_passes(generated):
     check_log(log)
 
 
+@pytest.mark.parametrize("after", ["No. of Data Rows : 1\n", "",
+                                   "Note: Starting dynamic gmin stepping\nNo. of Data Rows : 1\n"])
+def test_unrecovered_singular_matrix_fails(generated, after):
+    log = write(generated, "run.log", "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                                      f"Warning: singular matrix:  check node xdut.vterm\n{after}")
+    with pytest.raises(MeasureError, match="line 3: Warning: singular matrix"):
+        check_log(log)
+
+
+def test_singular_matrix_that_the_stepping_recovers_passes(generated):
+    log = write(generated, "run.log", "Warning: singular matrix:  check node xdut.vterm\n\n"
+                                      "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                                      "No. of Data Rows : 1\n")
+    check_log(log)
+
+
 def test_missing_log_fails(generated):
     with pytest.raises(MeasureError, match="no such file"):
         check_log(generated / "run.log")

@@ -33,14 +33,17 @@ eye budget, the random-jitter estimate and the main curves. `make datasheet` wri
 | hs_predrv | 50 ohm input terminations, degenerated npn pair with 0.54 pF across the degeneration, 41.7 ohm loads, 6 mA tail |
 | hs_lvlshift | two npn followers (Nx=8) with 8 mA degenerated sinks |
 | hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (13.9 um wide). Drawn in Magic and simulated from its extraction. |
-| hs_tail | the swing reference, an error amplifier that forces 8/15 of VCC across 12 load segments, an HV PMOS mirror and the LV NMOS cascode mirror (37.5:1) into TAIL; SW1 and SW0 select one of four swings |
+| hs_tail | the swing reference, an error amplifier that forces 8/15 of VCC across 12 load segments, an HV PMOS mirror and the LV NMOS cascode mirror (37.5:1) into TAIL; SW1 and SW0 select one of four swings from 3.0 to 3.6 V |
 | hs_bias | VPD follower, VTERM, VBN with a beta helper, VKA, and the two strings for VX3 and VX2. Every buffer is an open-loop follower. |
 
 ## Levels
 
 The dividers set each cascode base to B3 = k3 OUT + (1 - k3) VX3 and B2 = k2 OUT + (1 - k2) VX2.
 VX3 and VX2 come from two strings between VCC and a replica of Vt plus 3 Vbe and 1.5 Vbe, so
-the off-state stack splits OUT_off - Vt into three equal parts at every supply and temperature.
+the off-state stack splits OUT_off - Vt into about three equal parts. The VX3 string gives VCC a
+larger share (0.48 V/V), so VX3 falls at 4.3 V and rises less in the cold than 3 Vbe would.
+That leaves the top cascode its on-state headroom at the fast, wcs-passive crossings at 4.3 V,
+at the cost of about 0.03 V more off-state Vce on the top cascode in the cold at 4.7 V.
 The ratios sit below 2/3 and 1/3 because a cascode's Vbe is 0.14 to 0.18 V higher at 37.5 mA
 than at the 1 mA keep-alive current, which would otherwise leave the switching pair short of
 on-state headroom.
@@ -50,13 +53,13 @@ on-state headroom.
 | TAIL (Vt) | 0.57 V at 4.3 V, 0.62 V at 4.5 V, 0.66 V at 4.7 V, falling by 0.1 to 0.4 mV/K | VPD less two Vbe |
 | VPD | 2.42 V at 4.5 V | three diodes and a resistor fed from IREF and VCC, buffered by a follower |
 | VTERM | VPD - 0.4 V | resistive divider from VPD |
-| VX3, VX2 | 3.31 V and 2.14 V at 4.5 V | the two strings |
+| VX3, VX2 | 3.28 V and 2.16 V at 4.5 V (3.19 V and 2.10 V at 4.3 V) | the two strings |
 | OUTP, OUTN | VCC - 0.16 V off, 1.77 V lower on | 50 ohm loads, tail, keep-alive and divider currents |
 
 TAIL and VPD are medians over the `eye` bench at tt, at 4.5 V and 4.7 V in the sign-off run of
 commit 4bf7e99 (whose circuits are those of 83521fd, given under Results), and at 4.3 V in `signoff sim signoff/hamstack.toml eye
 --corner tt --at vdd=4.3` of the same design. VX3 and VX2 come from an operating point of the
-whole driver at zero input, run from a scratch deck that is not committed.
+whole driver at zero input at tt, commit 6986fa1, run from a scratch deck that is not committed.
 
 ## Pins of hs_driver
 
@@ -67,8 +70,8 @@ whole driver at zero input, run from a scratch deck that is not committed.
 | INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V). Must be AC coupled with at least 10 nF per side, the coupling that every figure was taken at, because the input common mode is set on chip. A DC-coupled CML source saturates the pre-driver. |
 | OUTP, OUTN | output | 3.5 Vpp differential (typical) | 50 ohm per side to VCC; OUTP follows INP |
 | IREF | input | 200 uA, sunk | bias reference, static |
-| SW1 | input | tied to GND or open | swing setting (see below), static; rests at about 2.4 V when open |
-| SW0 | input | tied to GND or open | swing setting (see below), static; rests at about 2.4 V when open |
+| SW1 | input | tied to GND or open | swing setting (see below), static; rests at 1.35 to 2.4 V when open (tt) |
+| SW0 | input | tied to GND or open | swing setting (see below), static; rests at 1.35 to 2.4 V when open (tt) |
 
 With 10 nF per side the coupling time constant is 1 us, so a run of 15 identical bits
 (1.1 ns) droops by about 0.1 %. The pins once allowed 1 nF, at which the design review
@@ -78,31 +81,44 @@ by baseline wander. No figure of this project was taken below 10 nF.
 ## Swing settings
 
 The tail current is set by a reference current I_ref = VSET/R_ref, mirrored 37.5:1 into TAIL.
-R_ref is twelve rppd segments equal to a segment of the output loads, and VSET is a tap at
-8/15 of VCC on a string of equal rppd units. The ideal swing 2 x TAIL x R' is then a ratio of
-like resistors times VCC, so it is flat over the rppd corner and temperature and follows VCC
-by its own ratio. The tail current moves against the load instead, so at the default setting
-it is 32.4 to 32.9 mA at the slow corners (wcs loads, 4.3 V) and 39.6 mA at fast_hot and 43.9 mA
-at fast_cold (bcs loads, 4.3 V and 4.7 V).
+R_ref is twelve rppd segments equal to a segment of the output loads (13.9 um by 10.43 um,
+200 ohm), and VSET is a tap at 8/15 of VCC on a string of equal rppd units. An error amplifier
+(an HV NMOS pair with an npn tail biased from VBN) drives an HV NMOS follower that forces VSET
+across R_ref, and a 1:1 HV PMOS mirror with 2.2 kohm in its output drain feeds the current to
+the LV NMOS cascode mirror. The ideal swing 2 x TAIL x R' is then a ratio of like resistors times
+VCC, so it is flat over the rppd corner and temperature and follows VCC by its own ratio. The
+tail current moves against the load instead. At the default setting it is 32.3 to 32.8 mA at
+the slow corners (wcs loads, 4.3 V), 39.5 mA at fast_hot and 43.9 mA at fast_cold (bcs loads,
+4.3 V and 4.7 V).
 
-Two static pins select the setting. A tied SW1 loads the VSET tap through 39.9 kohm, and a tied
-SW0 adds a 42.1 kohm branch beside R_ref. Neither pin drives a MOS gate, and an open pin rests
-at VSET or at the top of R_ref, about 2.4 V.
+Two static pins select the setting. A tied SW1 loads the VSET tap through 33 kohm (RL), a tied
+SW0 adds a 24 kohm branch (RP) beside R_ref, and 53 kohm between the pins (RX) makes SW0's
+step depend on SW1, so that the four settings spread over 3.0 to 3.6 V. Neither pin drives a MOS
+gate. An open pin rests at 2.4 V at tt when both are open, and at 1.35 V when the other is
+tied. A tied pin carries its current out
+of the pin into GND. The reference has no zero-current state, because its amplifier's tail comes
+from VBN, which IREF sets, so no start-up bench applies.
 
-| SW1 | SW0 | setting | ideal swing at 4.5 V | static swing, tt | tail current, tt | current of a tied pin, tt |
-|---|---|---|---|---|---|---|
-| tied | open | 0 | 3.00 V | 2.965 V | 31.8 mA | SW1 51 uA |
-| tied | tied | 1 | 3.17 V | 3.130 V | 33.6 mA | SW1 51 uA, SW0 48 uA |
-| open | open | 2 (default) | 3.55 V | 3.503 V | 37.6 mA | none |
-| open | tied | 3 | 3.75 V | 3.698 V | 39.8 mA | SW0 57 uA |
+| SW1 | SW0 | setting | ideal swing at 4.5 V | static swing, tt | tail current, tt | supply power, tt | current of a tied pin, tt (largest) |
+|---|---|---|---|---|---|---|---|
+| tied | open | 0 | 3.00 V | 2.962 V | 31.8 mA | 321.6 mW | SW1 85 uA (99 uA) |
+| tied | tied | 1 | 3.20 V | 3.159 V | 33.9 mA | 331.5 mW | SW0 119 uA (139 uA) |
+| open | open | 2 (default) | 3.55 V | 3.502 V | 37.6 mA | 348.6 mW | none |
+| open | tied | 3 | 3.60 V | 3.551 V | 38.1 mA | 351.2 mW | |
 
-The static swing is the difference of the differential output between the two bit levels, from
-`signoff sim signoff/hamstack.toml swing --corner tt`. At the default it lies 1.2 % below the
-ideal swing of the same operating point (3.546 V, from 37.64 mA and R' = 47.1 ohm in the model
-bench's tail and static decks, run by hand at tt), because part of the tail current, such as
-the cascodes' base currents, never reaches the on-side load. Every ideal swing scales with
-VCC/4.5. A tied pin carries its current out of the pin into GND. The largest setting is set by the SW0 resistor alone, which can be trimmed
-once the on-state headroom at the fast, wcs-passive crossings is known.
+The figures are from the `swing` bench of the sign-off run named under Results, the largest pin
+currents at fast_cold. The static swing is the difference of the differential output between
+the two bit levels. At the default it lies 1.3 % below the ideal swing of the same operating
+point, because part of the tail current, such as the cascodes' base currents, never reaches the
+on-side load. Every nominal follows VCC by its own ratio, and the worst static swing lies 2.6 %
+from its nominal (slow_hot). The reference settles to 1 % within 34 ns of a pin change (slow_hot).
+A pin change also moves the tail current by up to 2.9 % for a few nanoseconds, through the
+pins' resistors.
+
+The largest setting is as high as the top cascode's on-state headroom allows at the fast,
+wcs-passive crossings at 4.3 V with its swing 5 % high (`doc/failures.md`). At the largest
+setting, bcs passives and 4.7 V the tail is 44.5 mA and each load holds about 45.6 mA, 93 % of
+the 49 mA for which the loads are drawn.
 
 ## Results
 

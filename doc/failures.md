@@ -145,10 +145,20 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: RD's drop scales with the current, so MP2's Vsd grows at the smaller settings while MP1 stays at its Vsg, and the 1:1 HV PMOS mirror gains. The converter's offset also moves with VSET (-3.4 mV at 2.40 V, -0.7 mV at 2.03 V).
 - Fix: MP1 and MP2 at L = 2 um, and RL and RP trimmed against tt (154.2 and 162.77 um). The ratios are now within 0.07 % of their design values at all five corners.
 
-## Tail compliance at the largest setting, fast and hot at 4.7 V (hs_tail, open)
-- Seen: 2.07 % at ff with bcs passives, 85 C and 4.7 V with SW0 tied (45.6 mA), in a scratch copy of `tail_dc`, against 2 %. The locked corners give at most 1.67 % (fast_hot, 4.3 V) and `tail_dc` at slow_hot 1.23 %.
-- Cause: the current falls as TAIL approaches 0.40 V, and the fall grows with the current and the temperature. The largest setting at bcs passives and 4.7 V is the largest reference current that the tail mirror has seen.
-- Tried: R1 from 2.81 to 2.2 um. The fall at 0.40 V moved only from 2.07 to 1.97 % and the rise towards 1.0 V grew, so R1 was kept. The case is not a locked corner. It needs a wider output mirror or a lower setting, and the crossings run will show it.
+## Tail compliance at the largest setting, hot at 4.7 V (hs_tail)
+- Seen: 2.07 % at ff with bcs passives, 85 C and 4.7 V with the first cut's 3.75 V largest setting (45.6 mA), in a scratch copy of `tail_dc`, against 2 %. With the largest setting at 3.60 V, `make crossings` still gave 2.019 % at slow_bcs_hot_4v7 (43.5 mA), with 1.87 % at fast_hot_4v7 (`signoff sim crossings/crossings.toml tail_dc`).
+- Cause: the current falls as TAIL approaches 0.40 V, and the fall grows with the current and the temperature, because the output cascodes' Vdsat grows with both.
+- Tried first: R1 from 2.81 to 2.2 um. The fall at 0.40 V moved only from 2.07 to 1.97 % and the rise towards 1.0 V grew, so R1 was kept.
+- Fix: the output cascodes MC1 to MC10 from 450 to 600 um (40 fingers of 15 um) and the reference cascode MRC from 120 to 160 um, so their Vgs still match. The same bench then gave 1.71 % at slow_bcs_hot_4v7, 1.61 % at fast_hot_4v7 and 0.94 to 1.28 % at the slow_hot and fast_hot locked corners.
+
+## Swing accuracy at the slow, bcs-passive hot crossings (hs_predrv, hs_outstage, out of reach)
+- Seen: `signoff sim crossings/crossings.toml swing` gave a worst static swing 6.13 % and 6.16 % below its nominal at slow_bcs_hot_4v3 and slow_bcs_hot_4v7 against 5 %. Every other corner and crossing lies within 3.1 %.
+- Cause: the static swing there is 4.7 % below the ideal swing of the same tail current and R' (3.194 V against 3.351 V at slow_bcs_hot_4v3, from the model bench's static decks), against 2.2 % at slow_hot. The pre-driver's loads are rppd and its tail is a ratio of rppd, so with bcs passives its swing falls by about 10 %, and the ss pair at 85 C and 39 mA leaves a share of the tail on the off side.
+- Three attempts, each checked with the same command at the two crossings and slow_hot:
+  - The pre-driver's tail 10 % larger (R7 from 0.921 to 0.829 um): 5.30 and 5.20 %, with slow_hot at 2.88 %.
+  - The pre-driver's loads 10 % larger (R5 and R6 from 1.335 to 1.47 um, 275 mV at 6 mA): 4.97 and 4.83 %, with `ac` at slow_hot at 9.355 GHz. Not kept, because the pre-driver would then give 550 mVpp where the specification gives it 500 mVpp.
+  - The tail cascodes widened (the compliance fix above), which lifts the tail at low TAIL: 6.13 and 6.16 %, kept for the compliance row.
+- Result: the row stands in `signoff/pending` for these two crossings, with the product's figure and the best attempt's.
 
 ## Largest setting short of on-state headroom at the fast, wcs-passive crossings (hs_tail, hs_bias)
 - Seen: with the swing set by a resistor ratio, the top cascode's least on-state Vce at fast_wcs_cold_4v3 was 0.508 V at the default setting and 0.469 V at 3.6 V with its swing 5 % high, against 0.5 V. At fast_wcs_cold_4v3 and 4.7 V it was 0.498 V, and `signoff sim crossings/crossings.toml eye eye_max --corner fast_wcs_cold_4v3` on the first cut of hs_tail gave 0.472 V at its 3.75 V largest setting. The first figures come from a scratch copy of the fixture in which an ideal converter forced a share of VCC across twelve 200 ohm load segments in place of ISW, so that the bias could be worked on while hs_tail was built (`signoff sim crossings/crossings.toml eye --at kset=...`).
