@@ -37,10 +37,12 @@ BOLTZMANN = 1.380649e-23
 # tt alone, the one corner at which the model's jitter is held against it.
 WINDOW_CORNER = "tt"
 
-# OPERATING POINT WINDOW, AS IN THE AC BENCH
-# Wide enough for a driver whose tail a fault has moved, so that such a driver is measured
-# and judged rather than taken for a failed operating point.
+# OPERATING POINT WINDOW
+# Wider than the ac bench's, because the model must measure and judge a driver whose tail a
+# fault has moved (half the tail lifts the output common mode to 0.49 V below VCC) rather than
+# take it for a failed operating point. A failed point leaves the outputs at VCC or far below.
 SUPPLY_RANGE_MA = (20, 150)
+OP_COMMON_BELOW_VCC = (0.2, 2.5)
 TAIL_RANGE_V = (0.4, 0.9)
 COMMON_BELOW_VCC = (0.5, 1.5)
 REFERENCE_ERROR_MAX = 0.01  # VREF against VSET in hs_tail
@@ -269,7 +271,7 @@ def check_operating_point(values, what):
         raise MeasureError(f"{what}: supply current {supply_ma:.4g} mA, so the operating point failed")
     if not TAIL_RANGE_V[0] < tail < TAIL_RANGE_V[1]:
         raise MeasureError(f"{what}: TAIL at {tail:.4g} V, so the operating point failed")
-    if not vcc - COMMON_BELOW_VCC[1] < common < vcc - COMMON_BELOW_VCC[0]:
+    if not vcc - OP_COMMON_BELOW_VCC[1] < common < vcc - OP_COMMON_BELOW_VCC[0]:
         raise MeasureError(f"{what}: output common mode {common:.4g} V at VCC {vcc:.4g} V, "
                            f"so the operating point failed")
 

@@ -115,7 +115,7 @@ def test_broken_file_fails(generated, case):
     ({"v(xdut.tail)": 0.05}, "TAIL at"),
     ({"v(xdut.tail)": 1.3}, "TAIL at"),
     ({"v(outp)": 4.5, "v(outn)": 4.5}, "common mode"),
-    ({"v(outp)": 2.5, "v(outn)": 2.5}, "common mode"),
+    ({"v(outp)": 1.5, "v(outn)": 1.5}, "common mode"),
 ])
 def test_failed_operating_point_fails(change, message):
     values = {normalise_name(name): value for name, value in dict(ONE, **change).items()}

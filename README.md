@@ -224,7 +224,7 @@ with the other benches, so it runs the whole driver's PRBS7 eye again to compare
 
 | quantity | taken from |
 |---|---|
-| tail current I | hs_tail with hs_bias at the default setting, TAIL held at its level in the static operating point |
+| tail current I | hs_tail at the default setting, with VBN and TAIL held at their levels in the static operating point, so the swing comes from the simulated reference and tail |
 | output resistance R' | operating points with 100 uA into and out of each output |
 | keep-alive current | hs_outstage alone with its bias pins held and both inputs off |
 | gain G | differential .ac of the whole driver at 100 MHz, at the balanced point |
@@ -247,7 +247,9 @@ The PRBS15 eye is split into four losses that sum with it to the ideal swing 2 A
 - ISI: the rest of the PRBS15 eye's closure at that phase, from the pulse response's tails;
 - mismatch: three sigma of the static swing over the eight seeds, plus the swing lost to three
   sigma of the pre-driver's output offset at the switching pair;
-- supply: the static swing at the corner's supply less the least swing over 4.3 to 4.7 V.
+- supply: the static swing at the corner's supply less the least swing over 4.3 to 4.7 V. The
+  swing follows VCC by design, so at a corner above 4.3 V this term is the swing that the same
+  corner would lose at 4.3 V (0.16 V at tt, 0.32 V at fast_cold).
 
 `eye_height_v` is 2 A less the four losses, so it budgets mismatch and supply on top of the
 simulated pattern. Deterministic jitter is the peak-to-peak spread of the PRBS15 crossings. The
@@ -292,7 +294,7 @@ The figures below are from the model bench of the same run (commit 1b58e14).
 | peak Vce at 4.7 V, model (V) | 1.355 | 1.384 | 1.383 | 1.325 | 1.331 |
 
 The source in these runs has identical edges and no jitter of its own, so the deterministic
-jitter is the driver's own ISI. The random-jitter figure is an estimate from `.noise` at the
+jitter is the driver's own ISI and self-heating. The random-jitter figure is an estimate from `.noise` at the
 balanced operating point. It leaves out the noise of the switching transients, which ngspice
 cannot simulate, and flicker noise below 10 MHz.
 
