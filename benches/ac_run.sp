@@ -7,12 +7,13 @@ op
 * OPERATING POINT CHECK
 * A failed operating point would pass on silently as a transient one, so the supply
 * current, the TAIL level, the swing reference and the output common mode are checked
-* before any figure is printed.
+* before any figure is printed. The windows hold a driver that a fault has moved (TAIL at
+* 0.33 V with the followers at Nx=1), which must be measured rather than refused.
 let supply_ma = -i(vsup)*1e3
 let outcm = (v(outp)+v(outn))/2
 let ref_error = abs(v(xdut.xtail.vref)/v(xdut.xtail.vset) - 1)
 let ok_supply = (supply_ma gt 20) & (supply_ma lt 150)
-let ok_tail = (v(xdut.tail) gt 0.4) & (v(xdut.tail) lt 0.9) & (ref_error lt 0.01)
+let ok_tail = (v(xdut.tail) gt 0.1) & (v(xdut.tail) lt 1.2) & (ref_error lt 0.01)
 let ok_op = ok_supply & ok_tail & (outcm gt v(vcc)-1.5) & (outcm lt v(vcc)-0.5)
 set op_good = 0
 if ok_op

@@ -82,7 +82,7 @@ let ref_error = abs(v(xdut.xtail.vref) / v(xdut.xtail.vset) - 1)
 * Every row must have its reference in regulation and the supply current, the TAIL level
 * and the output common mode in the window of the ac bench.
 let outcm = (v(outp) + v(outn)) / 2
-let bad = (ref_error ge 0.01) + (supply le 20m) + (supply ge 150m) + (v(xdut.tail) le 0.4) + (v(xdut.tail) ge 0.9)
+let bad = (ref_error ge 0.01) + (supply le 20m) + (supply ge 150m) + (v(xdut.tail) le 0.1) + (v(xdut.tail) ge 1.2)
 let bad = bad + (outcm le v(vcc) - 1.5) + (outcm ge v(vcc) - 0.5)
 set op_good = 0
 if rows = 8

@@ -246,7 +246,7 @@ specification. The findings that the swing settings answer are below.
      - The loads were redrawn for 49 mA held (four 13.9 um by 10.43 um segments a side, head
        contacts at 99.6 % of their rating at 49 mA). The bandwidth that the width cost was
        bought back by the output plate's metal and a larger pre-driver zero. The largest
-       setting is 3.60 V, whose tail is 44.5 mA at fast_cold.
+       setting is 3.60 V, whose tail is 44.4 mA at fast_cold.
      - The ratings in ``layout/hs_outstage.tcl``; ``swing`` at every corner and at 4.7 V,
        ``tail_s3_ma``; rows ``tail_compliance`` (at the largest setting), ``bandwidth``,
        ``bandwidth_max`` and ``vce_peak_max``.

@@ -40,10 +40,11 @@ WINDOW_CORNER = "tt"
 # OPERATING POINT WINDOW
 # Wider than the ac bench's, because the model must measure and judge a driver whose tail a
 # fault has moved (half the tail lifts the output common mode to 0.49 V below VCC) rather than
-# take it for a failed operating point. A failed point leaves the outputs at VCC or far below.
+# take it for a failed operating point. A failed point leaves the outputs at VCC or far below,
+# and TAIL near 0 V or near VPD.
 SUPPLY_RANGE_MA = (20, 150)
 OP_COMMON_BELOW_VCC = (0.2, 2.5)
-TAIL_RANGE_V = (0.4, 0.9)
+TAIL_RANGE_V = (0.1, 1.2)
 COMMON_BELOW_VCC = (0.5, 1.5)
 REFERENCE_ERROR_MAX = 0.01  # VREF against VSET in hs_tail
 

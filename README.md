@@ -87,8 +87,8 @@ R_ref is twelve rppd segments equal to a segment of the output loads (13.9 um by
 across R_ref, and a 1:1 HV PMOS mirror with 2.2 kohm in its output drain feeds the current to
 the LV NMOS cascode mirror. The ideal swing 2 x TAIL x R' is then a ratio of like resistors times
 VCC, so it is flat over the rppd corner and temperature and follows VCC by its own ratio. The
-tail current moves against the load instead. At the default setting it is 32.3 to 32.8 mA at
-the slow corners (wcs loads, 4.3 V), 39.5 mA at fast_hot and 43.9 mA at fast_cold (bcs loads,
+tail current moves against the load instead. At the default setting it is 32.2 to 32.7 mA at
+the slow corners (wcs loads, 4.3 V), 39.4 mA at fast_hot and 43.7 mA at fast_cold (bcs loads,
 4.3 V and 4.7 V).
 
 Two static pins select the setting. A tied SW1 loads the VSET tap through 33 kohm (RL), a tied
@@ -101,38 +101,39 @@ from VBN, which IREF sets, so no start-up bench applies.
 
 | SW1 | SW0 | setting | ideal swing at 4.5 V | static swing, tt | tail current, tt | supply power, tt | current of a tied pin, tt (largest) |
 |---|---|---|---|---|---|---|---|
-| tied | open | 0 | 3.00 V | 2.962 V | 31.8 mA | 321.6 mW | SW1 85 uA (99 uA) |
-| tied | tied | 1 | 3.20 V | 3.159 V | 33.9 mA | 331.5 mW | SW0 119 uA (139 uA) |
-| open | open | 2 (default) | 3.55 V | 3.502 V | 37.6 mA | 348.6 mW | none |
-| open | tied | 3 | 3.60 V | 3.551 V | 38.1 mA | 351.2 mW | |
+| tied | open | 0 | 3.00 V | 2.948 V | 31.6 mA | 320.9 mW | SW1 85 uA (99 uA) |
+| tied | tied | 1 | 3.20 V | 3.146 V | 33.8 mA | 330.8 mW | SW1 85 uA, SW0 119 uA (139 uA) |
+| open | open | 2 (default) | 3.55 V | 3.490 V | 37.5 mA | 348.0 mW | none |
+| open | tied | 3 | 3.60 V | 3.539 V | 38.0 mA | 350.6 mW | SW0 119 uA (139 uA) |
 
 The figures are from the `swing` bench of the sign-off run named under Results, the largest pin
 currents at fast_cold. The static swing is the difference of the differential output between
 the two bit levels. At the default it lies 1.3 % below the ideal swing of the same operating
-point, because part of the tail current, such as the cascodes' base currents, never reaches the
-on-side load. Every nominal follows VCC by its own ratio, and the worst static swing lies 2.6 %
-from its nominal (slow_hot). The reference settles to 1 % within 34 ns of a pin change (slow_hot).
+point (3.537 V at tt, from the model bench), because part of the tail current, such as the cascodes' base currents, never reaches the
+on-side load. Every nominal follows VCC by its own ratio, and the worst static swing lies 3.0 %
+from its nominal (slow_hot). The reference settles to 1 % within 36 ns of a pin change (slow_hot).
 A pin change also moves the tail current by up to 2.9 % for a few nanoseconds, through the
 pins' resistors.
 
 The largest setting is as high as the top cascode's on-state headroom allows at the fast,
 wcs-passive crossings at 4.3 V with its swing 5 % high (`doc/failures.md`). At the largest
-setting, bcs passives and 4.7 V the tail is 44.5 mA and each load holds about 45.6 mA, 93 % of
-the 49 mA for which the loads are drawn.
+setting, bcs passives and 4.7 V the tail is 44.4 mA and each load holds about 45.5 mA, 93 % of
+the 49 mA for which the loads are drawn. The smaller settings have more on-state headroom than
+the default, so the on-state rows run at the default and the largest setting.
 
 ## Results
 
 The driver is simulated with hs_outstage extracted from its layout and the other four leaves
 as schematics with estimated wire loads. Every figure in the first table is from one
-`signoff run signoff/hamstack.toml` of commit 1b58e14 (its `spec/table.md`), at the five
+`signoff run signoff/hamstack.toml` of commit 402c3fa (its `spec/table.md`), at the five
 corners tt, slow_cold, slow_hot, fast_hot and fast_cold, and that run's verdict was SIGNOFF PASS.
 The worst figure of each row is given with the corner where it occurred. A row marked "at 4.7 V"
-reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt. The
-model's rows come from the model bench (see Eye model below), whose own simulations use the same
-netlists. The last seven rows are the project's own, from the design review
-(`doc/design_review.rst`), the level plan and the eye budget. The datasheet gives every row at
-every corner. It was generated from this run at commit 4380be1, whose inputs to the run are
-those of 1b58e14, so it names the run by that commit.
+reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt. Every
+row is at the default setting unless it names another. The model's rows come from the model
+bench (see Eye model below), whose own simulations use the same netlists. The rows after the
+stretch rows are the project's own, from the design review (`doc/design_review.rst`), the level
+plan, the eye budget and the swing settings. The datasheet gives every row at every corner and
+was generated from this run.
 
 signoff's table prints "met on the schematic" for these rows, because four of the five leaves
 are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
@@ -140,25 +141,36 @@ and the run's inputs (`build/layout/hs_outstage.gds`) show.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.0513 V | fast_hot | met, extracted stage |
-| differential eye height, PRBS7 at 14 Gb/s, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.296 V | tt sample 6 | met, extracted stage |
-| peak collector-emitter voltage of any npn13G2 in the driver, at 4.7 V | at most 1.5 V | 1.4007 V | slow_hot vdd=4.7 | met, extracted stage |
-| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.10024 V | slow_hot | met, extracted stage |
-| small-signal -3 dB bandwidth, differential | at least 9 GHz | 9.214 GHz | slow_hot | met, extracted stage |
-| step overshoot as a share of the swing | at most 10 % | 0.33036 % | slow_cold | met, extracted stage |
-| supply power while transmitting PRBS7 | at most 600 mW | 343.38 mW | tt | met, extracted stage |
+| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.0165 V | slow_hot | met, extracted stage |
+| differential eye height, PRBS7 at 14 Gb/s, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.2904 V | tt sample 9 | met, extracted stage |
+| peak collector-emitter voltage of any npn13G2 in the driver, at 4.7 V | at most 1.5 V | 1.4061 V | slow_cold vdd=4.7 | met, extracted stage |
+| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.12964 V | slow_cold | met, extracted stage |
+| small-signal -3 dB bandwidth, differential | at least 9 GHz | 9.3473 GHz | slow_hot | met, extracted stage |
+| step overshoot as a share of the swing | at most 10 % | 0.36161 % | slow_cold | met, extracted stage |
+| supply power while transmitting PRBS7 | at most 600 mW | 348.46 mW | tt | met, extracted stage |
 | bit errors of PRBS7 at 14 Gb/s, sampled at the eye centre | at most 0 | 0 | every corner | met, extracted stage |
-| peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.24767 % | slow_cold | met, extracted stage |
-| eye height of the model against the transistors | at most 10 % | 0.408 % | tt | met, model |
-| differential eye height at typical | at least 3.2 V | 3.3211 V | tt | met, extracted stage (stretch) |
-| deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | 0.0076 UI | slow_hot | met, model (stretch) |
-| differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0034664 mV | fast_cold | met, extracted stage |
-| least on-state Vce of the switching pair | at least 0.5 V | 0.51957 V | slow_hot | met, extracted stage |
-| least on-state Vce of any of the three stacked levels | at least 0.5 V | 0.50299 V | slow_cold | met, extracted stage |
-| least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.46937 V | slow_hot | met, extracted stage |
-| tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.5154 % | slow_hot | met, hs_tail schematic |
-| worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 2.375 ns | slow_cold | met, hs_bias schematic |
-| eye height of the model, PRBS15 at 14 Gb/s less its mismatch and supply terms | at least 2.8 V | 3.0111 V | fast_hot | met, model |
+| peak-to-peak ringing from 0.3 ns to 1.5 ns after a step, as a share of the swing | at most 2 % | 0.25977 % | slow_cold | met, extracted stage |
+| eye height of the model against the transistors | at most 10 % | 0.51003 % | tt | met, model |
+| differential eye height at typical | at least 3.2 V | 3.3084 V | tt | met, extracted stage (stretch) |
+| deterministic jitter of PRBS15 at 14 Gb/s, from the model | at most 0.12 UI | 0.019013 UI | fast_cold | met, model (stretch) |
+| differential offset of the input levels at the pins, which a frozen bit level would show | at least -25, at most 25 mV | 0.0039435 mV | fast_cold | met, extracted stage |
+| least on-state Vce of the switching pair | at least 0.5 V | 0.60702 V | slow_hot | met, extracted stage |
+| least on-state Vce of any of the three stacked levels | at least 0.5 V | 0.59601 V | fast_hot | met, extracted stage |
+| least TAIL voltage over the settled patterns, at the data crossings | at least 0.43 V | 0.48642 V | slow_hot | met, extracted stage |
+| largest \|Vds\|, \|Vgs\| or \|Vgd\| of any MOS device in the driver as a share of its rating (sg13_hv 3.6 V, sg13_lv 1.32 V), at 4.7 V | at most 100 % | 70.902 % | slow_cold vdd=4.7 | met, extracted stage |
+| tail current change from TAIL = 0.55 V over 0.40 to 1.0 V | at most 2 % | 1.2758 % | fast_hot | met, hs_tail schematic |
+| worst static swing of the four settings against its nominal, which follows VCC by its own ratio | at most 5 % | 3.0051 % | slow_hot | met, extracted stage |
+| least static swing step between neighbouring settings, as a share of the lower | at least 1 % | 1.4099 % | fast_hot | met, extracted stage |
+| worst \|Vds\|, \|Vgs\| or \|Vgd\| of any MOS device of the driver as a share of its rating, every setting at both bit levels, at 4.7 V | at most 100 % | 70.9 % | slow_cold vdd=4.7 | met, extracted stage |
+| worst settling of the tail current to 1 % after a change of the setting pins | at most 100 ns | 35.409 ns | slow_hot | met, hs_tail and hs_bias schematics |
+| eye height at the smallest setting as a share of its ideal swing at the corner's supply | at least 85 % | 89.675 % | slow_hot | met, extracted stage |
+| eye height at the largest setting as a share of its ideal swing at the corner's supply | at least 85 % | 88.904 % | slow_hot | met, extracted stage |
+| peak collector-emitter voltage of any npn13G2 in the driver at the largest setting, at 4.7 V | at most 1.5 V | 1.4077 V | slow_cold vdd=4.7 | met, extracted stage |
+| small-signal -3 dB bandwidth, differential, at the largest setting | at least 9 GHz | 9.3369 GHz | slow_hot | met, extracted stage |
+| least on-state Vce of any of the three stacked levels at the largest setting | at least 0.5 V | 0.58816 V | fast_hot | met, extracted stage |
+| worst settling of the bias followers and the beta helper to 1 mV after a load step | at most 5 ns | 3.215 ns | slow_hot | met, hs_bias schematic |
+| eye height of the model, PRBS15 at 14 Gb/s less its mismatch and supply terms | at least 2.8 V | 3.0026 V | slow_hot | met, model |
+| model's crossing spread against the transistors' on a PRBS15 window of the longest runs: the difference over the larger of a quarter of the transistors' spread and 0.003 UI | at most 1 | 0.49666 | tt | met, model |
 
 The drawn stage's own configuration, `signoff/hs_outstage.toml`, holds the stage alone to the
 specification's stress limit. Its figures are from one `signoff run signoff/hs_outstage.toml`
@@ -276,22 +288,24 @@ crossing is taken against its own bit edge, and `dj_window_transistor_ui` and
 the larger of a quarter of the transistors' spread and 0.003 UI, and the row `model_jitter`
 holds it to 1.
 
-The figures below are from the model bench of the same run (commit 1b58e14).
+The figures below are from the model bench of the same run (commit 402c3fa). On the PRBS15
+window at tt the transistors' crossing spread was 0.0134 UI and the model's 0.0117 UI
+(`dj_window_ratio` 0.497).
 
 | figure | tt | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| transistor PRBS7 eye (V) | 3.321 | 3.547 | 3.489 | 3.051 | 3.084 |
-| model PRBS7 eye (V) | 3.308 | 3.523 | 3.452 | 3.055 | 3.075 |
-| agreement (%) | 0.41 | 0.67 | 1.05 | 0.13 | 0.31 |
-| ideal swing 2 A (V) | 3.550 | 3.865 | 3.914 | 3.242 | 3.195 |
-| bandwidth loss (V) | 0.132 | 0.182 | 0.265 | 0.109 | 0.062 |
-| ISI loss (V) | 0.111 | 0.160 | 0.197 | 0.077 | 0.058 |
-| mismatch loss (V) | 0.048 | 0.057 | 0.054 | 0.045 | 0.049 |
-| supply loss (V) | 0.005 | 0.000 | 0.000 | 0.000 | 0.007 |
-| model PRBS15 eye, budgeted (V) | 3.254 | 3.466 | 3.399 | 3.011 | 3.019 |
-| deterministic jitter (UI) | 0.0037 | 0.0059 | 0.0076 | 0.0023 | 0.0017 |
-| random jitter, estimate (ps rms) | 0.039 | 0.037 | 0.040 | 0.039 | 0.036 |
-| peak Vce at 4.7 V, model (V) | 1.355 | 1.384 | 1.383 | 1.325 | 1.331 |
+| transistor PRBS7 eye (V) | 3.308 | 3.114 | 3.017 | 3.177 | 3.559 |
+| model PRBS7 eye (V) | 3.292 | 3.091 | 3.038 | 3.178 | 3.548 |
+| agreement (%) | 0.51 | 0.76 | 0.71 | 0.05 | 0.31 |
+| ideal swing 2 A (V) | 3.537 | 3.370 | 3.364 | 3.383 | 3.704 |
+| bandwidth loss (V) | 0.133 | 0.145 | 0.183 | 0.121 | 0.082 |
+| ISI loss (V) | 0.112 | 0.134 | 0.143 | 0.084 | 0.073 |
+| mismatch loss (V) | 0.038 | 0.037 | 0.035 | 0.036 | 0.040 |
+| supply loss (V) | 0.160 | 0.000 | 0.000 | 0.000 | 0.320 |
+| model PRBS15 eye, budgeted (V) | 3.094 | 3.055 | 3.003 | 3.142 | 3.188 |
+| deterministic jitter (UI) | 0.0181 | 0.0175 | 0.0173 | 0.0186 | 0.0190 |
+| random jitter, estimate (ps rms) | 0.038 | 0.040 | 0.042 | 0.038 | 0.034 |
+| peak Vce at 4.7 V, model (V) | 1.374 | 1.402 | 1.374 | 1.340 | 1.374 |
 
 The source in these runs has identical edges and no jitter of its own, so the deterministic
 jitter is the driver's own ISI and self-heating. The random-jitter figure is an estimate from `.noise` at the
