@@ -56,10 +56,10 @@ on-state headroom.
 | VX3, VX2 | 3.28 V and 2.16 V at 4.5 V (3.19 V and 2.10 V at 4.3 V) | the two strings |
 | OUTP, OUTN | VCC - 0.16 V off, 1.77 V lower on | 50 ohm loads, tail, keep-alive and divider currents |
 
-TAIL and VPD are medians over the `eye` bench at tt, at 4.5 V and 4.7 V in the sign-off run of
-commit 4bf7e99 (whose circuits are those of 83521fd, given under Results), and at 4.3 V in `signoff sim signoff/hamstack.toml eye
---corner tt --at vdd=4.3` of the same design. VX3 and VX2 come from an operating point of the
-whole driver at zero input at tt, commit 6986fa1, run from a scratch deck that is not committed.
+TAIL and VPD are medians over the `eye` bench at tt, at 4.5 V and 4.7 V, in the sign-off run of
+commit 9c406a3 (0.616 and 0.659 V, 2.420 and 2.467 V), and TAIL at 4.3 V is from the sign-off run
+of commit 4bf7e99, whose medians at 4.5 V and 4.7 V were the same to 10 mV. VX3 and VX2 come from
+an operating point of the whole driver at zero input at tt, commit 6986fa1, run from a scratch deck that is not committed.
 
 ## Pins of hs_driver
 
@@ -125,7 +125,7 @@ the default, so the on-state rows run at the default and the largest setting.
 
 The driver is simulated with hs_outstage extracted from its layout and the other four leaves
 as schematics with estimated wire loads. Every figure in the first table is from one
-`signoff run signoff/hamstack.toml` of commit 402c3fa (its `spec/table.md`), at the five
+`signoff run signoff/hamstack.toml` of commit 9c406a3 (its `spec/table.md`), at the five
 corners tt, slow_cold, slow_hot, fast_hot and fast_cold, and that run's verdict was SIGNOFF PASS.
 The worst figure of each row is given with the corner where it occurred. A row marked "at 4.7 V"
 reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt. Every
@@ -133,7 +133,8 @@ row is at the default setting unless it names another. The model's rows come fro
 bench (see Eye model below), whose own simulations use the same netlists. The rows after the
 stretch rows are the project's own, from the design review (`doc/design_review.rst`), the level
 plan, the eye budget and the swing settings. The datasheet gives every row at every corner and
-was generated from this run.
+was generated from this run by `make datasheet` at the commit that it names, whose inputs to
+the run are those of 9c406a3.
 
 signoff's table prints "met on the schematic" for these rows, because four of the five leaves
 are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
@@ -174,22 +175,24 @@ and the run's inputs (`build/layout/hs_outstage.gds`) show.
 
 The drawn stage's own configuration, `signoff/hs_outstage.toml`, holds the stage alone to the
 specification's stress limit. Its figures are from one `signoff run signoff/hs_outstage.toml`
-of commit 1b58e14. The stage bench prints its stress figure only when the driver transmits
-the pattern with no bit error, so that a stack that does not switch cannot pass.
+of commit c518f60, whose circuits are those of the run above, and that run's verdict was
+SIGNOFF PASS. The stage bench prints its stress figure only when the driver transmits the
+pattern with no bit error, so that a stack that does not switch cannot pass.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| peak collector-emitter voltage of the six stacked npn13G2 of the output stage, PRBS7 at 14 Gb/s, at 4.7 V | at most 1.5 V | 1.4007 V | slow_hot vdd=4.7 | met, extracted |
+| peak collector-emitter voltage of the six stacked npn13G2 of the output stage, PRBS7 at 14 Gb/s, at 4.7 V | at most 1.5 V | 1.4061 V | slow_cold vdd=4.7 | met, extracted |
 | DRC, the kit's KLayout deck | no violation | none | - | met |
-| LVS against `cells/hs_outstage.sch` | match | 38 devices and 10 ports match | - | met |
+| LVS against `cells/hs_outstage.sch` | match | match | - | met |
 
-Every planted fault is caught in those runs.
+Every planted fault is caught in the run above.
 
 | fault | slip | caught by |
 |---|---|---|
-| `follower_nx_default` | the level shifter's followers left at the symbol's default Nx=1 | bandwidth, 6.16 GHz at slow_hot |
-| `tail_reference_wide_eye` | the tail mirror's reference device pasted from its cascode at 120 um, so the tail falls to about 24 mA | eye height, 1.916 V at fast_cold |
-| `tail_reference_wide_model` | the same slip, judged by the model's own row | the model's eye, 1.872 V at fast_cold |
+| `follower_nx_default` | the level shifter's followers left at the symbol's default Nx=1 | bandwidth, 6.249 GHz at slow_hot |
+| `tail_reference_wide_eye` | the tail mirror's reference device pasted from its cascode at 160 um, so the swing falls to about 40 % | eye height, 1.329 V at slow_cold |
+| `tail_reference_wide_model` | the same slip, judged by the model's own row | the model's eye, 1.282 V at slow_cold |
+| `reference_rsil` | the twelve segments of R_ref drawn as rsil, sized to 200 ohm each at tt | swing accuracy, 20.5 % at fast_cold and 10.4 to 19.2 % at the other corners besides tt (1.2 %) |
 | `load_head_open` | the Via2 row at the output head of one load segment a side left out | LVS |
 
 The tail slip is planted twice so that the model is seen to move with the circuit. The model
@@ -198,7 +201,7 @@ transistors' eye.
 
 ![Eye at tt](doc/eye_tt.png)
 
-The eye above is the tt run of the sign-off of commit 4bf7e99, whose circuits are those of 83521fd, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
+The eye above is the tt run of the sign-off of commit 9c406a3, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
 The crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase of the height figure.
 
 ### Crossings
@@ -206,26 +209,26 @@ The crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase 
 The specification's ranges allow ten corners that no locked corner covers: slow and cold at
 4.7 V, fast and hot at 4.7 V, and slow transistors with bcs passives or fast transistors with
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
-includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
-corners with `--only spec` and records the table in `doc/crossings.md`, failures too. CI does
-not run it. The record in `doc/crossings.md` is of commit 1b58e14. Every row held at all
-fifteen corners except two, which stand in `signoff/pending` as out of reach after recorded
-attempts (`doc/failures.md`):
+includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row, those of the
+swing settings too, at fifteen corners with `--only spec` and records the table in
+`doc/crossings.md`, failures too. CI does not run it. The record is of commit c518f60 with the
+documentation being edited (hence `-dirty`); the later commits widen operating-point checks of
+the benches and change no circuit. Every row held at all fifteen corners except one, which
+stands in `signoff/pending` as out of reach after recorded attempts (`doc/failures.md`):
 
-- `stack_on_state`: the top cascode's on-state Vce fell to 0.42 V at fast_wcs_cold_4v3 and
-  0.45 V at fast_wcs_hot_4v3 against 0.5 V, because the wcs loads give the largest swing at
-  4.3 V. Four bias changes moved on-state headroom to the top cascode. The best reached 0.478 V
-  with every other row held at the five corners that it was run at, and the next took the switching pair below 0.5 V at slow_hot.
-- `model_eye`: the model's budgeted PRBS15 eye was 2.751 V at slow_bcs_hot_4v3 and 2.752 V at
-  slow_bcs_hot_4v7 against 2.8 V, where the bcs loads give the least swing and the mismatch
-  term is largest (0.088 V). The transistor eye there is 2.859 V. A tail current 2 % higher
-  closed it, but took the top cascode below 0.5 V at slow_cold.
+- `swing_accuracy`: the worst static swing lies 6.13 % and 6.16 % below its nominal at
+  slow_bcs_hot_4v3 and slow_bcs_hot_4v7 against 5 %. With bcs passives the pre-driver's rppd
+  loads give 10 % less drive, and the ss pair at 85 C leaves a share of its 39 mA on the off
+  side. A pre-driver with 10 % larger loads reached 4.97 %, but it would give 550 mVpp where the
+  specification gives it 500 mVpp.
 
-Both cases come from the swing following the load resistance, since ISW is a fixed current.
-The other tight figures were at slow_bcs_hot_4v3 (ss transistors, bcs passives, 85 C): TAIL
-at 0.4396 V and 1.4385 V on the VPD follower at 4.7 V. The largest spread was 0.11546 V at
-fast_wcs_hot_4v7. Before the fix noted in `doc/failures.md` the slow_bcs_hot_4v3 crossing put
-TAIL at 0.419 V.
+The two crossing cases that stood open before are closed, because the swing no longer follows
+the load. The top cascode's on-state Vce at fast_wcs_cold_4v3, once 0.42 V, is 0.544 V at the
+default setting and 0.536 V at the largest. The model's budgeted eye at the slow, bcs-passive hot
+crossings, once 2.751 V, is 2.836 V at slow_bcs_hot_4v7. The tightest other figures are the eye
+(2.967 V), TAIL at the data crossings (0.439 V) and the peak Vce at 4.7 V (1.434 V, the VPD
+follower), each at slow_bcs_hot_4v3, and the tail's compliance at the largest setting (1.71 % at
+slow_bcs_hot_4v7).
 
 ## Eye model
 
@@ -288,7 +291,7 @@ crossing is taken against its own bit edge, and `dj_window_transistor_ui` and
 the larger of a quarter of the transistors' spread and 0.003 UI, and the row `model_jitter`
 holds it to 1.
 
-The figures below are from the model bench of the same run (commit 402c3fa). On the PRBS15
+The figures below are from the model bench of the same run (commit 9c406a3). On the PRBS15
 window at tt the transistors' crossing spread was 0.0134 UI and the model's 0.0117 UI
 (`dj_window_ratio` 0.497).
 

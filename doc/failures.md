@@ -105,7 +105,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Fix: RV lengthened from 11.0 to 11.8 um and RS from 21.0 to 22.53 um, which keeps their ratio and the slope of 0.24 V/V. Vt rose by 21 to 32 mV over the corners. VTREP rose by only 15 mV at slow_hot, because a higher VTREP pushes more current through RK into QR2, which runs at the pair's density. The switching pair then lost three times as much off-state Vce as each cascode, and the spread at slow_hot grew from 0.093 to 0.104 V. RK lengthened from 3.252 to 3.45 um keeps QR2 at its current, and VTREP follows Vt within 3 mV at every locked corner.
 - After: one `signoff run crossings/crossings.toml --only spec` met every row that it measures at the locked corners and the crossings. The model's rows are not built yet. The least TAIL was 0.440 V (slow_bcs_hot_4v3), the least on-state Vce 0.517 V (slow_hot, from 0.525 V), the worst peak at 4.7 V 1.439 V on QF0 (slow_bcs_hot_4v3), and the worst spread 0.108 V (fast_wcs_hot_4v7, 0.106 V before the change). The eye at slow_bcs_hot_4v3 stayed at 2.889 V. The least Vce of QF0 is now 0.486 V, at fast_wcs_cold_4v3.
 
-## Top cascode below 0.5 V at the fast, wcs-passive crossings (hs_outstage, out of reach)
+## Top cascode below 0.5 V at the fast, wcs-passive crossings (hs_outstage, closed)
 - Seen: at ff transistors with wcs passives and 4.3 V, the top cascode's least on-state Vce over the settled patterns was 0.42 V at -20 C and 0.45 V at 85 C. The figures were read from the `eye` runs of `make crossings`, and then recorded as the row `stack_on_state`. At the locked corners the top cascode is lowest at slow_cold, 0.503 V, and the switching pair at slow_hot, 0.520 V.
 - Cause: wcs loads give the largest swing, and at 4.3 V that leaves about 1.5 V of on-state headroom for the three devices. The ratios k3 = 0.53 and k2 = 0.21 were trimmed to favour the switching pair at slow_hot, so the top cascode takes the shortfall.
 - Cause, found later: at ff the chain below VPD loses more than the bias string gives back. In operating points of the whole driver at zero input, the string's Nx=10 diodes, at about 0.12 mA a unit, lost 13 mV each from slow_hot to fast_hot, while QF0, the level shifter's followers and the switching pair, at about 1 mA a unit, lost 31 to 34 mV each. TAIL therefore sits 75 to 94 mV higher at the ff crossings than at the ss ones (0.562 V at fast_wcs_cold_4v3 against 0.487 V at slow_cold), and the top cascode takes 0.47 of that through its divider.
@@ -114,16 +114,18 @@ Each entry is a failure met while designing, with its cause and the fix. The run
   - As above with RV at 7.2 um, which spends the TAIL margin that the first change freed (tail_headroom 0.431 V at slow_cold). Top cascode 0.442 and 0.464 V.
   - As above with VX3 lowered (RXT from 4.685 to 2.33 um) and VX2 lowered (RMT from 6.312 to 5.96 um), which moves on-state headroom from the two lower levels to the top. Top cascode 0.478 and 0.497 V, with the pair at 0.513 V at slow_hot and every other row met at those five corners. This is the best figure.
   - As above, further (RXT 1.5 um, RMT 5.6 um). Top cascode 0.490 and 0.509 V, but the pair fell to 0.497 V at slow_hot and the peak at 4.7 V rose to 1.455 V.
-- Result: at 4.3 V with wcs loads the on-state Vce of the three levels sum to 1.50 to 1.55 V, so 0.5 V on each leaves nothing for the spread of the ratios over process. None of the mends was kept, because each narrows the locked corners' margins without closing the crossing. The case needs a swing that follows the load resistance, which a fixed reference current at ISW cannot give. It stands in `signoff/pending` as out of reach after these attempts, with the product's figure (0.42 V) and the best attempt's (0.478 V).
+- Result: at 4.3 V with wcs loads the on-state Vce of the three levels sum to 1.50 to 1.55 V, so 0.5 V on each leaves nothing for the spread of the ratios over process. None of the mends was kept, because each narrows the locked corners' margins without closing the crossing. The case needs a swing that follows the load resistance, which a fixed reference current at ISW cannot give. It stood in `signoff/pending` as out of reach after these attempts, with the product's figure (0.42 V) and the best attempt's (0.478 V).
+- Closed: with the swing set by a resistor ratio and the VX3 string change below, `make crossings` (commit c518f60) gave 0.544 V at fast_wcs_cold_4v3 at the default setting and 0.536 V at the largest.
 
-## Model's eye below 2.8 V at the slow, bcs-passive hot crossings (out of reach)
+## Model's eye below 2.8 V at the slow, bcs-passive hot crossings (closed)
 - Seen: `make crossings` (commit 1b58e14) gave the model's budgeted PRBS15 eye as 2.751 V at slow_bcs_hot_4v3 and 2.752 V at slow_bcs_hot_4v7 against 2.8 V. The transistor PRBS7 eye there is 2.859 and 2.864 V, and the model's own PRBS7 eye agrees within 0.8 %. Every locked corner holds at 3.011 V or more.
 - Cause: bcs loads give the least swing (ideal swing 3.21 V at slow_bcs_hot_4v3), ss transistors at 85 C the slowest edges (0.26 V of bandwidth loss and 0.11 V of ISI), and the mismatch term, three sigma of the swing over eight seeds, is 0.088 V there against 0.045 to 0.057 V at the locked corners.
 - Three mends were tried on a scratch copy, each checked with `signoff sim crossings/crossings.toml model eye` (and `ac step` for the first) at the crossing and the corners that bound it:
   - The pre-driver's degeneration capacitor C1 from 18 to 21 um square (0.49 to 0.66 pF). The model's eye rose to 2.807 V, but the transistor eye moved by 3 mV only (2.862 V), so the gain was in the model's small-signal bandwidth and ISI terms and not in the driver. Not kept, because it would meet the row without a better driver.
   - The tail current 2 % higher (MR at 78.4 um). The model's eye reached 2.8005 V and the transistor eye 2.912 V, but the top cascode fell to 0.488 V at slow_cold, a locked corner, and the pair to 0.505 V at slow_hot.
   - The tail 3 % higher together with the third bias mend of the top-cascode case above (headroom moved to the top cascode). The model's eye was 2.825 V, but the pair fell to 0.492 V at slow_hot and TAIL to 0.4286 V at slow_cold.
-- Result: the swing that the bcs crossings need is the swing that the wcs corners cannot hold, the same trade as the top cascode's case. It stands in `signoff/pending` as out of reach, with its figure.
+- Result: the swing that the bcs crossings need is the swing that the wcs corners cannot hold, the same trade as the top cascode's case. It stood in `signoff/pending` as out of reach, with its figure.
+- Closed: with the swing set by a resistor ratio the bcs loads no longer cut the swing, and `make crossings` (commit c518f60) gave the model's budgeted eye as 2.836 V at slow_bcs_hot_4v7, the least of the fifteen corners.
 
 ## Eye model above the ideal swing (model)
 - Seen: the first cut of the model gave a PRBS7 eye of 4.00 V at tt, above the ideal swing of 3.55 V, so the agreement with the transistors was 20.6 % and the bandwidth loss came out negative.
