@@ -127,7 +127,7 @@ T {as RR1} 1200 -1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RP w=1e-6 l=91.81e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -1790 0 1 {name=l57 lab=VREF}
 C {lab_pin.sym} 1680 -1730 0 1 {name=l58 lab=SW0}
-T {24 kohm; SW0 tied adds 9.9 % to I_ref: with SW1 tied, 3.20 V; with SW1 open, RL and RX load VSET to 0.93, the largest swing (3.60 V), as high as the top cascode's on-state headroom at the fast, wcs-passive crossings allows with the swing 5 % high} 1620 -1710 0 0 0.2 0.2 {}
+T {24 kohm; SW0 tied adds 10 % to I_ref: with SW1 tied, 3.20 V; with SW1 open, RL and RX load VSET to 0.93, the largest swing (3.60 V), as high as the top cascode's on-state headroom at the fast, wcs-passive crossings allows with the swing 5 % high} 1620 -1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -1760 0 0 {name=RX w=1e-6 l=206.48e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -1790 0 1 {name=l201 lab=SW1}
 C {lab_pin.sym} 2100 -1730 0 1 {name=l202 lab=SW0}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}
 C {lab_pin.sym} -20 -1240 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 20 -1210 0 1 {name=l61 lab=nAE}
 C {lab_pin.sym} 20 -1240 0 1 {name=l62 lab=GND}
-T {tail, half IREF from VBN; Vce 0.40 to 1.03 V over corners, settings and 4.3 to 4.7 V} -60 -1190 0 0 0.2 0.2 {}
+T {tail, half IREF from VBN; Vce 0.35 to 1.03 V over corners, settings and 4.3 to 4.7 V, least at the smallest setting at the slow corners and 4.3 V} -60 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -1240 0 0 {name=RET w=2e-6 l=22.88e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -1270 0 1 {name=l63 lab=nAE}
 C {lab_pin.sym} 420 -1210 0 1 {name=l64 lab=GND}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 2960 -1270 0 1 {name=l83 lab=nPG}
 C {lab_pin.sym} 2920 -1240 0 0 {name=l84 lab=nAO}
 C {lab_pin.sym} 2960 -1210 0 1 {name=l85 lab=VREF}
 C {lab_pin.sym} 2960 -1240 0 1 {name=l86 lab=GND}
-T {forces VSET across R_ref; wide, so nAO stays 0.75 V below VCC at slow_cold and 4.3 V; Vds under 1.5 V} 2880 -1190 0 0 0.2 0.2 {}
+T {forces VSET across R_ref; wide, so nAO stays 0.76 V below VCC at slow_cold and 4.3 V; Vds under 1.5 V} 2880 -1190 0 0 0.2 0.2 {}
 T {MIRROR INTO THE TAIL MIRROR} -60 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -720 0 0 {name=MP1 l=2u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=110p ad=100p ps=451u pd=410u}
 C {lab_pin.sym} 20 -690 0 1 {name=l87 lab=nPG}

@@ -141,6 +141,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: with VSET at 2.0 V across ten load segments, a hand estimate put QT, the npn tail of the converter's HV NMOS pair, at 0.17 V Vce at the smallest setting, slow_cold and 4.3 V. The pair's Vgs was 1.10 to 1.24 V at 50 uA with its source near 1 V, from a scratch deck of the device at the five corners.
 - Cause: QT's collector sits one Vgs below VSET, and VSET falls to 0.81 of its 4.5 V level at 4.3 V with SW1 tied, while QT's emitter stays at 0.3 V.
 - Fix: VSET at 8/15 of VCC (2.4 V) across twelve segments. QT then sits at 0.40 to 1.03 V over the corners, the settings and 4.3 to 4.7 V (scratch deck of hs_tail and hs_bias with TAIL held).
+- Later: with the settings spread over 3.0 to 3.6 V the smallest setting takes VSET to 0.82 of its level, and the `swing` bench's operating points (a scratch copy that also wrote QT's emitter) put QT at 0.35 to 1.03 V over the five corners and two crossings at 4.3 and 4.7 V, the least at the smallest setting at slow_cold and slow_hot and 4.3 V, with the reference in regulation.
 
 ## Setting ratios off their resistor ratios (hs_tail)
 - Seen: the smallest setting gave 0.849 of the default tail current and both pins tied 0.896, against 0.845 and 0.893 from the resistors (scratch deck of hs_tail and hs_bias, TAIL held at 0.6 V, tt, 4.5 V).
