@@ -57,7 +57,7 @@ on-state headroom.
 | OUTP, OUTN | VCC - 0.16 V off, 1.77 V lower on | 50 ohm loads, tail, keep-alive and divider currents |
 
 TAIL and VPD are medians over the `eye` bench at tt, at 4.5 V and 4.7 V, in the sign-off run of
-commit 9c406a3 (0.616 and 0.659 V, 2.420 and 2.467 V), and TAIL at 4.3 V is from the sign-off run
+commit e1bc233 (0.616 and 0.659 V, 2.420 and 2.467 V), and TAIL at 4.3 V is from the sign-off run
 of commit 4bf7e99, whose medians at 4.5 V and 4.7 V were the same to 10 mV. VX3 and VX2 come from
 an operating point of the whole driver at zero input at tt, commit 6986fa1, run from a scratch deck that is not committed.
 
@@ -125,7 +125,7 @@ the default, so the on-state rows run at the default and the largest setting.
 
 The driver is simulated with hs_outstage extracted from its layout and the other four leaves
 as schematics with estimated wire loads. Every figure in the first table is from one
-`signoff run signoff/hamstack.toml` of commit 9c406a3 (its `spec/table.md`), at the five
+`signoff run signoff/hamstack.toml` of commit e1bc233 (its `spec/table.md`), at the five
 corners tt, slow_cold, slow_hot, fast_hot and fast_cold, and that run's verdict was SIGNOFF PASS.
 The worst figure of each row is given with the corner where it occurred. A row marked "at 4.7 V"
 reruns every corner at that supply, and the mismatch row takes 10 seeded samples at tt. Every
@@ -134,7 +134,7 @@ bench (see Eye model below), whose own simulations use the same netlists. The ro
 stretch rows are the project's own, from the design review (`doc/design_review.rst`), the level
 plan, the eye budget and the swing settings. The datasheet gives every row at every corner and
 was generated from this run by `make datasheet` at the commit that it names, whose inputs to
-the run are those of 9c406a3.
+the run are those of e1bc233.
 
 signoff's table prints "met on the schematic" for these rows, because four of the five leaves
 are schematics. In every run hs_outstage came from its extraction, as the decks' `cells.spice`
@@ -201,7 +201,7 @@ transistors' eye.
 
 ![Eye at tt](doc/eye_tt.png)
 
-The eye above is the tt run of the sign-off of commit 9c406a3, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
+The eye above is the tt run of the sign-off of commit e1bc233, drawn by `python3 -m hamstack.plot build/signoff/hamstack/spec/eye/tt doc/eye_tt.png`.
 The crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase of the height figure.
 
 ### Crossings
@@ -291,7 +291,7 @@ crossing is taken against its own bit edge, and `dj_window_transistor_ui` and
 the larger of a quarter of the transistors' spread and 0.003 UI, and the row `model_jitter`
 holds it to 1.
 
-The figures below are from the model bench of the same run (commit 9c406a3). On the PRBS15
+The figures below are from the model bench of the same run (commit e1bc233). On the PRBS15
 window at tt the transistors' crossing spread was 0.0134 UI and the model's 0.0117 UI
 (`dj_window_ratio` 0.497).
 
