@@ -39,12 +39,13 @@ vpin0 pin0 0 0
 
 * TAIL CURRENT
 * The driver's TAIL net has no probe, so a second hs_tail sees the driver's own VBN and
-* TAIL levels, the same supply and the same pin states, and its TAIL current is measured.
+* TAIL levels at the mirror's end of their routes, taken against hs_tail's own ground, the
+* same supply and the same pin states, and its TAIL current is measured.
 * The copy has a supply of its own, so the driver's supply current stays its own.
 vsup_copy vcc_copy 0 {vdd}
 xprobe vcc_copy 0 vbn_copy sw1_copy sw0_copy tail_copy hs_tail
-evbn vbn_copy 0 xdut.vbn 0 1
-etail tail_copy 0 xdut.tail 0 1
+evbn vbn_copy 0 xdut.vbnt xdut.gndt 1
+etail tail_copy 0 xdut.tailm xdut.gndt 1
 sprobe1 sw1_copy 0 tie1 0 pin_tie
 sprobe0 sw0_copy 0 tie0 0 pin_tie
 
@@ -55,7 +56,7 @@ set wr_vecnames
 
 * MOS TERMINALS OF THE DRIVER
 * Every node that a MOS drain, gate, source or body of hs_driver sits on, besides GND.
-set mos_nodes = ( v(vcc) v(xdut.vpd) v(xdut.vka) v(xdut.xbias.npg) v(xdut.xbias.ns0) v(xdut.xbias.nb) v(xdut.xbias.nkt) v(xdut.xout.x1p) v(xdut.xout.x1n) v(xdut.tail) v(xdut.xtail.vset) v(xdut.xtail.vref) v(xdut.xtail.nat) v(xdut.xtail.nad) v(xdut.xtail.nao) v(xdut.xtail.npg) v(xdut.xtail.npd) v(xdut.xtail.feed) v(xdut.xtail.gate) v(xdut.xtail.ref) v(xdut.xtail.casc) )
+set mos_nodes = ( v(vcc) v(xdut.vpd) v(xdut.vka) v(xdut.xbias.npg) v(xdut.xbias.ns0) v(xdut.xbias.nb) v(xdut.xbias.nkt) v(xdut.xout.x1p) v(xdut.xout.x1n) v(xdut.tailm) v(xdut.gndb) v(xdut.gndt) v(xdut.gndo) v(xdut.xtail.vset) v(xdut.xtail.vref) v(xdut.xtail.nat) v(xdut.xtail.nad) v(xdut.xtail.nao) v(xdut.xtail.npg) v(xdut.xtail.npd) v(xdut.xtail.feed) v(xdut.xtail.gate) v(xdut.xtail.ref) v(xdut.xtail.casc) )
 
 * BALANCED INPUT
 op
