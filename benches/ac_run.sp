@@ -20,6 +20,17 @@ if ok_op
   set op_good = 1
 end
 
+* LEVELS AT ZERO INPUT
+* Kept in set variables, since the ac plot that follows hides the operating point's vectors
+let op_vx3 = v(xdut.vx3)
+let op_vx2 = v(xdut.vx2)
+let op_vpd = v(xdut.vpd)
+let op_tail = v(xdut.tail)
+set op_vx3 = $&op_vx3
+set op_vx2 = $&op_vx2
+set op_vpd = $&op_vpd
+set op_tail = $&op_tail
+
 ac dec 50 10meg 50g
 let gain = db(v(outp)-v(outn))
 let g0 = -999
@@ -33,6 +44,10 @@ if $op_good & (bw > 0) & (g0 > -100) & (gpk > -100)
   let bw_ghz = bw/1e9
   let peaking_db = gpk - g0
   echo "bw_ghz = $&bw_ghz"
+  echo "vx3_v = $op_vx3"
+  echo "vx2_v = $op_vx2"
+  echo "vpd_v = $op_vpd"
+  echo "tail_v = $op_tail"
   echo "gain_db = $&g0"
   echo "peaking_db = $&peaking_db"
 else
