@@ -8,6 +8,7 @@ from hamstack import MeasureError
 from hamstack.eye import input_levels, measure_eye
 from hamstack.netlist import read_devices, read_mos_devices
 from hamstack.power import pin_current, supply_power
+from hamstack.ramp import settling
 from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
 from hamstack.stress import (check_stacks, mos_stress, parse_stack, stack_on_minimum, stack_peak, tail_minimum,
@@ -134,6 +135,43 @@ def swing_figures(args):
     return mos_stress_figures(run_directory(args), "swing.txt", args.scope, operating_points=True)
 
 
+# RAMP BENCH
+def ramp_figures(args):
+    """Peak Vce of every npn13G2 of the driver over a supply ramp, and the tail's settling after it."""
+    folder = run_directory(args)
+    devices = [device for device in read_devices(folder / "run.sp") if device.name.startswith(args.scope + ".")]
+    if not devices:
+        raise MeasureError(f"the netlist holds no npn13G2 under {args.scope}")
+    table = read_table(folder / "ramp.txt")
+    peak = vce_peak(table, devices)
+    settled = settling(table.time, table.voltage(args.vcc), table.column(args.tail), args.final * 1e-9)
+
+    figures = [
+        ("vce_peak_v", peak.value),
+        ("vce_peak_time_ns", peak.time * 1e9),
+        ("ramp_end_ns", settled.ramp_end * 1e9),
+        ("tail_final_ma", settled.final * 1e3),
+        ("settle_ns", settled.time * 1e9),
+    ]
+    notes = [
+        ("vce_peak_device", peak.device),
+        ("vce_peak_nodes", f"{peak.collector} {peak.emitter}"),
+    ]
+    if peak.parallel:
+        notes.insert(1, ("vce_peak_parallel", " ".join(peak.parallel)))
+    return figures, notes
+
+
+def nanoseconds(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive time")
+    return value
+
+
 # STAGE BENCH
 def stage_figures(args):
     stacks = [parse_stack(text) for text in args.stack]
@@ -200,6 +238,15 @@ def parser():
     swing.add_argument("--dir", help="run folder with swing.txt and run.sp (default $SIGNOFF_DIR)")
     swing.add_argument("--scope", default="xdut", help="instance whose MOS devices are read (default xdut)")
     swing.set_defaults(measure=swing_figures)
+
+    ramp = benches.add_parser("ramp", help="peak npn Vce over a supply ramp from 0 V, and the tail's settling")
+    ramp.add_argument("--dir", help="run folder with ramp.txt and run.sp (default $SIGNOFF_DIR)")
+    ramp.add_argument("--scope", default="xdut", help="instance whose npn13G2 are read (default xdut)")
+    ramp.add_argument("--vcc", default="vcc")
+    ramp.add_argument("--tail", default="tail_current", help="column of the tail current, in A")
+    ramp.add_argument("--final", type=nanoseconds, default=50, metavar="NS",
+                      help="last stretch of the run that gives the final tail current and must be flat (default 50)")
+    ramp.set_defaults(measure=ramp_figures)
 
     stage = benches.add_parser("stage", help="peak Vce of the six stacked devices of the output stage")
     stage.add_argument("--dir", help="run folder with stage.txt (default $SIGNOFF_DIR)")
