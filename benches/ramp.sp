@@ -32,8 +32,8 @@ bemfn emfn 0 v = v(xdut.vterm) - 0.25 * v(vcc) / {vdd}
 * has a supply of its own, so the driver's supply current stays its own.
 esup_copy vcc_copy 0 vcc 0 1
 xprobe vcc_copy 0 vbn_copy sw1_copy sw0_copy tail_copy hs_tail
-evbn vbn_copy 0 xdut.vbn 0 1
-etail tail_copy 0 xdut.tail 0 1
+evbn vbn_copy 0 xdut.vbnt xdut.gndt 1
+etail tail_copy 0 xdut.tailm xdut.gndt 1
 
 .control
 set num_threads=1
@@ -55,7 +55,7 @@ alter @iiref[pwl] = [ 0 0 $&t_ramp $&iref_dc ]
 * The same list as the eye decks' run; the post fails on any npn13G2 of hs_driver
 * whose collector or emitter is missing here.
 set npn_nodes = ( vcc outp outn xdut.xbias.nc0 xdut.xbias.ne0 xdut.xbias.nhc xdut.vbn xdut.xbias.ns0 xdut.xbias.nes0 )
-set npn_nodes = ( $npn_nodes xdut.xbias.nb xdut.xbias.n2 xdut.xbias.n1 xdut.xbias.nr xdut.xbias.nfc xdut.vpd )
+set npn_nodes = ( $npn_nodes xdut.xbias.nb xdut.xbias.n2 xdut.xbias.n1 xdut.xbias.nr xdut.xbias.nfc xdut.vpd xdut.vpdr )
 set npn_nodes = ( $npn_nodes xdut.xbias.nr1 xdut.xbias.nes1 xdut.xbias.nr2c xdut.xbias.vtrep xdut.xbias.ns3 xdut.xbias.ns3b )
 set npn_nodes = ( $npn_nodes xdut.xbias.ns3c xdut.xbias.nt2 xdut.pdn xdut.xpre.e1 xdut.pdp xdut.xpre.e2 )
 set npn_nodes = ( $npn_nodes xdut.xpre.ce xdut.xpre.es xdut.swp xdut.swn xdut.xshift.ep xdut.xshift.en )
