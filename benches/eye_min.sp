@@ -12,8 +12,9 @@ xemf emfp emfn 0 prbs7_emf
 .include $ROOT/benches/driver_fixture.sp
 
 * SMALLEST SETTING
-* SW1 tied to GND, SW0 left open
-vsw1 sw1 0 0
+* SW1 and SW0 tied to VCC
+vsw1 sw1 vcc 0
+vsw0 sw0 vcc 0
 
 .include $ROOT/benches/eye_run.sp
 .end

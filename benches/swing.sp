@@ -20,22 +20,22 @@ rholdn srcn inn 1e12
 
 * SETTING PINS
 * vsetting steps through the settings from the smallest swing to the largest. A pin is
-* tied to GND through a bench switch and a 0 V probe, or left open.
+* tied to VCC through a bench switch and a 0 V probe, or left open.
 *   setting   SW1    SW0
-*   0         tied   open
-*   1         tied   tied
-*   2         open   open   (default)
-*   3         open   tied
-vsetting setting 0 dc 2
+*   0         tied   tied
+*   1         tied   open
+*   2         open   tied
+*   3         open   open   (default)
+vsetting setting 0 dc 3
 btie1 tie1 0 v = 1 - u(v(setting) - 1.5)
-btie0 tie0 0 v = u(v(setting) - 0.5) - u(v(setting) - 1.5) + u(v(setting) - 2.5)
-* 1 ohm and 1 Gohm against the pins' 24 to 53 kohm: with 1 mohm and 1 Tohm some corners
+btie0 tie0 0 v = 1 - u(v(setting) - 0.5) + u(v(setting) - 1.5) - u(v(setting) - 2.5)
+* 1 ohm and 1 Gohm against the pins' 12 and 24 kohm: with 1 mohm and 1 Tohm some corners
 * found no operating point in the sweep
 .model pin_tie sw vt=0.5 vh=0 ron=1 roff=1e9
 stie1 sw1 pin1 tie1 0 pin_tie
-vpin1 pin1 0 0
+vpin1 pin1 vcc 0
 stie0 sw0 pin0 tie0 0 pin_tie
-vpin0 pin0 0 0
+vpin0 pin0 vcc 0
 
 * TAIL CURRENT
 * The driver's TAIL net has no probe, so a second hs_tail sees the driver's own VBN and
@@ -45,8 +45,8 @@ vsup_copy vcc_copy 0 {vdd}
 xprobe vcc_copy 0 vbn_copy sw1_copy sw0_copy tail_copy hs_tail
 evbn vbn_copy 0 xdut.vbn 0 1
 etail tail_copy 0 xdut.tail 0 1
-sprobe1 sw1_copy 0 tie1 0 pin_tie
-sprobe0 sw0_copy 0 tie0 0 pin_tie
+sprobe1 sw1_copy vcc_copy tie1 0 pin_tie
+sprobe0 sw0_copy vcc_copy tie0 0 pin_tie
 
 .control
 set num_threads=1
@@ -56,6 +56,20 @@ set wr_vecnames
 * MOS TERMINALS OF THE DRIVER
 * Every node that a MOS drain, gate, source or body of hs_driver sits on, besides GND.
 set mos_nodes = ( v(vcc) v(xdut.vpd) v(xdut.vka) v(xdut.xbias.npg) v(xdut.xbias.ns0) v(xdut.xbias.nb) v(xdut.xbias.nkt) v(xdut.xout.x1p) v(xdut.xout.x1n) v(xdut.tail) v(xdut.xtail.vset) v(xdut.xtail.vref) v(xdut.xtail.nat) v(xdut.xtail.nad) v(xdut.xtail.nao) v(xdut.xtail.npg) v(xdut.xtail.npd) v(xdut.xtail.feed) v(xdut.xtail.gate) v(xdut.xtail.ref) v(xdut.xtail.casc) )
+
+* REFERENCE DEVICES
+* The kit's MOS is PSP 103 inside a subcircuit (inner device N<model>). PSP gives vds and
+* vdss, the drain saturation voltage, as operating-point parameters, both in the device's
+* own polarity, so vds - vdss is the margin beyond saturation for the PMOS as well.
+* The names hold while hs_tail stays a schematic.
+save all
++ @n.xdut.xtail.xmi1.nsg13_hv_nmos[vds] @n.xdut.xtail.xmi1.nsg13_hv_nmos[vdss]
++ @n.xdut.xtail.xmi2.nsg13_hv_nmos[vds] @n.xdut.xtail.xmi2.nsg13_hv_nmos[vdss]
++ @n.xdut.xtail.xml1.nsg13_hv_pmos[vds] @n.xdut.xtail.xml1.nsg13_hv_pmos[vdss]
++ @n.xdut.xtail.xml2.nsg13_hv_pmos[vds] @n.xdut.xtail.xml2.nsg13_hv_pmos[vdss]
++ @n.xdut.xtail.xmf.nsg13_hv_nmos[vds] @n.xdut.xtail.xmf.nsg13_hv_nmos[vdss]
++ @n.xdut.xtail.xmp1.nsg13_hv_pmos[vds] @n.xdut.xtail.xmp1.nsg13_hv_pmos[vdss]
++ @n.xdut.xtail.xmp2.nsg13_hv_pmos[vds] @n.xdut.xtail.xmp2.nsg13_hv_pmos[vdss]
 
 * BALANCED INPUT
 op
@@ -95,9 +109,9 @@ end
 * The nominal of each setting is its design value at 4.5 V times VCC/4.5: VSET is a tap
 * of a string across VCC, so the swing follows VCC by its own ratio.
 let design = vector(4)
-let design[0] = 3.000
-let design[1] = 3.200
-let design[2] = 3.550
+let design[0] = 2.700
+let design[1] = 3.000
+let design[2] = 3.300
 let design[3] = 3.600
 let swing = vector(4)
 let current = vector(4)
@@ -112,12 +126,55 @@ end
 let nominal = design * v(vcc)[0] / 4.5
 let swing_err_pct = 100 * vecmax(abs(swing / nominal - 1))
 let steps = vector(3)
+let steps_v = vector(3)
 let index = 0
 while index < 3
   let steps[index] = 100 * (swing[index + 1] / swing[index] - 1)
+  let steps_v[index] = swing[index + 1] - swing[index]
   let index = index + 1
 end
 let swing_step_min_pct = vecmin(steps)
+let swing_step_min_v = vecmin(steps_v)
+let swing_step_max_v = vecmax(steps_v)
+
+* REFERENCE HEADROOM
+* QT's Vce at its terminals, and each MOS's margin beyond saturation, least over the eight
+* operating points
+let ref_npn_vce_min_v = vecmin(v(xdut.xtail.nat) - v(xdut.xtail.nae))
+let margin_mi1 = vecmin(@n.xdut.xtail.xmi1.nsg13_hv_nmos[vds] - @n.xdut.xtail.xmi1.nsg13_hv_nmos[vdss])
+let margin_mi2 = vecmin(@n.xdut.xtail.xmi2.nsg13_hv_nmos[vds] - @n.xdut.xtail.xmi2.nsg13_hv_nmos[vdss])
+let margin_ml1 = vecmin(@n.xdut.xtail.xml1.nsg13_hv_pmos[vds] - @n.xdut.xtail.xml1.nsg13_hv_pmos[vdss])
+let margin_ml2 = vecmin(@n.xdut.xtail.xml2.nsg13_hv_pmos[vds] - @n.xdut.xtail.xml2.nsg13_hv_pmos[vdss])
+let margin_mf = vecmin(@n.xdut.xtail.xmf.nsg13_hv_nmos[vds] - @n.xdut.xtail.xmf.nsg13_hv_nmos[vdss])
+let margin_mp1 = vecmin(@n.xdut.xtail.xmp1.nsg13_hv_pmos[vds] - @n.xdut.xtail.xmp1.nsg13_hv_pmos[vdss])
+let margin_mp2 = vecmin(@n.xdut.xtail.xmp2.nsg13_hv_pmos[vds] - @n.xdut.xtail.xmp2.nsg13_hv_pmos[vdss])
+let ref_mos_margin_min_v = margin_mi1
+set margin_device = MI1
+if margin_mi2 < ref_mos_margin_min_v
+  let ref_mos_margin_min_v = margin_mi2
+  set margin_device = MI2
+end
+if margin_ml1 < ref_mos_margin_min_v
+  let ref_mos_margin_min_v = margin_ml1
+  set margin_device = ML1
+end
+if margin_ml2 < ref_mos_margin_min_v
+  let ref_mos_margin_min_v = margin_ml2
+  set margin_device = ML2
+end
+if margin_mf < ref_mos_margin_min_v
+  let ref_mos_margin_min_v = margin_mf
+  set margin_device = MF
+end
+if margin_mp1 < ref_mos_margin_min_v
+  let ref_mos_margin_min_v = margin_mp1
+  set margin_device = MP1
+end
+if margin_mp2 < ref_mos_margin_min_v
+  let ref_mos_margin_min_v = margin_mp2
+  set margin_device = MP2
+end
+
 let pin_sw1_ua = vecmax(abs(i(vpin1))) * 1e6
 let pin_sw0_ua = vecmax(abs(i(vpin0))) * 1e6
 let ref_error_max_pct = vecmax(ref_error) * 100
@@ -137,6 +194,14 @@ if $op_good = 1
   echo "swing_s3_v = $&swing_s3_v"
   echo "swing_err_pct = $&swing_err_pct"
   echo "swing_step_min_pct = $&swing_step_min_pct"
+  echo "swing_step_min_v = $&swing_step_min_v"
+  echo "swing_step_max_v = $&swing_step_max_v"
+  if swing_step_min_v > 0
+    let swing_step_ratio = swing_step_max_v / swing_step_min_v
+    echo "swing_step_ratio = $&swing_step_ratio"
+  else
+    echo "swing bench: the settings are not monotonic, so the steps have no ratio"
+  end
   echo "tail_s0_ma = $&tail_s0_ma"
   echo "tail_s1_ma = $&tail_s1_ma"
   echo "tail_s2_ma = $&tail_s2_ma"
@@ -152,6 +217,9 @@ if $op_good = 1
   echo "pin_sw1_ua = $&pin_sw1_ua"
   echo "pin_sw0_ua = $&pin_sw0_ua"
   echo "ref_error_max_pct = $&ref_error_max_pct"
+  echo "ref_npn_vce_min_v = $&ref_npn_vce_min_v"
+  echo "ref_mos_margin_min_v = $&ref_mos_margin_min_v"
+  echo "# ref_mos_margin_device = $margin_device"
 else
   echo "swing bench: an operating point is out of its window or missing"
 end

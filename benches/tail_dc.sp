@@ -12,9 +12,8 @@ xbias vcc 0 iref vpd vterm vbn vx3 vx2 vka hs_bias
 Ivpd vpd 0 22m
 
 * LARGEST SETTING
-* SW0 tied and SW1 open give the largest reference current.
+* Both pins open give the largest reference current, the default.
 xtail vcc 0 vbn sw1 sw0 tail hs_tail
-Vsw0 sw0 0 0
 Vtail tail 0 0.55
 
 .control

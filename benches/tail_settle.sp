@@ -18,24 +18,25 @@ xtail vcc 0 vbn sw1 sw0 tail hs_tail
 vtail tail 0 0.6
 
 * PIN CHANGES
-* Ideal switches tie a pin to GND while their control is high. One change every 200 ns
-* from 200 ns, through the settings 2 (default), 0, 3, 0, 1, 2, 3 and back to 2, so
-* both directions of the largest step (0 to 3, SW1 and SW0 at once) are covered.
+* Ideal switches tie a pin to VCC while their control is high. One change every 200 ns
+* from 200 ns, through the settings 3 (default), 0, 3, 1, 2, 0, 2 and back to 3, so both
+* directions of the largest step (3 to 0, SW1 and SW0 at once) and of the crossed change
+* (1 to 2) are covered.
 *   setting   SW1    SW0
-*   0         tied   open
-*   1         tied   tied
-*   2         open   open
-*   3         open   tied
+*   0         tied   tied
+*   1         tied   open
+*   2         open   tied
+*   3         open   open
 .model pin_tie sw vt=0.5 vh=0 ron=1e-3 roff=1e12
-stie1 sw1 0 tie1 0 pin_tie
-stie0 sw0 0 tie0 0 pin_tie
-vtie1 tie1 0 pwl(0 0 200n 0 200.1n 1 400n 1 400.1n 0 600n 0 600.1n 1 1000n 1 1000.1n 0)
-vtie0 tie0 0 pwl(0 0 400n 0 400.1n 1 600n 1 600.1n 0 800n 0 800.1n 1 1000n 1 1000.1n 0 1200n 0 1200.1n 1 1400n 1 1400.1n 0)
+stie1 sw1 vcc tie1 0 pin_tie
+stie0 sw0 vcc tie0 0 pin_tie
+vtie1 tie1 0 pwl(0 0 200n 0 200.1n 1 400n 1 400.1n 0 600n 0 600.1n 1 800n 1 800.1n 0 1000n 0 1000.1n 1 1200n 1 1200.1n 0)
+vtie0 tie0 0 pwl(0 0 200n 0 200.1n 1 400n 1 400.1n 0 800n 0 800.1n 1 1400n 1 1400.1n 0)
 
 * SMALL-SIGNAL PROBE OF THE REFERENCE
-* An AC current into the open SW1 pin moves VSET through RL; the loop's closed-loop
-* response is VREF over VSET. It carries no DC, so the transient does not see it.
-iprobe 0 sw1 dc 0 ac 1u
+* An AC current into VSET moves it through the string; the loop's closed-loop response is
+* VREF over VSET. It carries no DC, so the transient does not see it.
+iprobe 0 xtail.vset dc 0 ac 1u
 
 .control
 set num_threads=1
@@ -62,7 +63,7 @@ end
 * SETTLING AND OVERSHOOT
 * Settling is the last time outside 1 % of the final current; overshoot is the
 * excursion past the final current in the direction of the step, as a share of the final
-* current, because the step between the two largest settings is only 1.4 %.
+* current.
 let settle_worst = 0
 let overshoot_worst = 0
 let index = 1

@@ -12,69 +12,133 @@ C {ipin.sym} -300 -3220 0 0 {name=p5 lab=SW0}
 C {iopin.sym} -300 -3200 0 0 {name=p6 lab=TAIL}
 T {SET STRING} -60 -2900 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -2800 0 0 {name=RA1 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -2830 0 1 {name=l1 lab=VCC}
-C {lab_pin.sym} 0 -2770 0 1 {name=l2 lab=nS1}
-T {2 kohm unit; 7 above VSET and 8 below it, so VSET = 8/15 VCC, 2.40 V at 4.5 V} -60 -2750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -2830 0 1 {name=ls1 lab=VCC}
+C {lab_pin.sym} 0 -2770 0 1 {name=ls2 lab=nS1}
+T {2 kohm unit; 14 above VSET and 17 below it, so VSET is near 17/31 of VCC; with RB18, 2.477 V at 4.5 V} -60 -2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -2800 0 0 {name=RA2 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 -2830 0 1 {name=l3 lab=nS1}
-C {lab_pin.sym} 420 -2770 0 1 {name=l4 lab=nS2}
+C {lab_pin.sym} 420 -2830 0 1 {name=ls3 lab=nS1}
+C {lab_pin.sym} 420 -2770 0 1 {name=ls4 lab=nS2}
 T {as RA1} 360 -2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 -2800 0 0 {name=RA3 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -2830 0 1 {name=l5 lab=nS2}
-C {lab_pin.sym} 840 -2770 0 1 {name=l6 lab=nS3}
+C {lab_pin.sym} 840 -2830 0 1 {name=ls5 lab=nS2}
+C {lab_pin.sym} 840 -2770 0 1 {name=ls6 lab=nS3}
 T {as RA1} 780 -2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 -2800 0 0 {name=RA4 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 -2830 0 1 {name=l7 lab=nS3}
-C {lab_pin.sym} 1260 -2770 0 1 {name=l8 lab=nS4}
+C {lab_pin.sym} 1260 -2830 0 1 {name=ls7 lab=nS3}
+C {lab_pin.sym} 1260 -2770 0 1 {name=ls8 lab=nS4}
 T {as RA1} 1200 -2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 -2800 0 0 {name=RA5 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 -2830 0 1 {name=l9 lab=nS4}
-C {lab_pin.sym} 1680 -2770 0 1 {name=l10 lab=nS5}
+C {lab_pin.sym} 1680 -2830 0 1 {name=ls9 lab=nS4}
+C {lab_pin.sym} 1680 -2770 0 1 {name=ls10 lab=nS5}
 T {as RA1} 1620 -2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -2800 0 0 {name=RA6 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -2830 0 1 {name=l11 lab=nS5}
-C {lab_pin.sym} 2100 -2770 0 1 {name=l12 lab=nS6}
+C {lab_pin.sym} 2100 -2830 0 1 {name=ls11 lab=nS5}
+C {lab_pin.sym} 2100 -2770 0 1 {name=ls12 lab=nS6}
 T {as RA1} 2040 -2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2520 -2800 0 0 {name=RA7 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2520 -2830 0 1 {name=l13 lab=nS6}
-C {lab_pin.sym} 2520 -2770 0 1 {name=l14 lab=VSET}
+C {lab_pin.sym} 2520 -2830 0 1 {name=ls13 lab=nS6}
+C {lab_pin.sym} 2520 -2770 0 1 {name=ls14 lab=nS7}
 T {as RA1} 2460 -2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 -2800 0 0 {name=RB1 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2940 -2830 0 1 {name=l15 lab=VSET}
-C {lab_pin.sym} 2940 -2770 0 1 {name=l16 lab=nS7}
+C {sg13g2_pr/rppd.sym} 2940 -2800 0 0 {name=RA8 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 -2830 0 1 {name=ls15 lab=nS7}
+C {lab_pin.sym} 2940 -2770 0 1 {name=ls16 lab=nS8}
 T {as RA1} 2880 -2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -2540 0 0 {name=RB2 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -2570 0 1 {name=l17 lab=nS7}
-C {lab_pin.sym} 0 -2510 0 1 {name=l18 lab=nS8}
+C {sg13g2_pr/rppd.sym} 3360 -2800 0 0 {name=RA9 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 -2830 0 1 {name=ls17 lab=nS8}
+C {lab_pin.sym} 3360 -2770 0 1 {name=ls18 lab=nS9}
+T {as RA1} 3300 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3780 -2800 0 0 {name=RA10 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3780 -2830 0 1 {name=ls19 lab=nS9}
+C {lab_pin.sym} 3780 -2770 0 1 {name=ls20 lab=nS10}
+T {as RA1} 3720 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 -2800 0 0 {name=RA11 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 -2830 0 1 {name=ls21 lab=nS10}
+C {lab_pin.sym} 4200 -2770 0 1 {name=ls22 lab=nS11}
+T {as RA1} 4140 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4620 -2800 0 0 {name=RA12 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4620 -2830 0 1 {name=ls23 lab=nS11}
+C {lab_pin.sym} 4620 -2770 0 1 {name=ls24 lab=nS12}
+T {as RA1} 4560 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5040 -2800 0 0 {name=RA13 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5040 -2830 0 1 {name=ls25 lab=nS12}
+C {lab_pin.sym} 5040 -2770 0 1 {name=ls26 lab=nS13}
+T {as RA1} 4980 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5460 -2800 0 0 {name=RA14 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -2830 0 1 {name=ls27 lab=nS13}
+C {lab_pin.sym} 5460 -2770 0 1 {name=ls28 lab=VSET}
+T {as RA1} 5400 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5880 -2800 0 0 {name=RB1 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5880 -2830 0 1 {name=ls29 lab=VSET}
+C {lab_pin.sym} 5880 -2770 0 1 {name=ls30 lab=nS14}
+T {as RA1} 5820 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6300 -2800 0 0 {name=RB2 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -2830 0 1 {name=ls31 lab=nS14}
+C {lab_pin.sym} 6300 -2770 0 1 {name=ls32 lab=nS15}
+T {as RA1} 6240 -2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -2540 0 0 {name=RB3 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -2570 0 1 {name=ls33 lab=nS15}
+C {lab_pin.sym} 0 -2510 0 1 {name=ls34 lab=nS16}
 T {as RA1} -60 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 -2540 0 0 {name=RB3 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 -2570 0 1 {name=l19 lab=nS8}
-C {lab_pin.sym} 420 -2510 0 1 {name=l20 lab=nS9}
+C {sg13g2_pr/rppd.sym} 420 -2540 0 0 {name=RB4 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -2570 0 1 {name=ls35 lab=nS16}
+C {lab_pin.sym} 420 -2510 0 1 {name=ls36 lab=nS17}
 T {as RA1} 360 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 -2540 0 0 {name=RB4 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 -2570 0 1 {name=l21 lab=nS9}
-C {lab_pin.sym} 840 -2510 0 1 {name=l22 lab=nS10}
+C {sg13g2_pr/rppd.sym} 840 -2540 0 0 {name=RB5 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 -2570 0 1 {name=ls37 lab=nS17}
+C {lab_pin.sym} 840 -2510 0 1 {name=ls38 lab=nS18}
 T {as RA1} 780 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 -2540 0 0 {name=RB5 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 -2570 0 1 {name=l23 lab=nS10}
-C {lab_pin.sym} 1260 -2510 0 1 {name=l24 lab=nS11}
+C {sg13g2_pr/rppd.sym} 1260 -2540 0 0 {name=RB6 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 -2570 0 1 {name=ls39 lab=nS18}
+C {lab_pin.sym} 1260 -2510 0 1 {name=ls40 lab=nS19}
 T {as RA1} 1200 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 -2540 0 0 {name=RB6 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 -2570 0 1 {name=l25 lab=nS11}
-C {lab_pin.sym} 1680 -2510 0 1 {name=l26 lab=nS12}
+C {sg13g2_pr/rppd.sym} 1680 -2540 0 0 {name=RB7 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 -2570 0 1 {name=ls41 lab=nS19}
+C {lab_pin.sym} 1680 -2510 0 1 {name=ls42 lab=nS20}
 T {as RA1} 1620 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -2540 0 0 {name=RB7 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 -2570 0 1 {name=l27 lab=nS12}
-C {lab_pin.sym} 2100 -2510 0 1 {name=l28 lab=nS13}
+C {sg13g2_pr/rppd.sym} 2100 -2540 0 0 {name=RB8 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -2570 0 1 {name=ls43 lab=nS20}
+C {lab_pin.sym} 2100 -2510 0 1 {name=ls44 lab=nS21}
 T {as RA1} 2040 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 -2540 0 0 {name=RB8 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2520 -2570 0 1 {name=l29 lab=nS13}
-C {lab_pin.sym} 2520 -2510 0 1 {name=l30 lab=GND}
+C {sg13g2_pr/rppd.sym} 2520 -2540 0 0 {name=RB9 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 -2570 0 1 {name=ls45 lab=nS21}
+C {lab_pin.sym} 2520 -2510 0 1 {name=ls46 lab=nS22}
 T {as RA1} 2460 -2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2940 -2540 0 0 {name=RL w=1e-6 l=127.98e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2940 -2570 0 1 {name=l31 lab=VSET}
-C {lab_pin.sym} 2940 -2510 0 1 {name=l32 lab=SW1}
-T {33 kohm; SW1 tied takes VSET to 0.82 of its level; with RX and RP to GND as well, the smallest swing (3.00 V); open, SW1 rests at VSET, or lower through RX when SW0 is tied} 2880 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2940 -2540 0 0 {name=RB10 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 -2570 0 1 {name=ls47 lab=nS22}
+C {lab_pin.sym} 2940 -2510 0 1 {name=ls48 lab=nS23}
+T {as RA1} 2880 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3360 -2540 0 0 {name=RB11 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 -2570 0 1 {name=ls49 lab=nS23}
+C {lab_pin.sym} 3360 -2510 0 1 {name=ls50 lab=nS24}
+T {as RA1} 3300 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3780 -2540 0 0 {name=RB12 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3780 -2570 0 1 {name=ls51 lab=nS24}
+C {lab_pin.sym} 3780 -2510 0 1 {name=ls52 lab=nS25}
+T {as RA1} 3720 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 -2540 0 0 {name=RB13 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 -2570 0 1 {name=ls53 lab=nS25}
+C {lab_pin.sym} 4200 -2510 0 1 {name=ls54 lab=nS26}
+T {as RA1} 4140 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4620 -2540 0 0 {name=RB14 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4620 -2570 0 1 {name=ls55 lab=nS26}
+C {lab_pin.sym} 4620 -2510 0 1 {name=ls56 lab=nS27}
+T {as RA1} 4560 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5040 -2540 0 0 {name=RB15 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5040 -2570 0 1 {name=ls57 lab=nS27}
+C {lab_pin.sym} 5040 -2510 0 1 {name=ls58 lab=nS28}
+T {as RA1} 4980 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5460 -2540 0 0 {name=RB16 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 -2570 0 1 {name=ls59 lab=nS28}
+C {lab_pin.sym} 5460 -2510 0 1 {name=ls60 lab=nS29}
+T {as RA1} 5400 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5880 -2540 0 0 {name=RB17 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5880 -2570 0 1 {name=ls61 lab=nS29}
+C {lab_pin.sym} 5880 -2510 0 1 {name=ls62 lab=nS30}
+T {as RA1} 5820 -2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6300 -2540 0 0 {name=RB18 w=2e-6 l=1.977e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 -2570 0 1 {name=ls63 lab=nS30}
+C {lab_pin.sym} 6300 -2510 0 1 {name=ls64 lab=GND}
+T {291 ohm trim, 0.146 of a unit: VSET = 0.5505 VCC, which lifts every setting by the 0.4 % that the base currents and the off side take at tt} 6240 -2490 0 0 0.2 0.2 {}
 T {REFERENCE RESISTOR} -60 -2120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -2020 0 0 {name=RR1 w=13.9e-6 l=10.43e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -2050 0 1 {name=l33 lab=VREF}
@@ -124,14 +188,15 @@ C {sg13g2_pr/rppd.sym} 1260 -1760 0 0 {name=RR12 w=13.9e-6 l=10.43e-6 model=rppd
 C {lab_pin.sym} 1260 -1790 0 1 {name=l55 lab=nR11}
 C {lab_pin.sym} 1260 -1730 0 1 {name=l56 lab=GND}
 T {as RR1} 1200 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RP w=1e-6 l=91.81e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 -1790 0 1 {name=l57 lab=VREF}
-C {lab_pin.sym} 1680 -1730 0 1 {name=l58 lab=SW0}
-T {24 kohm; SW0 tied adds 10 % to I_ref: with SW1 tied, 3.20 V; with SW1 open, RL and RX load VSET to 0.93, the largest swing (3.60 V), as high as the top cascode's on-state headroom at the fast, wcs-passive crossings allows with the swing 5 % high} 1620 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -1760 0 0 {name=RX w=1e-6 l=206.48e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {SETTING INJECTION} 1620 -1860 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RJ0 w=2e-6 l=179.08e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 -1790 0 1 {name=l57 lab=SW0}
+C {lab_pin.sym} 1680 -1730 0 1 {name=l58 lab=VREF}
+T {23.7 kohm, width of the string unit; SW0 tied to VCC injects (VCC - VREF)/RJ0 = I_ref/12, one 0.30 V step; open, SW0 rests at VREF and carries nothing} 1620 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 -1760 0 0 {name=RJ1 w=2e-6 l=89.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -1790 0 1 {name=l201 lab=SW1}
-C {lab_pin.sym} 2100 -1730 0 1 {name=l202 lab=SW0}
-T {53 kohm between the pins, so SW0's step depends on SW1 and the four swings spread over 3.0 to 3.6 V} 2040 -1710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 -1730 0 1 {name=l202 lab=VREF}
+T {11.9 kohm, as RJ0 at half its length; SW1 tied to VCC injects I_ref/6, two steps; open, SW1 rests at VREF} 2040 -1710 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER AND FOLLOWER} -60 -1340 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -1240 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}
@@ -155,13 +220,13 @@ C {lab_pin.sym} 1240 -1240 0 0 {name=l70 lab=VREF}
 C {lab_pin.sym} 1280 -1210 0 1 {name=l71 lab=nAT}
 C {lab_pin.sym} 1280 -1240 0 1 {name=l72 lab=GND}
 T {as MI1} 1200 -1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -1240 0 0 {name=ML1 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5p ad=2.5p ps=22u pd=11u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -1240 0 0 {name=ML1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10p ad=5p ps=42u pd=21u}
 C {lab_pin.sym} 1700 -1210 0 1 {name=l73 lab=nAD}
 C {lab_pin.sym} 1660 -1240 0 0 {name=l74 lab=nAD}
 C {lab_pin.sym} 1700 -1270 0 1 {name=l75 lab=VCC}
 C {lab_pin.sym} 1700 -1240 0 1 {name=l76 lab=VCC}
 T {mirror load} 1620 -1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -1240 0 0 {name=ML2 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5p ad=2.5p ps=22u pd=11u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -1240 0 0 {name=ML2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10p ad=5p ps=42u pd=21u}
 C {lab_pin.sym} 2120 -1210 0 1 {name=l77 lab=nAO}
 C {lab_pin.sym} 2080 -1240 0 0 {name=l78 lab=nAD}
 C {lab_pin.sym} 2120 -1270 0 1 {name=l79 lab=VCC}

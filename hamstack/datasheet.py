@@ -61,10 +61,11 @@ MODEL_MATCH = 1e-5  # relative, values.csv holds six digits
 IDEAL_MATCH = 1e-9  # V
 
 # SW1 and SW0 of each setting, smallest swing first
-SETTING_PINS = (("tied to GND", "open"), ("tied to GND", "tied to GND"), ("open", "open"), ("open", "tied to GND"))
-SETTING_NAMES = ("0 (smallest)", "1", "2 (default)", "3 (largest)")
+SETTING_PINS = (("tied to VCC", "tied to VCC"), ("tied to VCC", "open"), ("open", "tied to VCC"), ("open", "open"))
+SETTING_NAMES = ("0 (smallest)", "1", "2", "3 (largest, default)")
 SETTINGS = range(len(SETTING_PINS))
-EYE_SETTINGS = (("eye_min", 0), ("eye_max", 3))
+# the default is the largest setting, so the eye bench measures it
+EYE_SETTINGS = (("eye_min", 0), ("eye", 3))
 
 
 class DatasheetError(MeasureError):
@@ -633,7 +634,7 @@ def settings_tables(run, configuration, design, kinds, run_name):
                           f"current and supply power are the means of the two. A tied pin's current is the "
                           f"largest over the settings."),
         "eye_table": table(["", *corners], eye_lines),
-        "eye_caption": (f"From the `eye_min` (setting 0) and `eye_max` (setting 3) benches of {run_name}, "
+        "eye_caption": (f"From the `eye_min` (setting 0) and `eye` (setting 3) benches of {run_name}, "
                         f"{eye_label}, PRBS7 at 14 Gb/s at each corner's own supply. The ideal swing is the "
                         f"setting's design value times VCC/4.5."),
     }, swings

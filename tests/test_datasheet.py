@@ -339,26 +339,24 @@ SETTINGS_CONFIGURATION = {
                {"name": "slow_hot", "process": "ss", "vdd": 4.3, "temp": 85, "res": "wcs", "cap": "wcs",
                 "hbt": "wcs"}],
     "bench": [
-        {"name": "eye", "deck": "benches/eye.sp", "post": f"python3 -m hamstack.post eye {STACKS}"},
+        {"name": "eye", "deck": "benches/eye.sp", "post": f"python3 -m hamstack.post eye --ideal 3.600 {STACKS}"},
         {"name": "swing", "deck": "benches/swing.sp", "post": "python3 -m hamstack.post swing"},
         {"name": "eye_min", "deck": "benches/eye_min.sp",
-         "post": f"python3 -m hamstack.post eye --ideal 3.000 {STACKS}"},
-        {"name": "eye_max", "deck": "benches/eye_max.sp",
-         "post": f"python3 -m hamstack.post eye --ideal 3.600 {STACKS}"},
+         "post": f"python3 -m hamstack.post eye --ideal 2.700 {STACKS}"},
     ],
     "spec": [],
 }
 
 # made-up figures, unequal over corners and settings
 SWING = {
-    "tt": {"swing": [2.96073, 3.15735, 3.49995, 3.54919], "tail": [31.7927, 33.9121, 37.6176, 38.1489],
-           "power": [321.557, 331.452, 348.571, 351.115], "pin_sw1_ua": 84.9068, "pin_sw0_ua": 118.951},
-    "slow_hot": {"swing": [2.83612, 3.02245, 3.35117, 3.39904], "tail": [30.1244, 32.0517, 35.5436, 36.0331],
-                 "power": [290.215, 299.437, 315.002, 317.318], "pin_sw1_ua": 80.3325, "pin_sw0_ua": 112.704},
+    "tt": {"swing": [2.70283, 3.00441, 3.30397, 3.60352], "tail": [29.0021, 32.2503, 35.4791, 38.7124],
+           "power": [309.012, 323.781, 338.477, 353.204], "pin_sw1_ua": 174.331, "pin_sw0_ua": 87.3322},
+    "slow_hot": {"swing": [2.55441, 2.83752, 3.11834, 3.39841], "tail": [24.9274, 27.7113, 30.4802, 33.2497],
+                 "power": [266.118, 278.406, 290.633, 302.848], "pin_sw1_ua": 149.951, "pin_sw0_ua": 75.1012},
 }
 EYES = {
     "eye_min": {"tt": (2.71222, 90.4073), "slow_hot": (2.54117, 88.6222)},
-    "eye_max": {"tt": (3.15308, 87.5856), "slow_hot": (2.98813, 86.7131)},
+    "eye": {"tt": (3.15308, 87.5856), "slow_hot": (2.98813, 86.7131)},
 }
 
 
@@ -395,64 +393,64 @@ def settings_run(folder):
 
 
 def test_design_values_of_the_swing_deck():
-    assert setting_design(ROOT, SETTINGS_CONFIGURATION) == [3.0, 3.2, 3.55, 3.6]
+    assert setting_design(ROOT, SETTINGS_CONFIGURATION) == [2.7, 3.0, 3.3, 3.6]
 
 
 def test_eye_bench_with_another_ideal_swing_fails():
     configuration = json.loads(json.dumps(SETTINGS_CONFIGURATION))
-    configuration["bench"][3]["post"] = configuration["bench"][3]["post"].replace("3.600", "3.750")
-    with pytest.raises(DatasheetError, match="eye_max takes its ideal swing as 3.75, the swing bench's setting 3"):
+    configuration["bench"][0]["post"] = configuration["bench"][0]["post"].replace("3.600", "3.750")
+    with pytest.raises(DatasheetError, match="eye takes its ideal swing as 3.75, the swing bench's setting 3"):
         setting_design(ROOT, configuration)
 
 
 def test_deck_without_four_design_values_fails(generated):
     deck = (ROOT / "benches" / "swing.sp").read_text()
     (generated / "benches").mkdir()
-    (generated / "benches" / "swing.sp").write_text(deck.replace("let design[2] = 3.550\n", ""))
+    (generated / "benches" / "swing.sp").write_text(deck.replace("let design[2] = 3.300\n", ""))
     with pytest.raises(DatasheetError, match=r"sets design\[0\], design\[1\], design\[3\], not one"):
         setting_design(generated, SETTINGS_CONFIGURATION)
 
 
 def test_settings_tables_from_bench_folders(generated):
     run, kinds = settings_run(generated)
-    fields, swings = settings_tables(run, SETTINGS_CONFIGURATION, [3.0, 3.2, 3.55, 3.6], kinds, "run A")
+    fields, swings = settings_tables(run, SETTINGS_CONFIGURATION, [2.7, 3.0, 3.3, 3.6], kinds, "run A")
     assert fields["swing_table"].splitlines()[0] == "|  | tt | slow_hot |"
     rows = table_lines(fields["swing_table"])
     assert rows["VCC (V)"][1:] == ["4.5", "4.3"]
-    assert rows["static swing, setting 0 (V)"][1:] == ["2.961", "2.836"]
-    assert rows["static swing, setting 3 (V)"][1:] == ["3.549", "3.399"]
-    assert rows["tail current, setting 1 (mA)"][1:] == ["33.91", "32.05"]
-    assert rows["supply power, setting 2 (mW)"][1:] == ["348.6", "315.0"]
-    assert rows["current of a tied SW1, largest (uA)"][1:] == ["84.9", "80.3"]
-    assert rows["current of a tied SW0, largest (uA)"][1:] == ["119.0", "112.7"]
+    assert rows["static swing, setting 0 (V)"][1:] == ["2.703", "2.554"]
+    assert rows["static swing, setting 3 (V)"][1:] == ["3.604", "3.398"]
+    assert rows["tail current, setting 1 (mA)"][1:] == ["32.25", "27.71"]
+    assert rows["supply power, setting 2 (mW)"][1:] == ["338.5", "290.6"]
+    assert rows["current of a tied SW1, largest (uA)"][1:] == ["174.3", "150.0"]
+    assert rows["current of a tied SW0, largest (uA)"][1:] == ["87.3", "75.1"]
     assert swings == {corner: figures["swing"] for corner, figures in SWING.items()}
 
     rows = table_lines(fields["eye_table"])
-    assert rows["ideal swing, setting 0 (V)"][1:] == ["3.000", "2.867"]
+    assert rows["ideal swing, setting 0 (V)"][1:] == ["2.700", "2.580"]
     assert rows["ideal swing, setting 3 (V)"][1:] == ["3.600", "3.440"]
     assert rows["eye height, setting 0 (V)"][1:] == ["2.712", "2.541"]
     assert rows["eye height, setting 3 (V)"][1:] == ["3.153", "2.988"]
     assert rows["eye to ideal, setting 0 (%)"][1:] == ["90.4", "88.6"]
     assert rows["eye to ideal, setting 3 (%)"][1:] == ["87.6", "86.7"]
     assert fields["swing_caption"].startswith("From the `swing` bench of run A, extracted hs_outstage,")
-    assert fields["eye_caption"].startswith("From the `eye_min` (setting 0) and `eye_max` (setting 3) benches of "
+    assert fields["eye_caption"].startswith("From the `eye_min` (setting 0) and `eye` (setting 3) benches of "
                                             "run A, extracted hs_outstage,")
 
 
-@pytest.mark.parametrize("bench", ["swing", "eye_min", "eye_max"])
+@pytest.mark.parametrize("bench", ["swing", "eye_min", "eye"])
 def test_settings_table_with_a_missing_corner_fails(generated, bench):
     run, kinds = settings_run(generated)
     shutil.rmtree(run / "spec" / bench / "slow_hot")
     with pytest.raises(DatasheetError, match=f"{bench}/slow_hot: no such bench folder"):
-        settings_tables(run, SETTINGS_CONFIGURATION, [3.0, 3.2, 3.55, 3.6], kinds, "run A")
+        settings_tables(run, SETTINGS_CONFIGURATION, [2.7, 3.0, 3.3, 3.6], kinds, "run A")
 
 
 def test_settings_table_with_a_missing_figure_fails(generated):
     run, kinds = settings_run(generated)
-    log = run / "spec" / "eye_max" / "tt" / "post.log"
+    log = run / "spec" / "eye" / "tt" / "post.log"
     log.write_text(log.read_text().replace("eye_to_ideal_pct", "# eye_to_ideal_pct"))
-    with pytest.raises(DatasheetError, match="eye_max/tt: eye_to_ideal_pct not printed"):
-        settings_tables(run, SETTINGS_CONFIGURATION, [3.0, 3.2, 3.55, 3.6], kinds, "run A")
+    with pytest.raises(DatasheetError, match="eye/tt: eye_to_ideal_pct not printed"):
+        settings_tables(run, SETTINGS_CONFIGURATION, [2.7, 3.0, 3.3, 3.6], kinds, "run A")
 
 
 # WHOLE DATASHEET
@@ -474,7 +472,7 @@ hbt = "wcs"
 [[bench]]
 name = "eye"
 deck = "benches/eye.sp"
-post = "python3 -m hamstack.post eye {STACKS}"
+post = "python3 -m hamstack.post eye --ideal 3.600 {STACKS}"
 
 [[bench]]
 name = "step"
@@ -489,12 +487,7 @@ post = "python3 -m hamstack.post swing"
 [[bench]]
 name = "eye_min"
 deck = "benches/eye_min.sp"
-post = "python3 -m hamstack.post eye --ideal 3.000 {STACKS}"
-
-[[bench]]
-name = "eye_max"
-deck = "benches/eye_max.sp"
-post = "python3 -m hamstack.post eye --ideal 3.600 {STACKS}"
+post = "python3 -m hamstack.post eye --ideal 2.700 {STACKS}"
 
 [[spec]]
 name = "eye_height"
@@ -594,9 +587,10 @@ def test_datasheet_of_a_synthetic_run(generated):
     assert all(size > 1000 for size in sizes.values())
     text = target.read_text()
     assert "$" not in text
-    assert "| open | tied to GND | 3 (largest) | 3.60 V |" in text
-    assert "| tied to GND | open | 0 (smallest) | 3.00 V |" in text
-    assert "| static swing, setting 3 (V) | 3.549 | 3.399 |" in text
+    assert "| open | open | 3 (largest, default) | 3.60 V |" in text
+    assert "| tied to VCC | tied to VCC | 0 (smallest) | 2.70 V |" in text
+    assert "| open | tied to VCC | 2 | 3.30 V |" in text
+    assert "| static swing, setting 3 (V) | 3.604 | 3.398 |" in text
     assert "| eye to ideal, setting 0 (%) | 90.4 | 88.6 |" in text
     assert "![Static swing per setting](datasheet/swing_settings.png)" in text
     commit = subprocess.run(["git", "describe", "--always"], cwd=root, capture_output=True, text=True).stdout.strip()
@@ -604,9 +598,9 @@ def test_datasheet_of_a_synthetic_run(generated):
     assert text.index("## Results") < text.index("## Swing settings") < text.index("## Device stress")
 
 
-def test_datasheet_of_a_run_without_an_eye_max_corner_fails(generated):
+def test_datasheet_of_a_run_without_an_eye_min_corner_fails(generated):
     root, run, target = e2e_run(generated)
-    shutil.rmtree(run / "spec" / "eye_max" / "slow_hot")
-    with pytest.raises(DatasheetError, match="eye_max/slow_hot: no such bench folder"):
+    shutil.rmtree(run / "spec" / "eye_min" / "slow_hot")
+    with pytest.raises(DatasheetError, match="eye_min/slow_hot: no such bench folder"):
         generate(run, target, root)
     assert list(target.parent.iterdir()) == []
