@@ -26,7 +26,9 @@ rholdn srcn inn 1e12
 *   1         tied   open
 *   2         open   tied
 *   3         open   open   (default)
-vsetting setting 0 dc 3
+* The balancing operating point sits at setting 0, the sweep's first, because a first jump
+* from the default to both pins tied found no operating point at some crossings.
+vsetting setting 0 dc 0
 btie1 tie1 0 v = 1 - u(v(setting) - 1.5)
 btie0 tie0 0 v = 1 - u(v(setting) - 0.5) + u(v(setting) - 1.5) - u(v(setting) - 2.5)
 * 1 ohm and 1 Gohm against the pins' 12 and 24 kohm: with 1 mohm and 1 Tohm some corners

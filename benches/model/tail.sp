@@ -3,7 +3,7 @@
 .include @NETLIST@
 
 * SUPPLY, AND VBN AND TAIL HELD AT THEIR STATIC LEVELS
-* SW1 and SW0 are left open, the default setting. VBN is held where the whole driver's
+* SW1 and SW0 are left open, the default and largest setting. VBN is held where the whole driver's
 * static point puts it, as TAIL is, so hs_bias and its loads stay out of this deck.
 vsup vcc 0 {vdd}
 vvbn vbn 0 @VBN@
