@@ -203,7 +203,7 @@ C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}
 C {lab_pin.sym} -20 -1240 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 20 -1210 0 1 {name=l61 lab=nAE}
 C {lab_pin.sym} 20 -1240 0 1 {name=l62 lab=GND}
-T {tail, half IREF from VBN; Vce 0.35 to 1.03 V over corners, settings and 4.3 to 4.7 V, least at the smallest setting at the slow corners and 4.3 V} -60 -1190 0 0 0.2 0.2 {}
+T {tail, half IREF from VBN; VSET is the same at every setting, so its Vce is too: 0.75 V at the slow corners and 4.3 V, up to 1.10 V at 4.7 V} -60 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 -1240 0 0 {name=RET w=2e-6 l=22.88e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -1270 0 1 {name=l63 lab=nAE}
 C {lab_pin.sym} 420 -1210 0 1 {name=l64 lab=GND}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 860 -1270 0 1 {name=l65 lab=nAD}
 C {lab_pin.sym} 820 -1240 0 0 {name=l66 lab=VSET}
 C {lab_pin.sym} 860 -1210 0 1 {name=l67 lab=nAT}
 C {lab_pin.sym} 860 -1240 0 1 {name=l68 lab=GND}
-T {pair at 50 uA; L=2u for 35 to 45 dB of loop gain, so VREF sits within 6 mV of VSET} 780 -1190 0 0 0.2 0.2 {}
+T {pair at 50 uA; L=2u for loop gain, so VREF sits within 0.13 % of VSET} 780 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -1240 0 0 {name=MI2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10p ad=5p ps=42u pd=21u}
 C {lab_pin.sym} 1280 -1270 0 1 {name=l69 lab=nAO}
 C {lab_pin.sym} 1240 -1240 0 0 {name=l70 lab=VREF}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1700 -1210 0 1 {name=l73 lab=nAD}
 C {lab_pin.sym} 1660 -1240 0 0 {name=l74 lab=nAD}
 C {lab_pin.sym} 1700 -1270 0 1 {name=l75 lab=VCC}
 C {lab_pin.sym} 1700 -1240 0 1 {name=l76 lab=VCC}
-T {mirror load} 1620 -1190 0 0 0.2 0.2 {}
+T {mirror load; W/L=20, so its Vdsat leaves ML2 at least 0.36 V beyond saturation where MF takes the most Vgs (slow, hot, 4.3 V); at 10u/2u it had 0.10 V} 1620 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -1240 0 0 {name=ML2 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10p ad=5p ps=42u pd=21u}
 C {lab_pin.sym} 2120 -1210 0 1 {name=l77 lab=nAO}
 C {lab_pin.sym} 2080 -1240 0 0 {name=l78 lab=nAD}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2960 -1270 0 1 {name=l83 lab=nPG}
 C {lab_pin.sym} 2920 -1240 0 0 {name=l84 lab=nAO}
 C {lab_pin.sym} 2960 -1210 0 1 {name=l85 lab=VREF}
 C {lab_pin.sym} 2960 -1240 0 1 {name=l86 lab=GND}
-T {forces VSET across R_ref; wide, so nAO stays 0.76 V below VCC at slow_cold and 4.3 V; Vds under 1.5 V} 2880 -1190 0 0 0.2 0.2 {}
+T {forces VSET across R_ref; wide, for the least Vgs, so nAO leaves ML2 room at slow_hot and 4.3 V; carries 0.75 to 1 of I_ref over the settings} 2880 -1190 0 0 0.2 0.2 {}
 T {MIRROR INTO THE TAIL MIRROR} -60 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -720 0 0 {name=MP1 l=2u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=110p ad=100p ps=451u pd=410u}
 C {lab_pin.sym} 20 -690 0 1 {name=l87 lab=nPG}
@@ -258,8 +258,8 @@ T {as MP1, 1:1} 360 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 -720 0 0 {name=RD w=2e-6 l=16.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -750 0 1 {name=l95 lab=nPD}
 C {lab_pin.sym} 840 -690 0 1 {name=l96 lab=FEED}
-T {2.2 kohm drops about VSET, so MP2 sits at 1.3 to 2.1 V Vsd, near MP1 and within 3.6 V} 780 -670 0 0 0.2 0.2 {}
-T {I_ref = VSET/R_ref. VSET is 8/15 of VCC, so the swing follows VCC by its own ratio and is flat over the rppd corner and temperature. Settings, with the ideal swing at 4.5 V: SW1 tied, SW0 open 3.00 V; both tied 3.20 V; both open 3.55 V (default); SW1 open, SW0 tied 3.60 V} -300 -3150 0 0 0.25 0.25 {}
+T {2.2 kohm drops about VSET at the largest setting, so MP2 stays within 3.6 V at every setting} 780 -670 0 0 0.2 0.2 {}
+T {I_ref = VSET/R_ref. VSET is a fixed share of VCC that no pin touches, so the swing follows VCC by its own ratio and is flat over the rppd corner and temperature. Each pin is tied to VCC or left open. A tied pin injects (VCC - VREF)/RJ into VREF, so MF and the tail carry less; an open pin rests at VREF through its RJ and carries nothing. Settings, with the ideal swing at 4.5 V: both open 3.60 V (default, largest); SW0 tied 3.30 V; SW1 tied 3.00 V; both tied 2.70 V} -300 -3150 0 0 0.25 0.25 {}
 T {The loop has no zero-current state: QT is biased from VBN, which the IREF pin sets, and with VREF at 0 V the amplifier drives MF fully on} -300 -3100 0 0 0.25 0.25 {}
 T {TAIL MIRROR} -60 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=4u l=2.81u model=rppd body=GND spiceprefix=X b=0 m=1}
