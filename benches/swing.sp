@@ -1,7 +1,9 @@
 * hamstack swing: static differential swing at each of the four settings, input held at either bit level
 .include $ROOT/cells/hs_driver.spice
-* The sweep jumps between pin states, so each point gets more iterations than the default
-.option itl2=500 method=gear reltol=1e-4
+* The sweep jumps between pin states, so each point gets more iterations than the default.
+* The 1 Tohm shunts (at most 5 pA a node) let gmin stepping finish where a jump left hs_bias's
+* Q0 without an operating point at some corners.
+.option itl2=500 method=gear reltol=1e-4 rshunt=1e12
 
 * SOURCE EMF
 * An operating point leaves the coupling capacitors open, so the hold resistors close
