@@ -235,7 +235,7 @@ T {as ML1} 2040 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 -1240 0 0 {name=CC model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 -1270 0 1 {name=l81 lab=nAO}
 C {lab_pin.sym} 2520 -1210 0 1 {name=l82 lab=GND}
-T {1 pF, the dominant pole; 26 to 40 MHz crossover with 75 to 79 degrees of margin} 2460 -1190 0 0 0.2 0.2 {}
+T {1 pF, the dominant pole; VREF follows VSET to 30 to 47 MHz with no peaking over the locked corners} 2460 -1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2940 -1240 0 0 {name=MF l=0.5u w=400u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=110p ad=100p ps=451u pd=410u}
 C {lab_pin.sym} 2960 -1270 0 1 {name=l83 lab=nPG}
 C {lab_pin.sym} 2920 -1240 0 0 {name=l84 lab=nAO}
