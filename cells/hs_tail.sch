@@ -192,11 +192,11 @@ T {SETTING INJECTION} 1620 -1860 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1680 -1760 0 0 {name=RJ0 w=2e-6 l=179.08e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -1790 0 1 {name=l57 lab=SW0}
 C {lab_pin.sym} 1680 -1730 0 1 {name=l58 lab=VREF}
-T {23.7 kohm, width of the string unit; SW0 tied to VCC injects (VCC - VREF)/RJ0 = I_ref/12, one 0.30 V step; open, SW0 rests at VREF and carries nothing} 1620 -1710 0 0 0.2 0.2 {}
+T {23.2 kohm, width of the string unit; SW0 tied to VCC injects (VCC - VREF)/RJ0, I_ref/12 and 1 % more for the base currents, one 0.30 V step; open, SW0 rests at VREF and carries nothing} 1620 -1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -1760 0 0 {name=RJ1 w=2e-6 l=89.57e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -1790 0 1 {name=l201 lab=SW1}
 C {lab_pin.sym} 2100 -1730 0 1 {name=l202 lab=VREF}
-T {11.9 kohm, as RJ0 at half its length; SW1 tied to VCC injects I_ref/6, two steps; open, SW1 rests at VREF} 2040 -1710 0 0 0.2 0.2 {}
+T {11.6 kohm, as RJ0 at half its length; SW1 tied to VCC injects I_ref/6 and 1 % more, two steps; open, SW1 rests at VREF} 2040 -1710 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER AND FOLLOWER} -60 -1340 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -1240 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -1270 0 1 {name=l59 lab=nAT}
