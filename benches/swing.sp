@@ -55,7 +55,7 @@ set wr_vecnames
 
 * MOS TERMINALS OF THE DRIVER
 * Every node that a MOS drain, gate, source or body of hs_driver sits on, besides GND.
-set mos_nodes = ( v(vcc) v(xdut.vpd) v(xdut.vka) v(xdut.xbias.npg) v(xdut.xbias.ns0) v(xdut.xbias.nb) v(xdut.xbias.nkt) v(xdut.xout.x1p) v(xdut.xout.x1n) v(xdut.tail) v(xdut.xtail.vset) v(xdut.xtail.vref) v(xdut.xtail.nat) v(xdut.xtail.nad) v(xdut.xtail.nao) v(xdut.xtail.npg) v(xdut.xtail.npd) v(xdut.xtail.feed) v(xdut.xtail.gate) v(xdut.xtail.ref) v(xdut.xtail.casc) )
+set mos_nodes = ( v(vcc) v(xdut.vpd) v(xdut.vka) v(xdut.xbias.npg) v(xdut.xbias.ns0) v(xdut.xbias.nb) v(xdut.xbias.nkt) v(xdut.xout.x1p) v(xdut.xout.x1n) v(xdut.tail) v(xdut.xtail.vset) v(xdut.xtail.vref) v(xdut.xtail.nat) v(xdut.xtail.nad) v(xdut.xtail.nao) v(xdut.xtail.npg) v(xdut.xtail.npd) v(xdut.xtail.feed) v(xdut.xtail.gate) v(xdut.xtail.ref) v(xdut.xtail.casc) v(xdut.vbp) v(xdut.xbias.nas) v(xdut.xbias.nad) v(xdut.xbias.nbc) v(xdut.xbias.vtp) v(xdut.xbias.nbo) )
 
 * BALANCED INPUT
 op
@@ -155,5 +155,6 @@ if $op_good = 1
 else
   echo "swing bench: an operating point is out of its window or missing"
 end
+
 .endc
 .end

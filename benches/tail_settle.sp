@@ -10,7 +10,7 @@ riref vcc iref 2meg
 * VBN COMES FROM HS_BIAS
 * The pre-driver and followers draw 22 mA from VPD in the driver, so VPD carries that
 * load here too.
-xbias vcc 0 iref vpd vterm vbn vx3 vx2 vka hs_bias
+xbias vcc 0 iref vpd vterm vbn vx3 vx2 vka vbp hs_bias
 ivpd vpd 0 22m
 
 * TAIL HELD NEAR ITS LEVEL IN THE DRIVER

@@ -13,6 +13,7 @@ C {opin.sym} -400 -300 0 0 {name=p6 lab=VBN}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VX3}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=VX2}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=VKA}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=VBP}
 T {VBN REFERENCE AND BETA HELPER} -60 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q0 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nC0}
@@ -280,3 +281,131 @@ C {sg13g2_pr/cap_cmim.sym} 2520 2080 0 0 {name=CX2 model=cap_cmim w=55e-6 l=55e-
 C {lab_pin.sym} 2520 2050 0 1 {name=l141 lab=VX2}
 C {lab_pin.sym} 2520 2110 0 1 {name=l142 lab=GND}
 T {4.5 pF} 2460 2130 0 0 0.2 0.2 {}
+T {VBP, PRE-DRIVER TAIL REFERENCE} -60 2240 0 0 0.3 0.3 {}
+T {The loop forces QB's collector to VCC/3, so QB carries (2/3) VCC / RCB and the pre-driver's tail, at QB's density, six times that: the pre-driver's swing 2 x 6 x (2/3) VCC x R5/RCB is a ratio of rppd times VCC. With IREF present the loop has no zero-current state: with VBP low QB is off, nBC sits at VCC, MA1 is off and MA2 pulls nBO and VBP up. Only IREF at zero rests it, as it rests every bias here. The closed loop has 50 to 85 MHz of bandwidth and no peaking at any corner (block bench vbp_loop).} -60 2270 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 2380 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2350 0 1 {name=l157 lab=nBC}
+C {lab_pin.sym} -20 2380 0 0 {name=l158 lab=VBP}
+C {lab_pin.sym} 20 2410 0 1 {name=l159 lab=nBE}
+C {lab_pin.sym} 20 2380 0 1 {name=l160 lab=GND}
+T {replica of the pre-driver tail Q3, Nx=1 at 1 mA, Q3's density} -60 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2380 0 0 {name=RB0 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2350 0 1 {name=l161 lab=nBE}
+C {lab_pin.sym} 420 2410 0 1 {name=l162 lab=nBE1}
+T {R7's geometry; six in series give 6 x R7} 360 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2380 0 0 {name=RB1 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 2350 0 1 {name=l163 lab=nBE1}
+C {lab_pin.sym} 840 2410 0 1 {name=l164 lab=nBE2}
+T {as RB0} 780 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2380 0 0 {name=RB2 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2350 0 1 {name=l165 lab=nBE2}
+C {lab_pin.sym} 1260 2410 0 1 {name=l166 lab=nBE3}
+T {as RB0} 1200 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2380 0 0 {name=RB3 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 2350 0 1 {name=l167 lab=nBE3}
+C {lab_pin.sym} 1680 2410 0 1 {name=l168 lab=nBE4}
+T {as RB0} 1620 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 2380 0 0 {name=RB4 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2350 0 1 {name=l169 lab=nBE4}
+C {lab_pin.sym} 2100 2410 0 1 {name=l170 lab=nBE5}
+T {as RB0} 2040 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 2380 0 0 {name=RB5 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 2350 0 1 {name=l171 lab=nBE5}
+C {lab_pin.sym} 2520 2410 0 1 {name=l172 lab=GND}
+T {as RB0} 2460 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2640 0 0 {name=RCB0 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2610 0 1 {name=l173 lab=VCC}
+C {lab_pin.sym} 0 2670 0 1 {name=l174 lab=nBC1}
+T {R5's length, so the heads take R5's share of it and its temperature slope; seven give 67 x R5 and centre the swing between the corners} -60 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2640 0 0 {name=RCB1 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2610 0 1 {name=l175 lab=nBC1}
+C {lab_pin.sym} 420 2670 0 1 {name=l176 lab=nBC2}
+T {as RCB0} 360 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2640 0 0 {name=RCB2 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 2610 0 1 {name=l177 lab=nBC2}
+C {lab_pin.sym} 840 2670 0 1 {name=l178 lab=nBC3}
+T {as RCB0} 780 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2640 0 0 {name=RCB3 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 2610 0 1 {name=l179 lab=nBC3}
+C {lab_pin.sym} 1260 2670 0 1 {name=l180 lab=nBC4}
+T {as RCB0} 1200 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2640 0 0 {name=RCB4 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 2610 0 1 {name=l181 lab=nBC4}
+C {lab_pin.sym} 1680 2670 0 1 {name=l182 lab=nBC5}
+T {as RCB0} 1620 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 2640 0 0 {name=RCB5 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 2610 0 1 {name=l183 lab=nBC5}
+C {lab_pin.sym} 2100 2670 0 1 {name=l184 lab=nBC6}
+T {as RCB0} 2040 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 2640 0 0 {name=RCB6 w=1.045e-6 l=1.335e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 2610 0 1 {name=l185 lab=nBC6}
+C {lab_pin.sym} 2520 2670 0 1 {name=l186 lab=nBC}
+T {as RCB0} 2460 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2900 0 0 {name=RTA w=1e-6 l=50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2870 0 1 {name=l187 lab=VCC}
+C {lab_pin.sym} 0 2930 0 1 {name=l188 lab=nTA}
+T {equal units, VCC/3 at VTP; 13 kohm each, 0.1 mA} -60 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2900 0 0 {name=RTB w=1e-6 l=50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 2870 0 1 {name=l189 lab=nTA}
+C {lab_pin.sym} 420 2930 0 1 {name=l190 lab=VTP}
+T {as RTA} 360 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2900 0 0 {name=RTC w=1e-6 l=50e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 2870 0 1 {name=l191 lab=VTP}
+C {lab_pin.sym} 840 2930 0 1 {name=l192 lab=GND}
+T {as RTA} 780 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2900 0 0 {name=PA l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12.5p ad=10p ps=55u pd=44u}
+C {lab_pin.sym} 1280 2870 0 1 {name=l193 lab=VCC}
+C {lab_pin.sym} 1240 2900 0 0 {name=l194 lab=nPG}
+C {lab_pin.sym} 1280 2930 0 1 {name=l195 lab=nAS}
+C {lab_pin.sym} 1280 2900 0 1 {name=l196 lab=VCC}
+T {as P0, 0.2 mA tail; Vsd 1.3 to 1.7 V} 1200 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2900 0 0 {name=MA1 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.5p ad=5p ps=33u pd=22u}
+C {lab_pin.sym} 1700 2870 0 1 {name=l197 lab=nAS}
+C {lab_pin.sym} 1660 2900 0 0 {name=l198 lab=nBC}
+C {lab_pin.sym} 1700 2930 0 1 {name=l199 lab=nAD}
+C {lab_pin.sym} 1700 2900 0 1 {name=l200 lab=VCC}
+T {0.1 mA each; QBF carries the base currents, so the pair sees none} 1620 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2900 0 0 {name=MA2 l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.5p ad=5p ps=33u pd=22u}
+C {lab_pin.sym} 2120 2870 0 1 {name=l201 lab=nAS}
+C {lab_pin.sym} 2080 2900 0 0 {name=l202 lab=VTP}
+C {lab_pin.sym} 2120 2930 0 1 {name=l203 lab=nBO}
+C {lab_pin.sym} 2120 2900 0 1 {name=l204 lab=VCC}
+T {as MA1} 2040 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 2900 0 0 {name=MN1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5p ad=2.5p ps=22u pd=11u}
+C {lab_pin.sym} 2540 2870 0 1 {name=l205 lab=nAD}
+C {lab_pin.sym} 2500 2900 0 0 {name=l206 lab=nAD}
+C {lab_pin.sym} 2540 2930 0 1 {name=l207 lab=GND}
+C {lab_pin.sym} 2540 2900 0 1 {name=l208 lab=GND}
+T {mirror load, long for output resistance} 2460 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 2900 0 0 {name=MN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5p ad=2.5p ps=22u pd=11u}
+C {lab_pin.sym} 2960 2870 0 1 {name=l209 lab=nBO}
+C {lab_pin.sym} 2920 2900 0 0 {name=l210 lab=nAD}
+C {lab_pin.sym} 2960 2930 0 1 {name=l211 lab=GND}
+C {lab_pin.sym} 2960 2900 0 1 {name=l212 lab=GND}
+T {as MN1} 2880 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3160 0 0 {name=QBF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 3130 0 1 {name=l213 lab=nFB}
+C {lab_pin.sym} -20 3160 0 0 {name=l214 lab=nBO}
+C {lab_pin.sym} 20 3190 0 1 {name=l215 lab=VBP}
+C {lab_pin.sym} 20 3160 0 1 {name=l216 lab=GND}
+T {follower: Q3's and QB's base currents stay out of the amplifier, so it has no offset from them} -60 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3160 0 0 {name=RFB w=2e-6 l=8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 3130 0 1 {name=l217 lab=VPD}
+C {lab_pin.sym} 420 3190 0 1 {name=l218 lab=nFB}
+T {1.1 kohm, QBF under 1.45 V at 4.7 V and still short of saturation in the cold} 360 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 3160 0 0 {name=RPB w=1e-6 l=40e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 3130 0 1 {name=l219 lab=VBP}
+C {lab_pin.sym} 840 3190 0 1 {name=l220 lab=GND}
+T {10 kohm, 0.1 mA keeps QBF on} 780 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 3160 0 0 {name=CBO0 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3130 0 1 {name=l221 lab=nBO}
+C {lab_pin.sym} 1260 3190 0 1 {name=l222 lab=GND}
+T {4.5 pF, with CBO1 the loop's dominant pole} 1200 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 3160 0 0 {name=CBO1 model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3130 0 1 {name=l223 lab=nBO}
+C {lab_pin.sym} 1680 3190 0 1 {name=l224 lab=GND}
+T {as CBO0} 1620 3210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 3160 0 0 {name=CBP model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3130 0 1 {name=l225 lab=VBP}
+C {lab_pin.sym} 2100 3190 0 1 {name=l226 lab=GND}
+T {1 pF, holds VBP against the pre-driver tail's signal; pole with QBF near 1 GHz} 2040 3210 0 0 0.2 0.2 {}

@@ -3,8 +3,8 @@
 .subckt hs_driver VCC GND INP INN OUTP OUTN IREF SW1 SW0
 
 * BLOCKS
-xbias VCC GND IREF VPD VTERM VBN VX3 VX2 VKA hs_bias
-xpre VPD GND INP INN VTERM VBN PDP PDN hs_predrv
+xbias VCC GND IREF VPD VTERM VBN VX3 VX2 VKA VBP hs_bias
+xpre VPD GND INP INN VTERM VBP PDP PDN hs_predrv
 xshift VPD GND PDP PDN VBN SWP SWN hs_lvlshift
 xtail VCC GND VBN SW1 SW0 TAIL hs_tail
 xout VCC GND SWP SWN TAIL OUTP OUTN VX3 VX2 VKA hs_outstage
@@ -28,6 +28,7 @@ cw_vka VKA GND 5f
 cw_vpd VPD GND 20f     $ 200 um rail to the pre-driver and followers
 cw_vbn VBN GND 20f     $ as VPD, and 50 um on from hs_bias to the converter in hs_tail
 cw_vterm VTERM GND 8f
+cw_vbp VBP GND 15f      $ 150 um beside the VPD rail, hs_bias to the pre-driver's tail
 cw_sw1 SW1 GND 10f     $ 100 um from the setting pads to hs_tail
 cw_sw0 SW0 GND 10f
 

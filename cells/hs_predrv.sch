@@ -9,7 +9,7 @@ C {iopin.sym} -300 -170 0 0 {name=p2 lab=GND}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=INP}
 C {ipin.sym} -300 -110 0 0 {name=p4 lab=INN}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=VTERM}
-C {ipin.sym} -300 -50 0 0 {name=p6 lab=VBN}
+C {ipin.sym} -300 -50 0 0 {name=p6 lab=VBP}
 C {opin.sym} -300 -20 0 0 {name=p7 lab=PDP}
 C {opin.sym} -300 10 0 0 {name=p8 lab=PDN}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=10u l=1.655u model=rppd body=GND spiceprefix=X b=0 m=1}
@@ -50,14 +50,14 @@ C {lab_pin.sym} 600 290 0 1 {name=l20 lab=PDN}
 T {41.7 ohm, 250 mV at 6 mA} 540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 260 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 920 230 0 1 {name=l21 lab=CE}
-C {lab_pin.sym} 880 260 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} 880 260 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 920 290 0 1 {name=l23 lab=ES}
 C {lab_pin.sym} 920 260 0 1 {name=l24 lab=GND}
-T {Nx=6, 1 mA per unit} 840 310 0 0 0.2 0.2 {}
+T {Nx=6, 1 mA per unit, the density that QB in hs_bias copies} 840 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R7 w=8u l=0.921u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l25 lab=ES}
 C {lab_pin.sym} 1200 290 0 1 {name=l26 lab=GND}
-T {38.7 ohm, 6 mA from VBN} 1140 310 0 0 0.2 0.2 {}
+T {38.7 ohm, 6 mA at 4.3 V from VBP, which follows 1/R5 and VCC} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l27 lab=E1}
 C {lab_pin.sym} 0 550 0 1 {name=l28 lab=E2}

@@ -7,7 +7,7 @@ hs_bias levels and loads
 * CELL WITH ITS LOADS
 .subckt bias_fixture vcc ibn=0 ite=0
 Vmeas vcc vccc 0
-XC vccc 0 iref vpd vterm vbn vx3 vx2 vka hs_bias
+XC vccc 0 iref vpd vterm vbn vx3 vx2 vka vbp hs_bias
 
 * IREF pin
 Iref vcc iref 200u
@@ -22,6 +22,11 @@ Vcol col 0 2.0
 XQB0 col na vt 0 npn13G2 Nx=10
 XQB1 col na vt 0 npn13G2 Nx=10
 Ib vt 0 37.5m
+
+* pre-driver tail on VBP
+Vce3 ce3 0 1.1
+XQ3 ce3 vbp es3 0 npn13G2 Nx=6
+XR7 es3 0 0 rppd w=8u l=0.921u m=1 b=0
 
 * switched loads
 Ibn vbn 0 {ibn}
@@ -79,6 +84,8 @@ foreach celsius 27 -20 85
   let vx3 = v(xa.vx3)
   let vx2 = v(xa.vx2)
   let vka = v(xa.vka)
+  let vbp = v(xa.vbp)
+  let predrv_ma = -i(v.xa.vce3) * 1e3
   let vt = v(xa.vt)
   let vt_rep = v(xa.xc.vtrep)
   let vbe_ka = -v(ke)
@@ -115,6 +122,7 @@ foreach celsius 27 -20 85
   let vce_dx3b = v(xa.xc.ns3b) - v(xa.xc.ns3c)
   let vce_qx3 = v(xa.xc.ns3c) - v(xa.xc.vtrep)
   let vce_qm = v(xa.xc.nt2) - v(xa.xc.vtrep)
+  let vce_qb = v(xa.xc.nbc) - v(xa.xc.nbe)
 
   let index = 0
   foreach vname 4v3 4v5 4v7
@@ -122,7 +130,7 @@ foreach celsius 27 -20 85
     let vce_min = 10
     set vce_top = none
     set vce_low = none
-    foreach dev q0 qh s0 d3 d2 d1 qf qr1 sr1 qr2 dx3a dx3b qx3 qm
+    foreach dev q0 qh s0 d3 d2 d1 qf qr1 sr1 qr2 dx3a dx3b qx3 qm qb
       let vce = vce_{$dev}[index]
       if vce > vce_max
         set vce_top = "$dev"
@@ -134,10 +142,12 @@ foreach celsius 27 -20 85
       let vce_min = (vce_min + vce - abs(vce_min - vce))/2
     end
     set tag = {$corner}_{$celsius}c_{$vname}
-    foreach name vpd vterm vbn vx3 vx2 vka vt vt_rep vbe_ka
+    foreach name vpd vterm vbn vx3 vx2 vka vbp vt vt_rep vbe_ka
       let value = {$name}[index]
       echo {$name}_v[$tag] = $&value
     end
+    let value = predrv_ma[index]
+    echo predrv_tail_ma[$tag] = $&value
     let value = vt[index] - vt_target[index]
     echo vt_error_v[$tag] = $&value
     let value = vx3_target[index]

@@ -18,6 +18,17 @@ XQbn bnd bnd bne 0 npn13G2 Nx=1
 XRbn bne 0 0 rppd w=1u l=5.533u m=1 b=0
 Ebn vbn 0 bnd 0 1
 
+* VBP: a replica of the pre-driver tail at 1/6 of its current, 523 mVpp at 4.5 V
+Ibp vcc bpd 1.045m
+XQbp bpd bpd bpe 0 npn13G2 Nx=1
+XRbp0 bpe bpe1 0 rppd w=8u l=0.921u m=1 b=0
+XRbp1 bpe1 bpe2 0 rppd w=8u l=0.921u m=1 b=0
+XRbp2 bpe2 bpe3 0 rppd w=8u l=0.921u m=1 b=0
+XRbp3 bpe3 bpe4 0 rppd w=8u l=0.921u m=1 b=0
+XRbp4 bpe4 bpe5 0 rppd w=8u l=0.921u m=1 b=0
+XRbp5 bpe5 0 0 rppd w=8u l=0.921u m=1 b=0
+Ebp vbp 0 bpd 0 1
+
 * SOURCE: 1 Vpp differential EMF, 50 ohm per side, 10 nF coupling
 * 20 ps 20-80% edges, zero differential for the first 100 ps
 Vd vd 0 dc 0 ac 1 pwl(
@@ -38,7 +49,7 @@ Rsn sn an 50
 Cp ap inp 10n
 Cn an inn 10n
 
-xpd vpd 0 inp inn vterm vbn pdp pdn hs_predrv
+xpd vpd 0 inp inn vterm vbp pdp pdn hs_predrv
 xls vpd 0 pdp pdn vbn swp swn hs_lvlshift
 
 * REPLICA SWITCHING PAIR
@@ -52,7 +63,7 @@ Itail tail 0 37.5m
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(pdp) v(pdn) v(swp) v(swn) v(tail) v(vbn) i(vvpd) i(vcp) i(vcn)
+save v(inp) v(inn) v(pdp) v(pdn) v(swp) v(swn) v(tail) v(vbn) v(vbp) i(vvpd) i(vcp) i(vcn)
 + v(xpd.e1) v(xpd.e2) v(xpd.ce) v(xpd.es) v(xls.ep) v(xls.en)
 
 foreach supply 2.4 2.5
