@@ -70,7 +70,7 @@ alter rholdn = 1e-3
 * vstate is the inner sweep, so the rows run setting 0 zero, setting 0 one, setting 1 zero
 * and so on.
 dc vstate -1 1 2 vsetting 0 3 1
-wrdata swing.txt v(setting) v(state) $mos_nodes v(outp) v(outn) v(sw1) v(sw0) v(xdut.vbn)
+wrdata swing.txt v(setting) v(state) $mos_nodes v(outp) v(outn) v(sw1) v(sw0) v(xdut.vbn) v(xdut.pdp) v(xdut.pdn)
 
 let rows = length(v(state))
 let out = v(outp) - v(outn)
@@ -156,5 +156,22 @@ else
   echo "swing bench: an operating point is out of its window or missing"
 end
 
+* PRE-DRIVER SWING
+* The pre-driver's nominal is 500 mVpp differential at 4.3 V and follows VCC by its own
+* ratio, as its tail reference does.
+let predrv = v(xdut.pdp) - v(xdut.pdn)
+let predrv_swing = vector(4)
+let index = 0
+while index < 4
+  let predrv_swing[index] = predrv[2*index + 1] - predrv[2*index]
+  let index = index + 1
+end
+let predrv_nominal = 0.5 * v(vcc)[0] / 4.3
+let predrv_swing_mv = vecmin(predrv_swing) * 1e3
+let predrv_err_pct = 100 * vecmax(abs(predrv_swing / predrv_nominal - 1))
+if $op_good = 1
+  echo "predrv_swing_mv = $&predrv_swing_mv"
+  echo "predrv_err_pct = $&predrv_err_pct"
+end
 .endc
 .end
