@@ -123,10 +123,10 @@ C {lab_pin.sym} 1240 780 0 0 {name=l60 lab=n1}
 C {lab_pin.sym} 1280 810 0 1 {name=l61 lab=NR}
 C {lab_pin.sym} 1280 780 0 1 {name=l62 lab=GND}
 T {for the switching pair} 1200 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RV w=4e-6 l=11.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=RV w=4e-6 l=12.36e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 750 0 1 {name=l63 lab=NR}
 C {lab_pin.sym} 1680 810 0 1 {name=l64 lab=GND}
-T {sets Vt, 0.57 V at 4.3 V, so TAIL keeps 0.43 V at the crossings with bcs rppd} 1620 830 0 0 0.2 0.2 {}
+T {sets Vt, so TAIL keeps 0.44 V at the slow, bcs-passive hot crossing, where the pre-driver's loads drop the most} 1620 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 780 0 0 {name=QF0 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 2120 750 0 1 {name=l65 lab=nFC}
 C {lab_pin.sym} 2080 780 0 0 {name=l66 lab=NB}
