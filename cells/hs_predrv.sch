@@ -57,7 +57,7 @@ T {Nx=6, 1 mA per unit, the density that QB in hs_bias copies} 840 310 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R7 w=8u l=0.921u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l25 lab=ES}
 C {lab_pin.sym} 1200 290 0 1 {name=l26 lab=GND}
-T {38.7 ohm, 6 mA at 4.3 V from VBP, which follows 1/R5 and VCC} 1140 310 0 0 0.2 0.2 {}
+T {38.7 ohm, 6.2 mA at 4.3 V (tt) from VBP, which follows 1/R5 and VCC} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l27 lab=E1}
 C {lab_pin.sym} 0 550 0 1 {name=l28 lab=E2}
