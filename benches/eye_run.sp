@@ -13,7 +13,7 @@ save xdut.xbias.nr1 xdut.xbias.nes1 xdut.xbias.nr2c xdut.xbias.vtrep xdut.xbias.
 save xdut.xbias.ns3c xdut.xbias.nt2 xdut.pdn xdut.xpre.e1 xdut.pdp xdut.xpre.e2
 save xdut.xpre.ce xdut.xpre.es xdut.swp xdut.swn xdut.xshift.ep xdut.xshift.en
 save xdut.xout.x2p xdut.xout.x1p xdut.tail xdut.xout.x2n xdut.xout.x1n xdut.xtail.nat xdut.xtail.nae
-save xdut.xbias.nbc xdut.xbias.nbe xdut.xbias.nfb xdut.vbp
+save xdut.xbias.nbc xdut.xbias.nbe xdut.xbias.nfb xdut.vbp xdut.xshift.ncp xdut.xshift.ncn
 
 * TERMINALS OF EVERY MOS DEVICE, FOR THE MOS STRESS FIGURE
 * The post fails on any MOS device of the netlist whose drain, gate or source is not listed here.
@@ -26,6 +26,6 @@ set mos_nodes = ( $mos_nodes xdut.vbp xdut.xbias.nas xdut.xbias.nad xdut.xbias.n
 save $mos_nodes
 
 tran 1p 27.6n 0 2p
-wrdata eye.txt v(outp) v(outn) v(inp) v(inn) v(vcc) i(vsup) i(viref) v(xdut.xbias.nc0) v(xdut.xbias.ne0) v(xdut.xbias.nhc) v(xdut.vbn) v(xdut.xbias.ns0) v(xdut.xbias.nes0) v(xdut.xbias.nb) v(xdut.xbias.n2) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.nfc) v(xdut.vpd) v(xdut.xbias.nr1) v(xdut.xbias.nes1) v(xdut.xbias.nr2c) v(xdut.xbias.vtrep) v(xdut.xbias.ns3) v(xdut.xbias.ns3b) v(xdut.xbias.ns3c) v(xdut.xbias.nt2) v(xdut.pdn) v(xdut.xpre.e1) v(xdut.pdp) v(xdut.xpre.e2) v(xdut.xpre.ce) v(xdut.xpre.es) v(xdut.swp) v(xdut.swn) v(xdut.xshift.ep) v(xdut.xshift.en) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.tail) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.xtail.nat) v(xdut.xtail.nae) v(xdut.xbias.nbc) v(xdut.xbias.nbe) v(xdut.xbias.nfb) v(xdut.vbp)
+wrdata eye.txt v(outp) v(outn) v(inp) v(inn) v(vcc) i(vsup) i(viref) v(xdut.xbias.nc0) v(xdut.xbias.ne0) v(xdut.xbias.nhc) v(xdut.vbn) v(xdut.xbias.ns0) v(xdut.xbias.nes0) v(xdut.xbias.nb) v(xdut.xbias.n2) v(xdut.xbias.n1) v(xdut.xbias.nr) v(xdut.xbias.nfc) v(xdut.vpd) v(xdut.xbias.nr1) v(xdut.xbias.nes1) v(xdut.xbias.nr2c) v(xdut.xbias.vtrep) v(xdut.xbias.ns3) v(xdut.xbias.ns3b) v(xdut.xbias.ns3c) v(xdut.xbias.nt2) v(xdut.pdn) v(xdut.xpre.e1) v(xdut.pdp) v(xdut.xpre.e2) v(xdut.xpre.ce) v(xdut.xpre.es) v(xdut.swp) v(xdut.swn) v(xdut.xshift.ep) v(xdut.xshift.en) v(xdut.xout.x2p) v(xdut.xout.x1p) v(xdut.tail) v(xdut.xout.x2n) v(xdut.xout.x1n) v(xdut.xtail.nat) v(xdut.xtail.nae) v(xdut.xbias.nbc) v(xdut.xbias.nbe) v(xdut.xbias.nfb) v(xdut.vbp) v(xdut.xshift.ncp) v(xdut.xshift.ncn)
 wrdata mos.txt $mos_nodes
 .endc
