@@ -60,6 +60,7 @@ set npn_nodes = ( $npn_nodes xdut.xbias.nr1 xdut.xbias.nes1 xdut.xbias.nr2c xdut
 set npn_nodes = ( $npn_nodes xdut.xbias.ns3c xdut.xbias.nt2 xdut.pdn xdut.xpre.e1 xdut.pdp xdut.xpre.e2 )
 set npn_nodes = ( $npn_nodes xdut.xpre.ce xdut.xpre.es xdut.swp xdut.swn xdut.xshift.ep xdut.xshift.en )
 set npn_nodes = ( $npn_nodes xdut.xout.x2p xdut.xout.x1p xdut.tail xdut.xout.x2n xdut.xout.x1n xdut.xtail.nat xdut.xtail.nae )
+set npn_nodes = ( $npn_nodes xdut.vbp xdut.xbias.nbc xdut.xbias.nbe xdut.xbias.nfb xdut.xshift.ncp xdut.xshift.ncn )
 save $npn_nodes i(etail)
 
 * A 10 ps ceiling keeps a corner to about a minute. Note that hs_bias's Q0 peak moves

@@ -6,8 +6,8 @@
 * Each block returns to the GND pin on its own strap, and the nets that carry current
 * between blocks reach their far ends through the route resistances below, so the
 * benches see the drops that extraction (capacitance only) cannot.
-xbias VCC GNDB IREF VPD VTERM VBN VX3 VX2 VKA hs_bias
-xpre VPDR GNDP INP INN VTERM VBNS PDP PDN hs_predrv
+xbias VCC GNDB IREF VPD VTERM VBN VX3 VX2 VKA VBP hs_bias
+xpre VPDR GNDP INP INN VTERM VBPP PDP PDN hs_predrv
 xshift VPDR GNDL PDP PDN VBNS SWP SWN hs_lvlshift
 xtail VCC GNDT VBNT SW1 SW0 TAILM hs_tail
 xout VCC GNDO SWP SWN TAIL OUTP OUTN VX3 VX2 VKA hs_outstage
@@ -18,8 +18,9 @@ xout VCC GNDO SWP SWN TAIL OUTP OUTN VX3 VX2 VKA hs_outstage
 * hs_predrv and hs_bias farther along the supply edge. Drops are at the largest currents.
 rr_vpd VPD VPDR 0.18      $ 200 um of 20 um TopMetal1, 10 sq; 22 mA, 4.0 mV
 rr_tail TAIL TAILM 0.036  $ 20 um of 10 um TopMetal1, 2 sq; 44 mA, 1.6 mV
-rr_vbns VBN VBNS 4.4      $ 200 um of 4 um Metal3, 50 sq; 0.1 mA of base current, 0.4 mV
+rr_vbns VBN VBNS 4.4      $ 200 um of 4 um Metal3, 50 sq; the followers' sinks, 0.3 mV
 rr_vbnt VBN VBNT 2.2      $ 50 um of 2 um Metal3, 25 sq; QT's base current only
+rr_vbp VBP VBPP 6.6       $ 150 um of 2 um Metal3, 75 sq; Q3's base current, 0.2 mV
 rg_tail GNDT GND 0.036    $ 20 um of 10 um TopMetal1; 44 mA, 1.6 mV
 rg_out GNDO GND 0.072     $ 40 um of 10 um TopMetal1; keep-alive sinks, 2 mA
 rg_shift GNDL GND 0.09    $ 100 um of 20 um TopMetal1; 16 mA, 1.4 mV
@@ -47,6 +48,7 @@ cw_vpd VPDR GND 20f    $ 200 um rail to the pre-driver and followers
 cw_vbns VBNS GND 15f   $ 200 um on to the pre-driver and followers
 cw_vbnt VBNT GND 5f    $ 50 um on from hs_bias to the converter in hs_tail
 cw_vterm VTERM GND 8f
+cw_vbp VBPP GND 15f     $ 150 um beside the VPD rail, hs_bias to the pre-driver's tail
 cw_sw1 SW1 GND 10f     $ 100 um from the setting pads to hs_tail
 cw_sw0 SW0 GND 10f
 
