@@ -54,7 +54,7 @@ alter @iiref[pwl] = [ 0 0 $&t_ramp $&iref_dc ]
 * COLLECTOR AND EMITTER OF EVERY NPN13G2 OF THE DRIVER
 * The same list as the eye decks' run; the post fails on any npn13G2 of hs_driver
 * whose collector or emitter is missing here.
-set npn_nodes = ( vcc outp outn xdut.xbias.nc0 xdut.xbias.ne0 xdut.xbias.nhc xdut.vbn xdut.xbias.ns0 xdut.xbias.nes0 )
+set npn_nodes = ( vcc outp outn xdut.xbias.nd0 xdut.xbias.nc0 xdut.xbias.ne0 xdut.xbias.nhc xdut.vbn xdut.xbias.ns0 xdut.xbias.nes0 )
 set npn_nodes = ( $npn_nodes xdut.xbias.nb xdut.xbias.n2 xdut.xbias.n1 xdut.xbias.nr xdut.xbias.nfc xdut.vpd )
 set npn_nodes = ( $npn_nodes xdut.xbias.nr1 xdut.xbias.nes1 xdut.xbias.nr2c xdut.xbias.vtrep xdut.xbias.ns3 xdut.xbias.ns3b )
 set npn_nodes = ( $npn_nodes xdut.xbias.ns3c xdut.xbias.nt2 xdut.pdn xdut.xpre.e1 xdut.pdp xdut.xpre.e2 )

@@ -24,10 +24,16 @@ C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=R0 w=2e-6 l=11.303e-6 model=rppd body=GND
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=nE0}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=GND}
 T {0.3 V at IREF} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RC0 w=2e-6 l=15.161e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RC0 w=2e-6 l=3.8e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 1 {name=l7 lab=IREF}
-C {lab_pin.sym} 840 30 0 1 {name=l8 lab=nC0}
-T {drops 0.4 V, Q0 Vce near 1.2 V} 780 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 840 30 0 1 {name=l8 lab=nD0}
+T {0.1 V; with the two diodes alone ngspice finds no operating point at ff, bcs, 85 C} 780 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3360 0 0 0 {name=D0 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3380 -30 0 1 {name=ld0c lab=nD0}
+C {lab_pin.sym} 3340 0 0 0 {name=ld0b lab=nD0}
+C {lab_pin.sym} 3380 30 0 1 {name=ld0e lab=nC0}
+C {lab_pin.sym} 3380 0 0 1 {name=ld0sub lab=GND}
+T {Q0's twin at Q0's current, so Q0 keeps one Vbe (QH's) less RC0's drop at every supply level, idle or not} 3300 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1260 0 0 0 {name=QH model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1280 -30 0 1 {name=l9 lab=nHC}
 C {lab_pin.sym} 1240 0 0 0 {name=l10 lab=IREF}
@@ -192,10 +198,12 @@ C {lab_pin.sym} 1240 1560 0 0 {name=l100 lab=nR1}
 C {lab_pin.sym} 1280 1590 0 1 {name=l101 lab=VTREP}
 C {lab_pin.sym} 1280 1560 0 1 {name=l102 lab=GND}
 T {near 1.8 mA, as the pair} 1200 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1560 0 0 {name=RR2C w=4e-6 l=5.893e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1680 1530 0 1 {name=l103 lab=VPD}
-C {lab_pin.sym} 1680 1590 0 1 {name=l104 lab=nR2C}
-T {QR2 Vce under 1.45 V} 1620 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1680 1560 0 0 {name=DR2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1700 1530 0 1 {name=l103 lab=VPD}
+C {lab_pin.sym} 1660 1560 0 0 {name=ldr2b lab=VPD}
+C {lab_pin.sym} 1700 1590 0 1 {name=l104 lab=nR2C}
+C {lab_pin.sym} 1700 1560 0 1 {name=ldr2sub lab=GND}
+T {QR2's twin at QR2's current, so QR2 keeps one Vbe (QR1's) at every supply level, idle or not} 1620 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 1560 0 0 {name=RK w=10e-6 l=3.45e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1530 0 1 {name=l105 lab=VTREP}
 C {lab_pin.sym} 2100 1590 0 1 {name=l106 lab=GND}

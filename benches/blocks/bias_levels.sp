@@ -102,6 +102,7 @@ foreach celsius 27 -20 85
 
   * NPN VCE IN THE CELL
   let vce_q0 = v(xa.xc.nc0) - v(xa.xc.ne0)
+  let vce_d0 = v(xa.xc.nd0) - v(xa.xc.nc0)
   let vce_qh = v(xa.xc.nhc) - v(xa.vbn)
   let vce_s0 = v(xa.xc.ns0) - v(xa.xc.nes0)
   let vce_d3 = v(xa.xc.nb) - v(xa.xc.n2)
@@ -111,6 +112,7 @@ foreach celsius 27 -20 85
   let vce_qr1 = v(xa.vpd) - v(xa.xc.nr1)
   let vce_sr1 = v(xa.xc.nr1) - v(xa.xc.nes1)
   let vce_qr2 = v(xa.xc.nr2c) - v(xa.xc.vtrep)
+  let vce_dr2 = v(xa.vpd) - v(xa.xc.nr2c)
   let vce_dx3a = v(xa.xc.ns3) - v(xa.xc.ns3b)
   let vce_dx3b = v(xa.xc.ns3b) - v(xa.xc.ns3c)
   let vce_qx3 = v(xa.xc.ns3c) - v(xa.xc.vtrep)
@@ -122,7 +124,7 @@ foreach celsius 27 -20 85
     let vce_min = 10
     set vce_top = none
     set vce_low = none
-    foreach dev q0 qh s0 d3 d2 d1 qf qr1 sr1 qr2 dx3a dx3b qx3 qm
+    foreach dev q0 d0 qh s0 d3 d2 d1 qf qr1 sr1 qr2 dr2 dx3a dx3b qx3 qm
       let vce = vce_{$dev}[index]
       if vce > vce_max
         set vce_top = "$dev"
