@@ -1,4 +1,4 @@
-* hamstack ramp: VCC and IREF from 0 V, npn stress and tail settling at power-up
+* hamstack ramp: VCC and IREF from 0 V, npn and MOS stress and tail settling at power-up
 .include $ROOT/cells/hs_driver.spice
 .option method=gear reltol=1e-4
 
@@ -62,9 +62,16 @@ set npn_nodes = ( $npn_nodes xdut.xpre.ce xdut.xpre.es xdut.swp xdut.swn xdut.xs
 set npn_nodes = ( $npn_nodes xdut.xout.x2p xdut.xout.x1p xdut.tail xdut.xout.x2n xdut.xout.x1n xdut.xtail.nat xdut.xtail.nae )
 save $npn_nodes i(etail)
 
-* A 10 ps ceiling keeps a corner to about a minute. Note that hs_bias's Q0 peak moves
-* with the ceiling (1.73, 1.70 and 1.68 V at 10, 2 and 1 ps at slow_cold) while QR2's
-* does not, so the figure at 10 ps is the higher one.
+* TERMINALS OF EVERY MOS DEVICE OF THE DRIVER
+* The eye decks' list. The probe's hs_tail is left out, and the post reads xdut only.
+set mos_nodes = ( vcc xdut.vpd xdut.vka xdut.tail xdut.xout.x1p xdut.xout.x1n )
+set mos_nodes = ( $mos_nodes xdut.xbias.npg xdut.xbias.ns0 xdut.xbias.nb xdut.xbias.nkt )
+set mos_nodes = ( $mos_nodes xdut.xtail.gate xdut.xtail.ref xdut.xtail.casc xdut.xtail.feed )
+set mos_nodes = ( $mos_nodes xdut.xtail.nad xdut.xtail.nao xdut.xtail.nat xdut.xtail.vset xdut.xtail.vref )
+set mos_nodes = ( $mos_nodes xdut.xtail.npg xdut.xtail.npd )
+save $mos_nodes
+
+* A 10 ps ceiling keeps a corner to about a minute.
 tran 2p $&t_stop 0 10p
 
 * The run must reach its end, or the post would read a cut ramp.
@@ -74,6 +81,7 @@ if t_last < t_stop * 0.99999
 else
   let tail_current = -i(etail)
   wrdata ramp.txt $npn_nodes tail_current
+  wrdata mos.txt $mos_nodes
 end
 .endc
 .end

@@ -137,7 +137,7 @@ def swing_figures(args):
 
 # RAMP BENCH
 def ramp_figures(args):
-    """Peak Vce of every npn13G2 of the driver over a supply ramp, and the tail's settling after it."""
+    """Peak Vce of every npn13G2 and stress of every MOS device of the driver over a supply ramp, and the tail's settling."""
     folder = run_directory(args)
     devices = [device for device in read_devices(folder / "run.sp") if device.name.startswith(args.scope + ".")]
     if not devices:
@@ -159,7 +159,9 @@ def ramp_figures(args):
     ]
     if peak.parallel:
         notes.insert(1, ("vce_peak_parallel", " ".join(peak.parallel)))
-    return figures, notes
+
+    mos_figures, mos_notes = mos_stress_figures(folder, "mos.txt", args.scope)
+    return figures + mos_figures, notes + mos_notes
 
 
 def nanoseconds(text):
@@ -239,9 +241,9 @@ def parser():
     swing.add_argument("--scope", default="xdut", help="instance whose MOS devices are read (default xdut)")
     swing.set_defaults(measure=swing_figures)
 
-    ramp = benches.add_parser("ramp", help="peak npn Vce over a supply ramp from 0 V, and the tail's settling")
-    ramp.add_argument("--dir", help="run folder with ramp.txt and run.sp (default $SIGNOFF_DIR)")
-    ramp.add_argument("--scope", default="xdut", help="instance whose npn13G2 are read (default xdut)")
+    ramp = benches.add_parser("ramp", help="peak npn Vce and MOS stress over a supply ramp from 0 V, and the tail's settling")
+    ramp.add_argument("--dir", help="run folder with ramp.txt, mos.txt and run.sp (default $SIGNOFF_DIR)")
+    ramp.add_argument("--scope", default="xdut", help="instance whose npn13G2 and MOS devices are read (default xdut)")
     ramp.add_argument("--vcc", default="vcc")
     ramp.add_argument("--tail", default="tail_current", help="column of the tail current, in A")
     ramp.add_argument("--final", type=nanoseconds, default=50, metavar="NS",

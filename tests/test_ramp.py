@@ -12,7 +12,8 @@ RAMP_END = 100e-9
 STOP = 400e-9
 VDD = 4.7
 TAIL = 36e-3
-RAMP_FIGURES = ["vce_peak_v", "vce_peak_time_ns", "ramp_end_ns", "tail_final_ma", "settle_ns"]
+RAMP_FIGURES = ["vce_peak_v", "vce_peak_time_ns", "ramp_end_ns", "tail_final_ma", "settle_ns",
+                "mos_stress_pct", "mos_stress_v", "mos_stress_time_ns"]
 
 
 def grid(stop=STOP):
@@ -44,9 +45,18 @@ def ramp_columns(q0_peak=1.3, follower_peak=1.6, tail=None):
     return columns
 
 
-def ramp_case(folder, columns):
+def mos_columns(hv_peak=2.7, lv_peak=0.66):
+    """Drain pulses: the HV NMOS's Vds at 40 ns, the LV NMOS's at 80 ns; the probe's MOS has no column."""
+    time = grid()
+    flat = np.ones_like(time)
+    return {"time": time, "xdut.nhd": 0.5 + pulse(time, hv_peak, 40e-9), "xdut.nhg": 1.5 * flat,
+            "xdut.nhs": 0.5 * flat, "xdut.nld": pulse(time, lv_peak, 80e-9), "xdut.nlg": 0.5 * flat}
+
+
+def ramp_case(folder, columns, mos=None):
     shutil.copy(CASES / "ramp" / "run.sp", folder / "run.sp")
     write_table(folder / "ramp.txt", columns)
+    write_table(folder / "mos.txt", mos_columns() if mos is None else mos)
     return folder
 
 
@@ -129,6 +139,13 @@ def test_ramp_figures(generated, post, parse_figures, parse_notes):
     assert notes["vce_peak_parallel"] == "xdut.xqf1"
     assert notes["vce_peak_nodes"] == "xdut.nfc xdut.vpd"
 
+    # drain to source of the HV NMOS, 2.7 V of 3.6 V
+    assert values["mos_stress_pct"] == pytest.approx(75, abs=0.01)
+    assert values["mos_stress_v"] == pytest.approx(2.7, abs=1e-3)
+    assert values["mos_stress_time_ns"] == pytest.approx(40, abs=0.1)
+    assert notes["mos_stress_device"] == "xdut.xmh sg13_hv_nmos"
+    assert notes["mos_stress_pair"].startswith("vds xdut.nhd xdut.nhs 2.7 V of 3.6 V at 40 ns")
+
 
 @pytest.mark.parametrize("q0_peak, follower_peak, device, when", [(1.3, 1.6, "xdut.xqf0", 70), (1.6, 1.3, "xdut.xq0", 40)])
 def test_ramp_picks_the_worst_device(generated, post, parse_figures, parse_notes, q0_peak, follower_peak, device, when):
@@ -139,6 +156,19 @@ def test_ramp_picks_the_worst_device(generated, post, parse_figures, parse_notes
     assert values["vce_peak_v"] == pytest.approx(1.6, abs=1e-3)
     assert values["vce_peak_time_ns"] == pytest.approx(when, abs=0.1)
     assert parse_notes(result.stdout)["vce_peak_device"] == device
+
+
+@pytest.mark.parametrize("hv_peak, lv_peak, device, when, percent",
+                         [(2.7, 0.66, "xdut.xmh sg13_hv_nmos", 40, 75), (1.8, 0.99, "xdut.xml sg13_lv_nmos", 80, 75)])
+def test_ramp_picks_the_worst_mos_device(generated, post, parse_figures, parse_notes, hv_peak, lv_peak, device, when,
+                                         percent):
+    folder = ramp_case(generated, ramp_columns(), mos_columns(hv_peak, lv_peak))
+    result = post("ramp", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+    assert values["mos_stress_pct"] == pytest.approx(percent, abs=0.01)
+    assert values["mos_stress_time_ns"] == pytest.approx(when, abs=0.1)
+    assert parse_notes(result.stdout)["mos_stress_device"] == device
 
 
 def test_ramp_reads_signoff_dir(generated, post, parse_figures):
@@ -181,6 +211,24 @@ def test_ramp_broken_input_fails(generated, post, damage):
         (folder / "run.sp").unlink()
     elif damage == "empty":
         table.write_text("")
+    assert_failed(post("ramp", "--dir", folder))
+
+
+@pytest.mark.parametrize("damage", ["no table", "no column", "garble"])
+def test_ramp_broken_mos_table_fails(generated, post, damage):
+    mos = mos_columns()
+    if damage == "no column":
+        del mos["xdut.nlg"]
+    folder = ramp_case(generated, ramp_columns(), mos)
+    table = folder / "mos.txt"
+    if damage == "no table":
+        table.unlink()
+    elif damage == "garble":
+        lines = table.read_text().splitlines()
+        fields = lines[1500].split()
+        fields[1] = "0.5O000000e+00"
+        lines[1500] = " ".join(fields)
+        table.write_text("\n".join(lines) + "\n")
     assert_failed(post("ramp", "--dir", folder))
 
 
