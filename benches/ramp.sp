@@ -1,4 +1,4 @@
-* hamstack ramp: VCC and IREF from 0 V, npn stress and tail settling at power-up
+* hamstack ramp: VCC and IREF from 0 V, npn and MOS stress and tail settling at power-up
 .include $ROOT/cells/hs_driver.spice
 .option method=gear reltol=1e-4
 
@@ -54,7 +54,7 @@ alter @iiref[pwl] = [ 0 0 $&t_ramp $&iref_dc ]
 * COLLECTOR AND EMITTER OF EVERY NPN13G2 OF THE DRIVER
 * The same list as the eye decks' run; the post fails on any npn13G2 of hs_driver
 * whose collector or emitter is missing here.
-set npn_nodes = ( vcc outp outn xdut.xbias.nc0 xdut.xbias.ne0 xdut.xbias.nhc xdut.vbn xdut.xbias.ns0 xdut.xbias.nes0 )
+set npn_nodes = ( vcc outp outn xdut.xbias.nd0 xdut.xbias.nc0 xdut.xbias.ne0 xdut.xbias.nhc xdut.vbn xdut.xbias.ns0 xdut.xbias.nes0 )
 set npn_nodes = ( $npn_nodes xdut.xbias.nb xdut.xbias.n2 xdut.xbias.n1 xdut.xbias.nr xdut.xbias.nfc xdut.vpd xdut.vpdr )
 set npn_nodes = ( $npn_nodes xdut.xbias.nr1 xdut.xbias.nes1 xdut.xbias.nr2c xdut.xbias.vtrep xdut.xbias.ns3 xdut.xbias.ns3b )
 set npn_nodes = ( $npn_nodes xdut.xbias.ns3c xdut.xbias.nt2 xdut.pdn xdut.xpre.e1 xdut.pdp xdut.xpre.e2 )
@@ -63,9 +63,18 @@ set npn_nodes = ( $npn_nodes xdut.xout.x2p xdut.xout.x1p xdut.tail xdut.xout.x2n
 set npn_nodes = ( $npn_nodes xdut.vbp xdut.xbias.nbc xdut.xbias.nbe xdut.xbias.nfb xdut.xshift.ncp xdut.xshift.ncn )
 save $npn_nodes i(etail)
 
-* A 10 ps ceiling keeps a corner to about a minute. Note that hs_bias's Q0 peak moves
-* with the ceiling (1.73, 1.70 and 1.68 V at 10, 2 and 1 ps at slow_cold) while QR2's
-* does not, so the figure at 10 ps is the higher one.
+* TERMINALS OF EVERY MOS DEVICE OF THE DRIVER
+* The eye decks' list. The probe's hs_tail is left out, and the post reads xdut only.
+set mos_nodes = ( vcc xdut.vpd xdut.vka xdut.tailm xdut.xout.x1p xdut.xout.x1n )
+set mos_nodes = ( $mos_nodes xdut.gndb xdut.gndt xdut.gndo )
+set mos_nodes = ( $mos_nodes xdut.xbias.npg xdut.xbias.ns0 xdut.xbias.nb xdut.xbias.nkt )
+set mos_nodes = ( $mos_nodes xdut.xtail.gate xdut.xtail.ref xdut.xtail.casc xdut.xtail.feed )
+set mos_nodes = ( $mos_nodes xdut.xtail.nad xdut.xtail.nao xdut.xtail.nat xdut.xtail.vset xdut.xtail.vref )
+set mos_nodes = ( $mos_nodes xdut.xtail.npg xdut.xtail.npd )
+set mos_nodes = ( $mos_nodes xdut.vbp xdut.xbias.nas xdut.xbias.nad xdut.xbias.nbc xdut.xbias.vtp xdut.xbias.nbo )
+save $mos_nodes
+
+* A 10 ps ceiling keeps a corner to about a minute.
 tran 2p $&t_stop 0 10p
 
 * The run must reach its end, or the post would read a cut ramp.
@@ -75,6 +84,7 @@ if t_last < t_stop * 0.99999
 else
   let tail_current = -i(etail)
   wrdata ramp.txt $npn_nodes tail_current
+  wrdata mos.txt $mos_nodes
 end
 .endc
 .end
