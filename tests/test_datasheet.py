@@ -8,7 +8,8 @@ from functools import partial
 import pytest
 
 from hamstack.datasheet import (DatasheetError, check_inputs, check_model_rows, generate, netlist_kinds,
-                                read_figures, read_model, read_values, results, setting_design, settings_tables)
+                                bench_table, read_figures, read_model, read_values, results, setting_design,
+                                settings_tables)
 from conftest import CASES, ROOT, STEP_TIME, SyntheticEye, edges, second_order, write_table
 
 MODELS = CASES / "datasheet" / "model"
@@ -350,9 +351,11 @@ SETTINGS_CONFIGURATION = {
 # made-up figures, unequal over corners and settings
 SWING = {
     "tt": {"swing": [2.70283, 3.00441, 3.30397, 3.60352], "tail": [29.0021, 32.2503, 35.4791, 38.7124],
-           "power": [309.012, 323.781, 338.477, 353.204], "pin_sw1_ua": 174.331, "pin_sw0_ua": 87.3322},
+           "power": [309.012, 323.781, 338.477, 353.204], "pin_sw1_ua": 174.331, "pin_sw0_ua": 87.3322,
+           "predrv_swing_mv": 532.44, "predrv_err_pct": 1.7565},
     "slow_hot": {"swing": [2.55441, 2.83752, 3.11834, 3.39841], "tail": [24.9274, 27.7113, 30.4802, 33.2497],
-                 "power": [266.118, 278.406, 290.633, 302.848], "pin_sw1_ua": 149.951, "pin_sw0_ua": 75.1012},
+                 "power": [266.118, 278.406, 290.633, 302.848], "pin_sw1_ua": 149.951, "pin_sw0_ua": 75.1012,
+                 "predrv_swing_mv": 503.76, "predrv_err_pct": 0.758},
 }
 EYES = {
     "eye_min": {"tt": (2.71222, 90.4073), "slow_hot": (2.54117, 88.6222)},
@@ -363,7 +366,8 @@ EYES = {
 def swing_log(figures):
     lines = [f"{name}_s{setting}_{unit} = {figures[name][setting]:g}"
              for name, unit in (("swing", "v"), ("tail", "ma"), ("power", "mw")) for setting in range(4)]
-    lines += [f"{name} = {figures[name]:g}" for name in ("pin_sw1_ua", "pin_sw0_ua")]
+    lines += [f"{name} = {figures[name]:g}" for name in ("pin_sw1_ua", "pin_sw0_ua", "predrv_swing_mv",
+                                                          "predrv_err_pct")]
     return "Circuit: * hamstack swing\nNo. of Data Rows : 8\n" + "\n".join(lines) + "\nNote: done\n"
 
 
@@ -485,6 +489,15 @@ deck = "benches/swing.sp"
 post = "python3 -m hamstack.post swing"
 
 [[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+
+[[bench]]
+name = "ramp"
+deck = "benches/ramp.sp"
+post = "python3 -m hamstack.post ramp"
+
+[[bench]]
 name = "eye_min"
 deck = "benches/eye_min.sp"
 post = "python3 -m hamstack.post eye --ideal 2.700 {STACKS}"
@@ -567,9 +580,21 @@ def e2e_report(root):
             "checks": {"spec": {"items": items, "notes": []}}}
 
 
+LEVELS = {"tt": (2.451, 0.5648, 3.2866, 2.1751), "slow_hot": (2.3214, 0.5075, 3.0861, 2.0229)}
+
+
+def write_levels(run):
+    for corner, levels in LEVELS.items():
+        text = "".join(f"{name} = {value}\n" for name, value in zip(("vpd_v", "tail_v", "vx3_v", "vx2_v"), levels))
+        write_cells(write_logs(run / "spec" / "ac" / corner, "Circuit: * ac\nbw_ghz = 11.3\n" + text, None))
+    return run
+
+
 def e2e_run(folder):
     root = write_tree(folder)
     run = write_settings(write_run(folder / "run", E2E_VALUES))
+    write_levels(run)
+    write_ramp(run, {"tt": (1.3481, 25.52), "slow_hot": (1.4048, 37.03)})
     (run / "report.json").write_text(json.dumps(e2e_report(root)))
     for corner in ("tt", "slow_hot"):
         shutil.copytree(MODELS / corner, run / "spec" / "model" / corner)
@@ -596,6 +621,9 @@ def test_datasheet_of_a_synthetic_run(generated):
     commit = subprocess.run(["git", "describe", "--always"], cwd=root, capture_output=True, text=True).stdout.strip()
     assert f"From the `swing` bench of the sign-off run of commit {commit}, extracted hs_outstage," in text
     assert text.index("## Results") < text.index("## Swing settings") < text.index("## Device stress")
+    assert "| VX3 (V) | 3.287 | 3.086 |" in text
+    assert "| least static swing over the settings (mV) | 532.4 | 503.8 |" in text
+    assert "| peak Vce of any npn13G2 (V) | 1.348 | 1.405 |" in text
 
 
 def test_datasheet_of_a_run_without_an_eye_min_corner_fails(generated):
@@ -604,3 +632,47 @@ def test_datasheet_of_a_run_without_an_eye_min_corner_fails(generated):
     with pytest.raises(DatasheetError, match="eye_min/slow_hot: no such bench folder"):
         generate(run, target, root)
     assert list(target.parent.iterdir()) == []
+
+
+# BENCH TABLES
+RAMP_CONFIGURATION = {
+    "corner": SETTINGS_CONFIGURATION["corner"],
+    "bench": [{"name": "ramp", "deck": "benches/ramp.sp", "post": "python3 -m hamstack.post ramp"}],
+    "spec": [],
+}
+RAMP_LINES = [("peak (V)", "vce_peak_v", lambda value: f"{value:.3f}"),
+              ("settled (ns)", "settle_ns", lambda value: f"{value:.1f}")]
+
+
+def write_ramp(run, figures):
+    for corner, (peak, settle) in figures.items():
+        folder = write_logs(run / "spec" / "ramp" / f"{corner}_vdd_4.7", "Circuit: * ramp\n",
+                            f"# vce_peak_device = xdut.xbias.xq0\nvce_peak_v = {peak}\nsettle_ns = {settle}\n"
+                            f"vce_peak_time_ns = 100.5\nmos_stress_pct = 95.9\ntail_final_ma = 37.06\n")
+        write_cells(folder)
+    return run
+
+
+def test_bench_table_at_a_supply_of_its_own(generated):
+    run = write_ramp(write_run(generated), {"tt": (1.3481, 25.52), "slow_hot": (1.4048, 37.03)})
+    text, label = bench_table(run, RAMP_CONFIGURATION, "ramp", RAMP_LINES, netlist_kinds(run), "the ramp table",
+                              vdd=4.7)
+    rows = table_lines(text)
+    assert text.splitlines()[0] == "|  | tt | slow_hot |"
+    assert rows["peak (V)"][1:] == ["1.348", "1.405"]
+    assert rows["settled (ns)"][1:] == ["25.5", "37.0"]
+    assert label == "extracted hs_outstage"
+
+
+def test_bench_table_reads_the_corner_supply_folder_only(generated):
+    run = write_ramp(write_run(generated), {"tt": (1.3481, 25.52), "slow_hot": (1.4048, 37.03)})
+    with pytest.raises(DatasheetError, match="ramp/tt: no such bench folder"):
+        bench_table(run, RAMP_CONFIGURATION, "ramp", RAMP_LINES, netlist_kinds(run), "the ramp table")
+
+
+def test_bench_table_with_a_missing_figure_fails(generated):
+    run = write_ramp(write_run(generated), {"tt": (1.3481, 25.52), "slow_hot": (1.4048, 37.03)})
+    log = run / "spec" / "ramp" / "slow_hot_vdd_4.7" / "post.log"
+    log.write_text(log.read_text().replace("settle_ns = 37.03", "settle_ns = 3x.03"))
+    with pytest.raises(DatasheetError, match="gives settle_ns as '3x.03'"):
+        bench_table(run, RAMP_CONFIGURATION, "ramp", RAMP_LINES, netlist_kinds(run), "the ramp table", vdd=4.7)
