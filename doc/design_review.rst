@@ -269,3 +269,101 @@ specification. The findings that the swing settings answer are below.
        names the worst.
      - ``eye`` at every corner at 4.7 V, row ``mos_stress``; ``swing`` at 4.7 V, every setting
        at both bit levels, row ``swing_mos_stress``.
+
+Review of the swing reference, before the drawing
+-------------------------------------------------
+
+The landed swing reference and the blocks around it were read as netlists, waveforms and plots
+and run outside the project's own benches at other settings, corners, supply ramps and pin
+states. Every binding row held. The first three findings are faults of principle that a drawing
+would freeze, so they were repaired before any other leaf was drawn. A reviewer who had no part
+in the plan then read the repairs and added the last four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The pre-driver's tail was (VBN - Vbe)/R7 with VBN - Vbe = IREF x R0, so its swing was
+       IREF x R0 x R5/R7, a fixed current times an absolute rppd. With bcs passives it drove
+       about 10 % less, and the static output swing lay 6.13 % and 6.16 % below its nominal at
+       slow_bcs_hot_4v3 and slow_bcs_hot_4v7.
+     - high
+     - VBP, a reference of its own in hs_bias: a replica of the pre-driver's tail device, whose
+       collector an error amplifier holds at VCC/3 across rppd units of the loads' length, sets
+       the tail, so the pre-driver's swing is a ratio of like resistors times VCC (500 mVpp at
+       4.3 V, following VCC).
+     - ``swing`` at every corner, row ``predrv_swing``; ``swing_accuracy`` at the crossings
+       (``doc/crossings.md``).
+   * - R5-2
+     - The four settings were 3.00, 3.20, 3.55 and 3.60 V ideal at 4.5 V, steps of 0.20, 0.35
+       and 0.05 V, and the largest sat 1.4 % above the default.
+     - medium
+     - The default (both pins open) is the largest setting, 3.60 V, and the others step down by
+       0.30 V to 2.70 V.
+     - ``swing`` at every corner, rows ``swing_step_evenness`` (largest step over the least at
+       most 1.5) and ``swing_monotonic``.
+   * - R5-3
+     - QT, the npn tail of the swing reference's error amplifier, sat at 0.35 V Vce at the
+       smallest setting, the slow corners and 4.3 V.
+     - medium
+     - VSET stays fixed at every setting, so the amplifier's inputs no longer move with the
+       pins, and the amplifier's mirror load was resized for its margin beyond Vdsat.
+     - ``swing`` at every corner at 4.3, 4.5 and 4.7 V, every setting at both bit levels, rows
+       ``reference_npn_headroom`` (QT at least 0.5 V) and ``reference_mos_headroom`` (every
+       MOS of the amplifier, follower and mirror at least 0.1 V beyond Vdsat).
+   * - R5-4
+     - No bench ramped the supply. Once one did, Q0 (1.73 V) and QR2 (1.71 V) in hs_bias went
+       over the row at slow_cold while VCC passed 1.7 V and 3 V, and the pre-driver's VBP loop
+       left its replica at the full supply until the ramp's end.
+     - medium
+     - A diode of its own size above Q0 and above QR2, so that neither sees more than one Vbe
+       while it carries nothing; the VBP loop's start-up mended (``doc/failures.md``).
+     - ``ramp`` at every corner, VCC and IREF from 0 V to 4.7 V in 100 ns, rows
+       ``ramp_vce_peak``, ``ramp_mos_stress`` and ``ramp_settling``; a 1 us ramp recorded in
+       ``doc/failures.md``.
+   * - R5-5
+     - The README gave VX3 and VX2 from an operating point of a scratch deck, and a bandwidth
+       with ``postsim=1`` from a scratch run.
+     - low
+     - The ``ac`` bench prints VPD, TAIL, VX3 and VX2 at its zero-input operating point, and the
+       datasheet's level table is made from it. The ``postsim=1`` figure was dropped.
+     - ``ac`` at every corner; the datasheet's level table.
+   * - R5-6
+     - A pre-driver tail 10 % larger with bcs passives reached only 5.30 % at the slow,
+       bcs-passive hot crossings, because the switching pair's tail follows 1/R' and needs more
+       drive there, and more pre-driver current lowers TAIL where it had 9 mV of margin.
+     - high
+     - The static swing was budgeted term by term at that crossing (``doc/failures.md``), each
+       setting was centred on its nominal at tt, and Vt was raised by about 25 mV.
+     - ``swing_accuracy`` and ``tail_headroom`` at every crossing (``doc/crossings.md``).
+   * - R5-7
+     - A tap across VCC alone would cost 4.4 % at 4.3 V, and the swing reference's current
+       moved with the setting pins, so a pre-driver fed from it would give about 375 mVpp at a
+       0.75 setting.
+     - medium
+     - The pre-driver's reference is a branch of its own in hs_bias that no pin reaches, and its
+       nominal follows VCC from 500 mVpp at 4.3 V.
+     - ``swing``, row ``predrv_swing`` at every corner and every setting.
+   * - R5-8
+     - Pins tied to GND could only lower I_ref by pulling VSET down, and at 0.75 of its default
+       VSET would leave QT at about 0.18 V Vce.
+     - medium
+     - VSET is fixed. A pin tied to VCC injects a current into VREF through rppd of the VSET
+       string's width, so the follower and the tail carry less; an open pin rests at VREF. No
+       pin drives a MOS gate.
+     - ``swing`` at every setting, rows ``reference_npn_headroom`` and
+       ``reference_mos_headroom``; ``tail_settle`` after every pin change.
+   * - R5-9
+     - Extraction is capacitance only and the top estimated capacitance only, so no bench saw
+       an IR drop in the routes between blocks.
+     - high
+     - ``cells/hs_driver.spice`` carries a resistance on VPD, TAIL, VBN and VBP and on each
+       block's GND return, each with its metal, width, length and drop, and the stress code
+       reads the split nets.
+     - Every row of ``signoff/hamstack.toml``, which simulates the top with these resistances.
