@@ -174,7 +174,36 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the stress code reads every npn13G2 of the netlist, and the decks did not save QT, the converter's tail.
 - Fix: `eye`, `eye_min` and `eye_max` save QT's collector and emitter, so the peak Vce covers it.
 
+## Pre-driver reference's amplifier carried the tail's base current (hs_bias)
+- Seen: the first cut of the VBP loop drove VBP from the HV PMOS pair's output directly. In an operating point of hs_bias with a copy of the pre-driver's tail as its load (ss, bcs passives, 85 C, 4.7 V, a scratch deck), QB's collector sat 118 mV off the VCC/3 tap, 3.8 % of the pre-driver's current, and QB rose to 1.44 V Vce.
+- Cause: the amplifier had to supply the base currents of Q3 and QB, about 50 uA, from a pair with little gm.
+- Fix: an npn follower QBF, its collector on VPD through 1.1 kohm, drives VBP, so the pair sees only QBF's base current. The offset fell to 6 mV.
+
+## Level shifter's sinks at 1.45 V after Vt was raised (hs_lvlshift)
+- Seen: Vt was raised by about 25 mV (RV from 11.8 to 12.36 um) so that TAIL keeps its floor once the pre-driver's tail follows 1/R. The followers' emitters rose with it, and the sink Q3 of hs_lvlshift peaked at 1.4513 V at ff, wcs passives, -20 C and 4.7 V (`signoff sim crossings/crossings.toml eye --corner fast_wcs_cold_4v7 --samples 0`), against the level plan's 1.45 V.
+- Fix: 14.5 ohm of rppd between each follower's emitter and its sink's collector, 0.12 V at 8 mA. The same run then peaked at 1.3948 V, on the Vt replica's sink in hs_bias.
+
+## Bandwidth at slow_hot before the drawing (hs_predrv)
+- Seen: 9.35 GHz at slow_hot with only the stage extracted, against the 10 GHz that leaves the four leaves' wiring about 0.5 GHz.
+- Sensitivity: `signoff sim signoff/hamstack.toml ac --corner slow_hot` on scratch copies, one change at a time from 9.28 GHz (the VBP reference in, C1 at 0.54 pF): the pre-driver's tail 1.5 times with its loads scaled to keep the swing +0.30 GHz, and with the pair at Nx=6 as well +0.57 GHz; the followers at 12 mA and Nx=12 +0.35 GHz; the PDP, PDN, SWP and SWN wire estimates 0.02 GHz or less; C1 0.65, 0.70, 0.75 and 0.80 pF +0.70, +1.00, +1.32 and +1.58 GHz; R3 and R4 halved -1.45 GHz.
+- Cause: the dominant pole is the output node (the modulator's 100 fF and 50 ohm with the pad), which nothing upstream moves. The pre-driver's emitter zero (R3 and R4 with C1) is what compensates it, and current in the pre-driver or the followers buys 0.15 to 0.3 GHz for each half again (7 to 36 mW).
+- Fix: C1 from 0.54 to 0.8 pF (23.1 um square), no current spent. `ac` at slow_hot gave 10.85 GHz, with peaking under 0.21 dB at every corner. The step's overshoot and ringing stayed at 0.39 % and 0.27 % at fast_cold, because the pre-driver limits on the 500 mVpp input and C1 acts on small signals.
+
+## Reference amplifier's mirror load short of saturation at slow_hot (hs_tail)
+- Seen: with the settings set by current into VREF and VSET raised to 0.5505 of VCC, `signoff sim signoff/hamstack.toml swing --corner slow_hot` gave ref_mos_margin_min_v = 0.098 V at 4.3 V on ML2 (Vsd 0.72 V, Vdsat 0.62 V from PSP's vdss), against 0.1 V.
+- Cause: ML2's Vsd is VCC - VREF - Vgs(MF). VREF had risen by about 50 mV with the centring trim, MF's Vgs is largest slow and hot, and the 10u/2u load ran at a large overdrive at 25 uA.
+- Fix: ML1 and ML2 from 10u/2u to 20u/1u. The same bench then gave 0.386 V, and the reference's offset fell from 0.32 % to 0.12 % there.
+
+## Reference device and Vt replica over their Vce limit at power-up (hs_bias)
+- Seen: the new `ramp` bench (VCC and IREF from 0 V to 4.7 V in 100 ns) put Q0 at 1.73 V and QR2 at 1.71 V Vce at slow_cold while VCC passed 1.8 V and 3.1 V, and over 1.5 V at every locked corner (`signoff sim signoff/hamstack.toml ramp --corner slow_cold`). A 1 us ramp at slow_cold gave the same peaks (1.730 V at VCC = 1.68 V and 1.708 V at 3.0 V), so they are states of the supply on its way up, not of the ramp's speed.
+- Cause: each device sat under a collector resistor (RC0, RR2C) that set its Vce only at its working current. While VCC comes up, VBN sags under the saturated beta helper and Q0 carries almost nothing, and the bias strings hold VTREP up while VPD is low, so QR2 carries almost nothing. Neither resistor then drops anything, and each device sees two Vbe.
+- Fix: a diode-connected npn13G2 of the same size in series with each collector (D0 above Q0, DR2 in place of RR2C above QR2). At equal current their Vbe cancel, so Q0 keeps QH's Vbe less RC0's 0.1 V and QR2 keeps QR1's Vbe whether or not they conduct. RC0 went from 15.161 to 3.8 um. Q0 then peaked at 0.99 V and QR2 stayed at its static 0.93 V at slow_cold.
+- Tried: DR2 at Nx=4, to keep QR2's static Vce near its old 1.0 V, let QR2 reach 1.30 V in the slow_cold ramp, because a nearly idle collector is set by leakage and charging currents, so DR2 stays Nx=1.
+- Tried: both diodes bare, with RC0 removed too. The eye bench at fast_hot then found no operating point, while either diode alone, or a resistor of 13 to 500 ohm beside either one, converged. We found no circuit cause, so RC0 stays at 0.1 V. An `op` of the eye deck then converged at all 81 combinations of MOS corner, passives, temperature and supply, and at ten mismatch seeds (a scratch sweep, not committed).
+
 ## Testbench failures
+- With the setting pins tied to VCC, the `swing` bench stopped with "Transient op failed, timestep too small" on the sweep's first point at fast_wcs_hot_4v3 (4.3 V) and slow_bcs_hot_4v7 (4.7 V). Its balancing operating point sat at the default setting and the sweep's first point at both pins tied, the largest jump of the reference current, taken together with closing the hold resistors. The balancing point now sits at the sweep's first setting, and 1 Tohm node shunts (`rshunt`, at most 5 pA a node) let every later jump find its point.
+- Two `make all` runs at once in two work trees of one machine can stop in `layout/npn13g2.py` with FileNotFoundError: the kit's PCell library writes and removes a fixed file in /tmp when it is imported. A second run passes. CI builds once.
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
 - In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
 - After a `dc` or `ac` analysis ngspice makes the new plot the current one, and vectors made with `let` before it are no longer found. `tail_dc` takes its regulation check from `meas` after the sweep, and `tail_settle` keeps its transient figures in `set` variables before its `ac`.
