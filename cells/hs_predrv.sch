@@ -58,7 +58,7 @@ C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R7 w=8u l=0.921u model=rppd body=GND s
 C {lab_pin.sym} 1200 230 0 1 {name=l25 lab=ES}
 C {lab_pin.sym} 1200 290 0 1 {name=l26 lab=GND}
 T {38.7 ohm, 6.2 mA at 4.3 V (tt) from VBP, which follows 1/R5 and VCC} 1140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l27 lab=E1}
 C {lab_pin.sym} 0 550 0 1 {name=l28 lab=E2}
-T {0.8 pF across the degeneration: its zero with R3 and R4 is the chain's strongest bandwidth lever (about 0.6 GHz per 0.1 pF at slow_hot), so the whole driver keeps 10 GHz at slow_hot with the stage extracted} -60 570 0 0 0.2 0.2 {}
+T {0.7 pF across the degeneration: its zero with R3 and R4 is the chain's strongest bandwidth lever (about 0.6 GHz per 0.1 pF at slow_hot), so the whole driver keeps 10 GHz at slow_hot with the stage extracted. Not more: at 0.8 pF the small-signal zero equalises the model's crossings well beyond what the switching pre-driver does} -60 570 0 0 0.2 0.2 {}
