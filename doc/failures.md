@@ -187,7 +187,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Seen: 9.35 GHz at slow_hot with only the stage extracted, against the 10 GHz that leaves the four leaves' wiring about 0.5 GHz.
 - Sensitivity: `signoff sim signoff/hamstack.toml ac --corner slow_hot` on scratch copies, one change at a time from 9.28 GHz (the VBP reference in, C1 at 0.54 pF): the pre-driver's tail 1.5 times with its loads scaled to keep the swing +0.30 GHz, and with the pair at Nx=6 as well +0.57 GHz; the followers at 12 mA and Nx=12 +0.35 GHz; the PDP, PDN, SWP and SWN wire estimates 0.02 GHz or less; C1 0.65, 0.70, 0.75 and 0.80 pF +0.70, +1.00, +1.32 and +1.58 GHz; R3 and R4 halved -1.45 GHz.
 - Cause: the dominant pole is the output node (the modulator's 100 fF and 50 ohm with the pad), which nothing upstream moves. The pre-driver's emitter zero (R3 and R4 with C1) is what compensates it, and current in the pre-driver or the followers buys 0.15 to 0.3 GHz for each half again (7 to 36 mW).
-- Fix: C1 from 0.54 to 0.8 pF (23.1 um square), no current spent. `ac` at slow_hot gave 10.85 GHz, with peaking under 0.21 dB at every corner. The step's overshoot and ringing stayed at 0.39 % and 0.27 % at fast_cold, because the pre-driver limits on the 500 mVpp input and C1 acts on small signals.
+- First fix: C1 from 0.54 to 0.8 pF (23.1 um square), no current spent. `ac` at slow_hot gave 10.85 GHz, with peaking under 0.21 dB at every corner, and the step's overshoot and ringing stayed at 0.39 % and 0.27 % at fast_cold, because the pre-driver limits on the 500 mVpp input and C1 acts on small signals. But the model bench at tt then missed the row `model_jitter` (1.124 against 1): the model's crossings come from the small-signal fit, whose larger zero equalised them (0.0086 UI against the transistors' 0.0120 UI), while the switching pre-driver gains little from C1.
+- Fix: C1 at 0.7 pF (21.6 um square). On scratch copies, `signoff sim signoff/hamstack.toml model --corner tt` gave a ratio of 0.683 (0.646 at 0.65 pF), and `ac --corner slow_hot` 10.24 GHz (9.94 GHz at 0.65 pF).
 
 ## Reference amplifier's mirror load short of saturation at slow_hot (hs_tail)
 - Seen: with the settings set by current into VREF and VSET raised to 0.5505 of VCC, `signoff sim signoff/hamstack.toml swing --corner slow_hot` gave ref_mos_margin_min_v = 0.098 V at 4.3 V on ML2 (Vsd 0.72 V, Vdsat 0.62 V from PSP's vdss), against 0.1 V.
