@@ -202,6 +202,18 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Tried: DR2 at Nx=4, to keep QR2's static Vce near its old 1.0 V, let QR2 reach 1.30 V in the slow_cold ramp, because a nearly idle collector is set by leakage and charging currents, so DR2 stays Nx=1.
 - Tried: both diodes bare, with RC0 removed too. The eye bench at fast_hot then found no operating point, while either diode alone, or a resistor of 13 to 500 ohm beside either one, converged. We found no circuit cause, so RC0 stays at 0.1 V. An `op` of the eye deck then converged at all 81 combinations of MOS corner, passives, temperature and supply, and at ten mismatch seeds (a scratch sweep, not committed).
 
+## Pre-driver reference starts after the supply ramp (hs_bias, open)
+- Seen: the `ramp` bench gives 4.70 V on QB, the VBP loop's replica, at the ramp's end at every locked corner (`signoff sim signoff/hamstack.toml ramp --corner tt`), and 116 to 119 % of its rating on MA1's Vgd, the loop amplifier's input. VBP stays near 0 V until about 90 ns, reaches its level only about 50 ns after the ramp, and the pre-driver has no tail until then. The block bench `make block BENCH=benches/blocks/vbp_ramp.sp CORNER=tt` shows the same on hs_bias alone: QB 4.70 V at 99.9 ns, VBP 0.07 V at 100 ns and within 1 % at 151 ns.
+- Cause: the PMOS pair steers its tail into the amplifier's output only once VCC passes about 2.3 V, and then its 0.2 mA slews the 9 pF of the dominant pole at 22 mV/ns, while the output must reach about 1.9 V. QB carries nothing until then, so its collector follows VCC. The input range is not the fault: with QB's collector at VCC, MA1 is off and the whole tail already goes the right way. Any start-up must act below 2.3 V, where the amplifier cannot.
+- Attempts, each in the block bench at tt, slow_cold and fast_hot, and the last three in the driver's benches:
+  - a diode-connected HV PMOS from QB's collector to VBP: QB 1.93 V at tt, its |Vtp| of about 1 V on top of QB's Vbe;
+  - a diode-connected PMOS from QB's collector into the amplifier's output: QB 2.83 V, since the output stays a threshold below the collector;
+  - half of the 9 pF tied to VCC: QB 1.84 V, and VCC then reaches VBP;
+  - a PMOS clamp from QB's collector into VBP, its gate on a tap of VCC: at VCC/5 1.47 V at slow_cold with 75 mV of offset on QB's collector from leakage at fast_hot, at VCC/6 1.44 V with 50 mV;
+  - the clamp with its gate on 0.36 of VCC less two Vbe, and a twin whose current a mirror of gain 32 feeds into the amplifier's output, so that the 9 pF follow the ramp: QB 1.35 to 1.40 V at the five corners, but the `swing` bench then found no operating point at its first sweep point, with gains of 4 to 32 and with node sets;
+  - the clamp alone, its gate on 0.25 or 0.30 of VCC less two Vbe: `ramp` gave 1.483 and 1.644 V at slow_cold, but at 0.25 the clamp's leakage took the pre-driver's swing 8.9 % from its nominal at fast_hot and 4.7 V, and with either the `swing` bench found no operating point at fast_hot and 4.3 V.
+- Result: open. The rows `ramp_vce_peak` and `ramp_mos_stress` stand in `signoff/pending` with these figures. A start-up for this loop needs an amplifier that acts from about 1.5 V, or a clamp that is off by construction once the loop runs, and each must keep the driver's operating points convergent.
+
 ## Testbench failures
 - With the setting pins tied to VCC, the `swing` bench stopped with "Transient op failed, timestep too small" on the sweep's first point at fast_wcs_hot_4v3 (4.3 V) and slow_bcs_hot_4v7 (4.7 V). Its balancing operating point sat at the default setting and the sweep's first point at both pins tied, the largest jump of the reference current, taken together with closing the hold resistors. The balancing point now sits at the sweep's first setting, and 1 Tohm node shunts (`rshunt`, at most 5 pA a node) let every later jump find its point.
 - Two `make all` runs at once in two work trees of one machine can stop in `layout/npn13g2.py` with FileNotFoundError: the kit's PCell library writes and removes a fixed file in /tmp when it is imported. A second run passes. CI builds once.
