@@ -347,6 +347,15 @@ def worst(values, spec):
     return max(values, key=lambda value: abs(value.value - centre))
 
 
+def conditions(spec):
+    """Every combination of the row's at = {...}, a list value giving one condition per entry."""
+    combos = [{}]
+    for key, setting in spec.get("at", {}).items():
+        choices = setting if isinstance(setting, list) else [setting]
+        combos = [{**combo, key: float(choice)} for combo in combos for choice in choices]
+    return combos
+
+
 def check_coverage(spec, values, corners):
     name = spec["name"]
     if spec.get("samples"):
@@ -355,15 +364,23 @@ def check_coverage(spec, values, corners):
             raise DatasheetError(f"row {name}: values.csv holds {', '.join(v.where for v in values)}, "
                                  f"not {spec['samples']} samples of one corner")
         return
-    expected = spec.get("corners", corners)
+    combos = conditions(spec)
+    expected = [corner for corner in spec.get("corners", corners) for _ in combos]
     found = [value.corner for value in values]
     if sorted(found) != sorted(expected) or any(value.sample for value in values):
         missing = sorted(set(expected) - set(found))
+        each = ", ".join(dict.fromkeys(expected))
         raise DatasheetError(f"row {name}: values.csv holds {', '.join(v.where for v in values)}"
-                             + (f", no value at {', '.join(missing)}" if missing else f", not one of each of {', '.join(expected)}"))
+                             + (f", no value at {', '.join(missing)}" if missing else f", not one of each of {each}"
+                                + (f" at each of {len(combos)} conditions" if len(combos) > 1 else "")))
     for value in values:
-        if value.condition != spec.get("at", {}):
+        if value.condition not in combos:
             raise DatasheetError(f"row {name}: line {value.line} is at {value.where!r}, not at {spec.get('at', {})}")
+    for corner in dict.fromkeys(expected):
+        held = [value.condition for value in values if value.corner == corner]
+        if any(combo not in held for combo in combos):
+            raise DatasheetError(f"row {name}: values.csv holds {', '.join(v.where for v in values)}, "
+                                 f"not every condition of {spec.get('at', {})} at {corner}")
 
 
 def netlist_label(run, places, kinds, what):
@@ -418,11 +435,20 @@ def results(configuration, values, report, run, kinds):
             if spec.get("samples"):
                 bad = worst(own, spec)
                 cells[bad.corner] = f"{bad.value:.5g} (sample {bad.sample}, worst of {len(own)})"
+            elif len(conditions(spec)) > 1:
+                # several conditions a corner: the worst of them, and where it was
+                for corner in dict.fromkeys(value.corner for value in own):
+                    bad = worst([value for value in own if value.corner == corner], spec)
+                    where = ", ".join(f"{key} {number:g}" for key, number in bad.condition.items())
+                    cells[corner] = f"{bad.value:.5g} ({where})"
             else:
                 for value in own:
                     cells[value.corner] = f"{value.value:.5g}"
             source, status = source_label(spec, own, run, kinds), row_status(report, spec)
-        name = f"`{spec['name']}`" + "".join(f" at {key} = {number:g}" for key, number in spec.get("at", {}).items())
+        name = f"`{spec['name']}`" + "".join(
+            f" at {key} = " + (", ".join(f"{number:g}" for number in setting) if isinstance(setting, list)
+                               else f"{setting:g}")
+            for key, setting in spec.get("at", {}).items())
         lines.append([name, spec.get("about", ""), limit_text(spec), *cells.values(), source, status])
     header = ["row", "quantity", "limit", *corners, "from", "status"]
     return table(header, lines), notes

@@ -676,3 +676,46 @@ def test_bench_table_with_a_missing_figure_fails(generated):
     log.write_text(log.read_text().replace("settle_ns = 37.03", "settle_ns = 3x.03"))
     with pytest.raises(DatasheetError, match="gives settle_ns as '3x.03'"):
         bench_table(run, RAMP_CONFIGURATION, "ramp", RAMP_LINES, netlist_kinds(run), "the ramp table", vdd=4.7)
+
+
+# ROWS AT SEVERAL CONDITIONS
+HEADROOM = {"name": "reference_npn_headroom", "figure": "eye.ref_npn_vce_min_v", "min": 0.5,
+            "at": {"vdd": [4.3, 4.7]}, "unit": "V", "about": "headroom"}
+HEADROOM_VALUES = """row,where,value,unit,netlist
+reference_npn_headroom,tt vdd=4.3,0.83388,V,schematic
+reference_npn_headroom,tt vdd=4.7,1.0164,V,schematic
+reference_npn_headroom,slow_hot vdd=4.7,0.9112,V,schematic
+reference_npn_headroom,slow_hot vdd=4.3,0.75139,V,schematic
+"""
+
+
+def headroom_run(folder, values):
+    run = write_run(folder, values)
+    for place in ("tt_vdd_4.3", "slow_hot_vdd_4.3"):
+        write_cells(run / "spec" / "eye" / place, ["hs_bias", "hs_predrv", "hs_lvlshift", "hs_tail", "hs_outstage"])
+    configuration = {"corner": CONFIGURATION["corner"], "bench": [], "spec": [HEADROOM]}
+    passed = {"checks": {"spec": {"items": [{"name": "reference_npn_headroom", "status": "pass",
+                                              "text": "0.75139 V (at least 0.5) at slow_hot vdd=4.3"}],
+                                   "notes": []}}}
+    return run, configuration, passed
+
+
+def test_row_at_several_supplies_gives_the_worst_of_each_corner(generated):
+    run, configuration, passed = headroom_run(generated, HEADROOM_VALUES)
+    text, _ = results(configuration, read_values(run / "spec" / "values.csv"), passed, run, netlist_kinds(run))
+    row = table_lines(text)["reference_npn_headroom` at vdd = 4.3, 4.7"]
+    assert row[3:5] == ["0.83388 (vdd 4.3)", "0.75139 (vdd 4.3)"]
+
+
+def test_row_at_several_supplies_with_one_missing_fails(generated):
+    run, configuration, passed = headroom_run(
+        generated, HEADROOM_VALUES.replace("reference_npn_headroom,slow_hot vdd=4.7,0.9112,V,schematic\n",
+                                           "reference_npn_headroom,tt vdd=4.7,0.9112,V,schematic\n"))
+    with pytest.raises(DatasheetError, match="not every condition of .* at slow_hot|not one of each"):
+        results(configuration, read_values(run / "spec" / "values.csv"), passed, run, netlist_kinds(run))
+
+
+def test_row_at_a_supply_outside_its_list_fails(generated):
+    run, configuration, passed = headroom_run(generated, HEADROOM_VALUES.replace("tt vdd=4.7", "tt vdd=4.5"))
+    with pytest.raises(DatasheetError, match="is at 'tt vdd=4.5', not at"):
+        results(configuration, read_values(run / "spec" / "values.csv"), passed, run, netlist_kinds(run))
