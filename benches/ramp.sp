@@ -4,7 +4,7 @@
 
 * RAMP AND RUN LENGTH
 * tramp is the supply's rise from 0 V to {vdd}; tsettle is the run after it. The tail
-* settles within 40 ns at every corner, and the post takes its final value from the
+* settles within 62 ns at every corner, and the post takes its final value from the
 * last 50 ns, which must be flat, so 150 ns leaves a margin and no more.
 .param tramp = 100n
 .param tsettle = 150n
