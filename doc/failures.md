@@ -154,14 +154,21 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Tried first: R1 from 2.81 to 2.2 um. The fall at 0.40 V moved only from 2.07 to 1.97 % and the rise towards 1.0 V grew, so R1 was kept.
 - Fix: the output cascodes MC1 to MC10 from 450 to 600 um (40 fingers of 15 um) and the reference cascode MRC from 120 to 160 um, so their Vgs still match. The same bench then gave 1.71 % at slow_bcs_hot_4v7, 1.61 % at fast_hot_4v7 and 0.94 to 1.28 % at the slow_hot and fast_hot locked corners.
 
-## Swing accuracy at the slow, bcs-passive hot crossings (hs_predrv, hs_outstage, out of reach)
+## Swing accuracy at the slow, bcs-passive hot crossings (hs_predrv, hs_outstage, closed)
 - Seen: `signoff sim crossings/crossings.toml swing` gave a worst static swing 6.13 % and 6.16 % below its nominal at slow_bcs_hot_4v3 and slow_bcs_hot_4v7 against 5 %. Every other corner and crossing lies within 3.1 %.
 - Cause: the static swing there is 4.7 % below the ideal swing of the same tail current and R' (3.194 V against 3.351 V at slow_bcs_hot_4v3, from the model bench's static decks), against 2.2 % at slow_hot. The pre-driver's loads are rppd and its tail is a ratio of rppd, so with bcs passives its swing falls by about 10 %, and the ss pair at 85 C and 39 mA leaves a share of the tail on the off side.
 - Three attempts, each checked with the same command at the two crossings and slow_hot:
   - The pre-driver's tail 10 % larger (R7 from 0.921 to 0.829 um): 5.30 and 5.20 %, with slow_hot at 2.88 %.
   - The pre-driver's loads 10 % larger (R5 and R6 from 1.335 to 1.47 um, 275 mV at 6 mA): 4.97 and 4.83 %, with `ac` at slow_hot at 9.355 GHz. Not kept, because the pre-driver would then give 550 mVpp where the specification gives it 500 mVpp.
   - The tail cascodes widened (the compliance fix above), which lifts the tail at low TAIL: 6.13 and 6.16 %, kept for the compliance row.
-- Result: the row stands in `signoff/pending` for these two crossings, with the product's figure and the best attempt's.
+- Result: the row stood in `signoff/pending` for these two crossings, with the product's figure and the best attempt's.
+- Budget at slow_bcs_hot_4v3, taken after the pre-driver's tail followed 1/R of its loads and before the settings were centred (a scratch copy of the `swing` bench that printed the stack's, the pair's and the pre-driver's device currents). The static swing at the default lay 4.08 % below its nominal (3.254 V against 3.392 V):
+  - the tail current, 38.98 mA against the 39.84 mA that the nominal needs with R' at bcs and 85 C: -2.2 %;
+  - the pair's off side, 0.19 mA in the off device: -1.0 %;
+  - the pair's base current: -0.5 %; the two cascodes' base currents: -1.1 %;
+  - R' and the dividers' own currents, by hand: +0.6 %.
+  The pre-driver there gave 488.7 mV against its 500 mV nominal at 4.3 V, its own off side at 85 C being its largest loss (2.1 % of its tail), so its drive was 2.3 % short. At tt the same terms took 1.3 % from every setting.
+- Closed: each setting was centred on its nominal at tt (VSET at 0.5505 of VCC and the injection resistors trimmed, so the ideal swing at tt sits 1.5 % above the nominal and the static swing on it), and the pre-driver's 500 mVpp now holds over the passives. `make crossings` (commit 922b927) gave 2.40 % at slow_bcs_hot_4v3 and 1.68 % at slow_bcs_hot_4v7.
 
 ## Largest setting short of on-state headroom at the fast, wcs-passive crossings (hs_tail, hs_bias)
 - Seen: with the swing set by a resistor ratio, the top cascode's least on-state Vce at fast_wcs_cold_4v3 was 0.508 V at the default setting and 0.469 V at 3.6 V with its swing 5 % high, against 0.5 V. At fast_wcs_cold_4v3 and 4.7 V it was 0.498 V, and `signoff sim crossings/crossings.toml eye eye_max --corner fast_wcs_cold_4v3` on the first cut of hs_tail gave 0.472 V at its 3.75 V largest setting. The first figures come from a scratch copy of the fixture in which an ideal converter forced a share of VCC across twelve 200 ohm load segments in place of ISW, so that the bias could be worked on while hs_tail was built (`signoff sim crossings/crossings.toml eye --at kset=...`).
@@ -212,6 +219,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
   - a PMOS clamp from QB's collector into VBP, its gate on a tap of VCC: at VCC/5 1.47 V at slow_cold with 75 mV of offset on QB's collector from leakage at fast_hot, at VCC/6 1.44 V with 50 mV;
   - the clamp with its gate on 0.36 of VCC less two Vbe, and a twin whose current a mirror of gain 32 feeds into the amplifier's output, so that the 9 pF follow the ramp: QB 1.35 to 1.40 V at the five corners, but the `swing` bench then found no operating point at its first sweep point, with gains of 4 to 32 and with node sets;
   - the clamp alone, its gate on 0.25 or 0.30 of VCC less two Vbe: `ramp` gave 1.483 and 1.644 V at slow_cold, but at 0.25 the clamp's leakage took the pre-driver's swing 8.9 % from its nominal at fast_hot and 4.7 V, and with either the `swing` bench found no operating point at fast_hot and 4.3 V.
+- A 1 us ramp at slow_cold, the worst corner of the 100 ns one (the `ramp` deck with `tramp` at 1 us in a scratch copy, `signoff sim signoff/hamstack.toml ramp --corner slow_cold`): QB peaked at 2.75 V at 586 ns, with VCC at 2.76 V, and the loop then ran before the ramp's end. The tail was within 1 % at the ramp's end, and the worst MOS device stayed at 71.8 % of its rating.
 - Result: open. The rows `ramp_vce_peak` and `ramp_mos_stress` stand in `signoff/pending` with these figures. A start-up for this loop needs an amplifier that acts from about 1.5 V, or a clamp that is off by construction once the loop runs, and each must keep the driver's operating points convergent.
 
 ## Testbench failures
