@@ -290,7 +290,7 @@ C {lab_pin.sym} 2520 2050 0 1 {name=l141 lab=VX2}
 C {lab_pin.sym} 2520 2110 0 1 {name=l142 lab=GND}
 T {4.5 pF} 2460 2130 0 0 0.2 0.2 {}
 T {VBP, PRE-DRIVER TAIL REFERENCE} -60 2240 0 0 0.3 0.3 {}
-T {The loop forces QB's collector to VCC/3, so QB carries (2/3) VCC / RCB and the pre-driver's tail, at QB's density, six times that: the pre-driver's swing 2 x 6 x (2/3) VCC x R5/RCB is a ratio of rppd times VCC. With IREF present the loop has no zero-current state: with VBP low QB is off, nBC sits at VCC, MA1 is off and MA2 pulls nBO and VBP up. Only IREF at zero rests it, as it rests every bias here. The closed loop has 50 to 85 MHz of bandwidth and no peaking at any corner (block bench vbp_loop).} -60 2270 0 0 0.2 0.2 {}
+T {The loop forces QB's collector to VCC/3, so QB carries (2/3) VCC / RCB and the pre-driver's tail, at QB's density, six times that: the pre-driver's swing 2 x 6 x (2/3) VCC x R5/RCB is a ratio of rppd times VCC. With IREF present the loop has no zero-current state: with VBP low QB is off, nBC sits at VCC, MA1 is off and MA2 pulls nBO and VBP up. Only IREF at zero rests it, as it rests every bias here. In a supply ramp the pair acts only above about 2.3 V and then slews the 9 pF, so the loop runs about 50 ns after a 100 ns ramp and QB holds the full supply until then; this is open (block bench vbp_ramp). The closed loop has 50 to 85 MHz of bandwidth and no peaking at any corner (block bench vbp_loop).} -60 2270 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 2380 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 2350 0 1 {name=l157 lab=nBC}
 C {lab_pin.sym} -20 2380 0 0 {name=l158 lab=VBP}

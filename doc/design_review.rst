@@ -323,7 +323,9 @@ in the plan then read the repairs and added the last four.
        left its replica at the full supply until the ramp's end.
      - medium
      - A diode of its own size above Q0 and above QR2, so that neither sees more than one Vbe
-       while it carries nothing; the VBP loop's start-up mended (``doc/failures.md``).
+       while it carries nothing. The VBP loop's late start is open: six recorded attempts at a
+       start-up either left QB over the row or broke an operating point elsewhere
+       (``doc/failures.md``), and the two ramp rows stand in ``signoff/pending``.
      - ``ramp`` at every corner, VCC and IREF from 0 V to 4.7 V in 100 ns, rows
        ``ramp_vce_peak``, ``ramp_mos_stress`` and ``ramp_settling``; a 1 us ramp recorded in
        ``doc/failures.md``.
