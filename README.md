@@ -81,7 +81,7 @@ bench's mean of the two bit levels at tt, from the run named under Results.
 ## Results
 
 Every figure in the first table is from one `signoff run signoff/hamstack.toml` of commit
-922b927, at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with hs_outstage
+245ff4e, at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with hs_outstage
 extracted from its layout and the other four leaves as schematics with wire loads and route
 resistances. That run's verdict was SIGNOFF OPEN: every row held except the two power-up rows
 listed in `signoff/pending`. signoff prints "met on the schematic" because four leaves are
@@ -117,8 +117,8 @@ the run at every corner.
 The two open rows are one fault: the VBP loop that sets the pre-driver's tail starts about
 50 ns after the supply ramp, so its replica QB sits at the full supply until then
 (`doc/failures.md`). Every other npn13G2 stays at most 1.41 V through the ramp. The drawn
-stage's own configuration, `signoff/hs_outstage.toml`, run at the same commit, gave SIGNOFF
-PASS: DRC and LVS clean, and 1.407 V peak Vce on its six stacked devices at 4.7 V (slow_cold).
+stage's own configuration, `signoff/hs_outstage.toml`, run at commit 922b927, whose circuits
+are those of the run above, gave SIGNOFF PASS: DRC and LVS clean, and 1.407 V peak Vce on its six stacked devices at 4.7 V (slow_cold).
 
 Every planted fault is caught in the run above.
 
@@ -137,7 +137,8 @@ The specification's ranges allow ten corners that no locked corner covers: slow 
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
 includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
 corners and records the table in `doc/crossings.md`, failures too. CI does not run it. The
-record is of commit 922b927, whose circuits are those of the run above. Every row held at all
+record is of commit 922b927, whose circuits are those of the run above (later commits changed
+a deck's comment and the documents). Every row held at all
 fifteen corners except the two power-up rows, which fail at every corner for the fault above.
 The swing accuracy at the slow, bcs-passive hot crossings, 6.13 % before the pre-driver's tail
 followed its loads, is now 2.40 % at slow_bcs_hot_4v3, and its pending row is gone
