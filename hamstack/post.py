@@ -25,14 +25,21 @@ def pair(text):
     return names
 
 
-def volts(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive swing")
-    return value
+def positive(what):
+    """An argparse type for a positive, finite number, named as what in its error."""
+    def parse(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise argparse.ArgumentTypeError(f"{text!r} is not a positive {what}")
+        return value
+    return parse
+
+
+volts = positive("swing")
+nanoseconds = positive("time")
 
 
 def difference(table, names):
@@ -162,16 +169,6 @@ def ramp_figures(args):
 
     mos_figures, mos_notes = mos_stress_figures(folder, "mos.txt", args.scope)
     return figures + mos_figures, notes + mos_notes
-
-
-def nanoseconds(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text!r} is not a positive time")
-    return value
 
 
 # STAGE BENCH

@@ -193,16 +193,21 @@ def test_ramp_with_a_missing_or_short_input_fails(generated, post, change):
     assert_failed(post("ramp", "--dir", folder))
 
 
+def garble(table, row, column, text):
+    """Put a number with a letter in it at one row and column of a written table."""
+    lines = table.read_text().splitlines()
+    fields = lines[row].split()
+    fields[column] = text
+    lines[row] = " ".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+
+
 @pytest.mark.parametrize("damage", ["garble", "cut", "no table", "no netlist", "empty"])
 def test_ramp_broken_input_fails(generated, post, damage):
     folder = ramp_case(generated, ramp_columns())
     table = folder / "ramp.txt"
     if damage == "garble":
-        lines = table.read_text().splitlines()
-        fields = lines[2000].split()
-        fields[2] = "4.7O000000e+00"
-        lines[2000] = " ".join(fields)
-        table.write_text("\n".join(lines) + "\n")
+        garble(table, 2000, 2, "4.7O000000e+00")
     elif damage == "cut":
         table.write_text(table.read_text()[:-30])
     elif damage == "no table":
@@ -224,11 +229,7 @@ def test_ramp_broken_mos_table_fails(generated, post, damage):
     if damage == "no table":
         table.unlink()
     elif damage == "garble":
-        lines = table.read_text().splitlines()
-        fields = lines[1500].split()
-        fields[1] = "0.5O000000e+00"
-        lines[1500] = " ".join(fields)
-        table.write_text("\n".join(lines) + "\n")
+        garble(table, 1500, 1, "0.5O000000e+00")
     assert_failed(post("ramp", "--dir", folder))
 
 
