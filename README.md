@@ -116,7 +116,9 @@ the run at every corner.
 
 The two open rows are one fault: the VBP loop that sets the pre-driver's tail starts about
 50 ns after the supply ramp, so its replica QB sits at the full supply until then
-(`doc/failures.md`). Every other npn13G2 stays at most 1.41 V through the ramp. The drawn
+(`doc/failures.md`). Until then QBF, the loop's follower, reaches 2.62 V and the pre-driver's
+tail Q3, which has no base drive, 1.82 V (slow_cold). Every other npn13G2 stays at most 1.48 V
+through the ramp (the VPD follower at fast_hot, at the ramp's end). The drawn
 stage's own configuration, `signoff/hs_outstage.toml`, run at commit 922b927, whose circuits
 are those of the run above, gave SIGNOFF PASS: DRC and LVS clean, and 1.407 V peak Vce on its six stacked devices at 4.7 V (slow_cold).
 

@@ -210,7 +210,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Tried: both diodes bare, with RC0 removed too. The eye bench at fast_hot then found no operating point, while either diode alone, or a resistor of 13 to 500 ohm beside either one, converged. We found no circuit cause, so RC0 stays at 0.1 V. An `op` of the eye deck then converged at all 81 combinations of MOS corner, passives, temperature and supply, and at ten mismatch seeds (a scratch sweep, not committed).
 
 ## Pre-driver reference starts after the supply ramp (hs_bias, open)
-- Seen: the `ramp` bench gives 4.70 V on QB, the VBP loop's replica, at the ramp's end at every locked corner (`signoff sim signoff/hamstack.toml ramp --corner tt`), and 116 to 119 % of its rating on MA1's Vgd, the loop amplifier's input. VBP stays near 0 V until about 90 ns, reaches its level only about 50 ns after the ramp, and the pre-driver has no tail until then. The block bench `make block BENCH=benches/blocks/vbp_ramp.sp CORNER=tt` shows the same on hs_bias alone: QB 4.70 V at 99.9 ns, VBP 0.07 V at 100 ns and within 1 % at 151 ns.
+- Seen: the `ramp` bench gives 4.70 V on QB, the VBP loop's replica, at the ramp's end at every locked corner (`signoff sim signoff/hamstack.toml ramp --corner tt`), and 116 to 119 % of its rating on MA1's Vgd, the loop amplifier's input. VBP stays near 0 V until about 90 ns, reaches its level only about 50 ns after the ramp, and the pre-driver has no tail until then. In the same runs the loop's follower QBF reaches 2.17 to 2.62 V and the pre-driver's tail Q3 1.71 to 1.82 V, and the VPD follower QF0, lightly loaded while the pre-driver is off, 1.484 V at fast_hot. The block bench `make block BENCH=benches/blocks/vbp_ramp.sp CORNER=tt` shows the same on hs_bias alone: QB 4.70 V at 99.9 ns, VBP 0.07 V at 100 ns and within 1 % at 151 ns.
 - Cause: the PMOS pair steers its tail into the amplifier's output only once VCC passes about 2.3 V, and then its 0.2 mA slews the 9 pF of the dominant pole at 22 mV/ns, while the output must reach about 1.9 V. QB carries nothing until then, so its collector follows VCC. The input range is not the fault: with QB's collector at VCC, MA1 is off and the whole tail already goes the right way. Any start-up must act below 2.3 V, where the amplifier cannot.
 - Attempts, each in the block bench at tt, slow_cold and fast_hot, and the last three in the driver's benches:
   - a diode-connected HV PMOS from QB's collector to VBP: QB 1.93 V at tt, its |Vtp| of about 1 V on top of QB's Vbe;
