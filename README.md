@@ -41,7 +41,7 @@ main curves. `make datasheet` writes it from the last sign-off run.
 Both swings are ratios of like resistors times VCC. The output tail follows 1/R' of the loads
 through the swing reference, and the pre-driver's tail follows 1/R of its loads through VBP, so
 neither swing moves with the rppd corner or temperature, and each follows VCC by its own ratio.
-The pre-driver gives 500 mVpp at 4.3 V (523 mVpp at 4.5 V). `cells/hs_driver.spice` wires the
+The pre-driver's nominal is 500 mVpp at 4.3 V (523 mVpp at 4.5 V; 532.5 mVpp at tt in the run below). `cells/hs_driver.spice` wires the
 blocks with wire-load estimates and with the resistance of each route that carries current
 between them (VPD, TAIL, VBN, VBP and each block's GND return), each with its metal, width and
 length, so that every bench sees the drops that a capacitance-only extraction cannot.
