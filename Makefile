@@ -45,18 +45,24 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: netlists build/layout/hs_outstage.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/hs_*.tcl))
+NPN_NX := 1 4 5 6 8 10
+NPN_GDS := $(NPN_NX:%=build/layout/npn13g2_nx%.gds)
 
-build/layout/npn13g2_nx10.gds: layout/npn13g2.py
+layout: netlists $(LAYOUTS)
+
+# one npn13G2 PCell variant a file, from the kit's KLayout PCell
+build/layout/npn13g2_nx%.gds: layout/npn13g2.py
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/npn13g2.py 10 $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/npn13g2.py $* $@
 
-build/layout/hs_outstage.gds: layout/hs_outstage.tcl layout/extblock.py build/layout/npn13g2_nx10.gds
-	@rm -f build/layout/hs_outstage_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hs_outstage.tcl < /dev/null > build/layout/hs_outstage.log 2>&1
-	@! grep -q "problems occurred" build/layout/hs_outstage.log || { grep "problems occurred" build/layout/hs_outstage.log >&2; exit 1; }
-	@test -s build/layout/hs_outstage_magic.gds || { tail build/layout/hs_outstage.log >&2; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/hs_outstage_magic.gds $@ hs_outstage
+# Each block's script writes build/layout/<block>_magic.gds; extblock.py adds EXTBlock.
+build/layout/%.gds: layout/%.tcl layout/extblock.py $(NPN_GDS)
+	@rm -f build/layout/$*_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@! grep -q "problems occurred" build/layout/$*.log || { grep "problems occurred" build/layout/$*.log >&2; exit 1; }
+	@test -s build/layout/$*_magic.gds || { tail build/layout/$*.log >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*_magic.gds $@ $*
 
 layout-png: doc/hs_outstage_layout.png
 
