@@ -62,19 +62,7 @@ set wr_vecnames
 * Every node that a MOS drain, gate, source or body of hs_driver sits on, besides GND.
 set mos_nodes = ( v(vcc) v(xdut.vpd) v(xdut.vka) v(xdut.xbias.npg) v(xdut.xbias.ns0) v(xdut.xbias.nb) v(xdut.xbias.nkt) v(xdut.xout.x1p) v(xdut.xout.x1n) v(xdut.tailm) v(xdut.gndb) v(xdut.gndt) v(xdut.gndo) v(xdut.xtail.vset) v(xdut.xtail.vref) v(xdut.xtail.nat) v(xdut.xtail.nad) v(xdut.xtail.nao) v(xdut.xtail.npg) v(xdut.xtail.npd) v(xdut.xtail.feed) v(xdut.xtail.gate) v(xdut.xtail.ref) v(xdut.xtail.casc) v(xdut.vbp) v(xdut.xbias.nas) v(xdut.xbias.nad) v(xdut.xbias.nbc) v(xdut.xbias.vtp) v(xdut.xbias.nbo) )
 
-* REFERENCE DEVICES
-* The kit's MOS is PSP 103 inside a subcircuit (inner device N<model>). PSP gives vds and
-* vdss, the drain saturation voltage, as operating-point parameters, both in the device's
-* own polarity, so vds - vdss is the margin beyond saturation for the PMOS as well.
-* The names hold while hs_tail stays a schematic.
 save all
-+ @n.xdut.xtail.xmi1.nsg13_hv_nmos[vds] @n.xdut.xtail.xmi1.nsg13_hv_nmos[vdss]
-+ @n.xdut.xtail.xmi2.nsg13_hv_nmos[vds] @n.xdut.xtail.xmi2.nsg13_hv_nmos[vdss]
-+ @n.xdut.xtail.xml1.nsg13_hv_pmos[vds] @n.xdut.xtail.xml1.nsg13_hv_pmos[vdss]
-+ @n.xdut.xtail.xml2.nsg13_hv_pmos[vds] @n.xdut.xtail.xml2.nsg13_hv_pmos[vdss]
-+ @n.xdut.xtail.xmf.nsg13_hv_nmos[vds] @n.xdut.xtail.xmf.nsg13_hv_nmos[vdss]
-+ @n.xdut.xtail.xmp1.nsg13_hv_pmos[vds] @n.xdut.xtail.xmp1.nsg13_hv_pmos[vdss]
-+ @n.xdut.xtail.xmp2.nsg13_hv_pmos[vds] @n.xdut.xtail.xmp2.nsg13_hv_pmos[vdss]
 
 * BALANCED INPUT
 op
@@ -84,6 +72,21 @@ alter vcmp dc = op1.inp0
 alter vcmn dc = op1.inn0
 alter rholdp = 1e-3
 alter rholdn = 1e-3
+
+* REFERENCE DEVICES
+* The kit's MOS is PSP 103 inside a subcircuit, and PSP gives vds and vdss, the drain
+* saturation voltage, as operating-point parameters in the device's own polarity. An
+* extracted hs_tail names its devices by number, so show writes every MOS device's pair
+* at each of the eight points, and the post finds the reference's devices by their nets.
+foreach setting 0 1 2 3
+  foreach level -1 1
+    alter vsetting dc = $setting
+    alter vstate dc = $level
+    op
+    echo "point $setting $level" >> swing_mos.txt
+    show n : vds vdss >> swing_mos.txt
+  end
+end
 
 * EIGHT OPERATING POINTS
 * vstate is the inner sweep, so the rows run setting 0 zero, setting 0 one, setting 1 zero
@@ -143,43 +146,9 @@ let swing_step_min_v = vecmin(steps_v)
 let swing_step_max_v = vecmax(steps_v)
 
 * REFERENCE HEADROOM
-* QT's Vce at its terminals, and each MOS's margin beyond saturation, least over the eight
-* operating points
+* QT's Vce at its terminals, least over the eight operating points. The MOS margins are
+* the post's, from swing_mos.txt.
 let ref_npn_vce_min_v = vecmin(v(xdut.xtail.nat) - v(xdut.xtail.nae))
-let margin_mi1 = vecmin(@n.xdut.xtail.xmi1.nsg13_hv_nmos[vds] - @n.xdut.xtail.xmi1.nsg13_hv_nmos[vdss])
-let margin_mi2 = vecmin(@n.xdut.xtail.xmi2.nsg13_hv_nmos[vds] - @n.xdut.xtail.xmi2.nsg13_hv_nmos[vdss])
-let margin_ml1 = vecmin(@n.xdut.xtail.xml1.nsg13_hv_pmos[vds] - @n.xdut.xtail.xml1.nsg13_hv_pmos[vdss])
-let margin_ml2 = vecmin(@n.xdut.xtail.xml2.nsg13_hv_pmos[vds] - @n.xdut.xtail.xml2.nsg13_hv_pmos[vdss])
-let margin_mf = vecmin(@n.xdut.xtail.xmf.nsg13_hv_nmos[vds] - @n.xdut.xtail.xmf.nsg13_hv_nmos[vdss])
-let margin_mp1 = vecmin(@n.xdut.xtail.xmp1.nsg13_hv_pmos[vds] - @n.xdut.xtail.xmp1.nsg13_hv_pmos[vdss])
-let margin_mp2 = vecmin(@n.xdut.xtail.xmp2.nsg13_hv_pmos[vds] - @n.xdut.xtail.xmp2.nsg13_hv_pmos[vdss])
-let ref_mos_margin_min_v = margin_mi1
-set margin_device = MI1
-if margin_mi2 < ref_mos_margin_min_v
-  let ref_mos_margin_min_v = margin_mi2
-  set margin_device = MI2
-end
-if margin_ml1 < ref_mos_margin_min_v
-  let ref_mos_margin_min_v = margin_ml1
-  set margin_device = ML1
-end
-if margin_ml2 < ref_mos_margin_min_v
-  let ref_mos_margin_min_v = margin_ml2
-  set margin_device = ML2
-end
-if margin_mf < ref_mos_margin_min_v
-  let ref_mos_margin_min_v = margin_mf
-  set margin_device = MF
-end
-if margin_mp1 < ref_mos_margin_min_v
-  let ref_mos_margin_min_v = margin_mp1
-  set margin_device = MP1
-end
-if margin_mp2 < ref_mos_margin_min_v
-  let ref_mos_margin_min_v = margin_mp2
-  set margin_device = MP2
-end
-
 let pin_sw1_ua = vecmax(abs(i(vpin1))) * 1e6
 let pin_sw0_ua = vecmax(abs(i(vpin0))) * 1e6
 let ref_error_max_pct = vecmax(ref_error) * 100
@@ -223,8 +192,6 @@ if $op_good = 1
   echo "pin_sw0_ua = $&pin_sw0_ua"
   echo "ref_error_max_pct = $&ref_error_max_pct"
   echo "ref_npn_vce_min_v = $&ref_npn_vce_min_v"
-  echo "ref_mos_margin_min_v = $&ref_mos_margin_min_v"
-  echo "# ref_mos_margin_device = $margin_device"
 else
   echo "swing bench: an operating point is out of its window or missing"
 end

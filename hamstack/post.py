@@ -9,6 +9,7 @@ from hamstack.eye import input_levels, measure_eye
 from hamstack.netlist import read_devices, read_mos_devices
 from hamstack.power import pin_current, supply_power
 from hamstack.ramp import settling
+from hamstack.saturation import read_show, reference_margin
 from hamstack.step import measure_step
 from hamstack.stimulus import SETTLED_BITS, T_START, UI, prbs7
 from hamstack.stress import (check_stacks, mos_stress, parse_stack, stack_on_minimum, stack_peak, tail_minimum,
@@ -16,6 +17,7 @@ from hamstack.stress import (check_stacks, mos_stress, parse_stack, stack_on_min
 from hamstack.waves import read_table, window_mean
 
 NOMINAL_VCC = 4.5
+SWING_POINTS = 8
 
 
 def pair(text):
@@ -138,8 +140,14 @@ def mos_stress_figures(folder, table_name="mos.txt", scope=None, operating_point
 
 # SWING BENCH
 def swing_figures(args):
-    """MOS stress over the swing bench's operating points, every setting at both bit levels."""
-    return mos_stress_figures(run_directory(args), "swing.txt", args.scope, operating_points=True)
+    """MOS stress and the reference's saturation margin over the swing bench's operating points."""
+    folder = run_directory(args)
+    figures, notes = mos_stress_figures(folder, "swing.txt", args.scope, operating_points=True)
+    points = read_show(folder / "swing_mos.txt")
+    margin = reference_margin(read_mos_devices(folder / "run.sp"), points, args.scope + ".xtail", SWING_POINTS)
+    figures.append(("ref_mos_margin_min_v", margin.value))
+    notes.append(("ref_mos_margin_device", f"{margin.name} ({margin.device}) at setting and level {margin.point}"))
+    return figures, notes
 
 
 # RAMP BENCH

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 from functools import partial
@@ -386,16 +387,48 @@ def swing_columns(hv_drain, lv_drain):
     rows = np.arange(8)
     sweep = np.tile([-1.0, 1.0], 4)
     gate = np.full(8, 0.3)
-    return {"v-sweep": sweep, "v(setting)": rows // 2, "v(state)": sweep,
-            "v(na)": np.asarray(hv_drain, dtype=float), "v(nb)": gate,
-            "v(nc)": np.asarray(lv_drain, dtype=float), "v(nd)": gate}
+    columns = {"v-sweep": sweep, "v(setting)": rows // 2, "v(state)": sweep,
+               "v(na)": np.asarray(hv_drain, dtype=float), "v(nb)": gate,
+               "v(nc)": np.asarray(lv_drain, dtype=float), "v(nd)": gate, "v(vcc)": np.full(8, 1.0)}
+    # the reference's nodes sit at 0.3 V, under 20 % of the HV rating
+    for node in REFERENCE_NODES:
+        columns[f"v(xdut.xtail.{node})"] = gate
+    return columns
 
 
-def swing_case(folder, hv_drain, lv_drain):
+REFERENCE_NODES = ["nad", "vset", "nat", "vref", "nao", "npg", "npd"]
+# (name in the case, drain-source voltage in its own polarity); MI2 is drawn source first
+REFERENCE = [("xmi1", 0.9), ("xmi2", -0.8), ("xml1", 1.1), ("xml2", 0.7), ("xmf", 1.3), ("xmp1", 1.2), ("xmp2", 0.95)]
+VDSS = 0.25
+
+
+def show_text(points=8, worst=None):
+    """ngspice show output of the swing case: the reference's devices and a resistor block, a point each."""
+    lines = []
+    for point in range(points):
+        lines.append(f"point {point // 2} {-1 if point % 2 == 0 else 1}")
+        lines.append(" PSP103VA: A simulator independent device loaded with OSDI")
+        for start in range(0, len(REFERENCE), 3):
+            group = REFERENCE[start:start + 3]
+            lines.append("     device " + " ".join(f"n.xdut.xtail.{name}.nsg13_hv"[:21].rjust(21) for name, _ in group))
+            lines.append("      model " + " ".join(f"xdut.xtail.{name}:sg13g2_hv"[:21].rjust(21) for name, _ in group))
+            values = [vds - math.copysign(0.2, vds) if worst == (point, name) else vds for name, vds in group]
+            lines.append("        vds " + " ".join(f"{value:21.6g}" for value in values))
+            lines.append("       vdss " + " ".join(f"{VDSS:21.6g}" for _ in group))
+            lines.append("")
+        lines.append(" r3_cmc: A simulator independent device loaded with OSDI")
+        lines.append("     device      n.xdut.xr1.nr1")
+        lines.append("        vds             ?????????")
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def swing_case(folder, hv_drain, lv_drain, show=None):
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(CASES / "swing", folder)
     write_table(folder / "swing.txt", swing_columns(hv_drain, lv_drain))
+    (folder / "swing_mos.txt").write_text(show_text() if show is None else show)
     return folder
 
 
@@ -425,6 +458,39 @@ def test_swing_reads_the_driver_alone(post, parse_figures):
     folder = swing_case(GENERATED / "swing_scope", np.full(8, 1.0), np.full(8, 0.5))
     assert post("swing", "--dir", folder).returncode == 0
     assert post("swing", "--dir", folder, "--scope", "xprobe").returncode == 1
+
+
+@pytest.mark.parametrize("worst, name, margin", [
+    (None, "ML2", 0.45),              # the least |vds| of the case, 0.7 V, less 0.25 V
+    ((5, "xmi2"), "MI2", 0.35),       # -0.8 V drawn source first, 0.2 V nearer zero at one point
+    ((6, "xml2"), "ML2", 0.25),
+])
+def test_swing_reference_margin(post, parse_figures, parse_notes, worst, name, margin):
+    folder = swing_case(GENERATED / "swing_margin", np.full(8, 1.0), np.full(8, 0.5), show_text(worst=worst))
+    result = post("swing", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["ref_mos_margin_min_v"] == pytest.approx(margin, abs=1e-9)
+    assert parse_notes(result.stdout)["ref_mos_margin_device"].startswith(f"{name} (xdut.xtail.x{name.lower()})")
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("seven points", "holds 7 operating points, not 8"),
+    ("one device lost", "gives no vds and vdss for xdut.xtail.xmp2"),
+    ("garbled", "gives vdss of"),
+    ("no show output", "cannot read"),
+])
+def test_swing_broken_show_output_fails(post, damage, message):
+    text = show_text(points=7 if damage == "seven points" else 8)
+    if damage == "one device lost":
+        text = text.replace("n.xdut.xtail.xmp2.nsg", "n.xdut.xtail.xmp9.nsg", 1)
+    elif damage == "garbled":
+        text = text.replace("0.25", "0.2x", 1)
+    folder = swing_case(GENERATED / f"swing_show_{damage.replace(' ', '_')}", np.full(8, 1.0), np.full(8, 0.5), text)
+    if damage == "no show output":
+        (folder / "swing_mos.txt").unlink()
+    result = post("swing", "--dir", folder)
+    assert result.returncode == 1
+    assert message in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing node", "garbled", "no table"])
