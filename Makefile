@@ -64,9 +64,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(NPN_GDS)
 	@test -s build/layout/$*_magic.gds || { tail build/layout/$*.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*_magic.gds $@ $*
 
-layout-png: doc/hs_outstage_layout.png
+LAYOUT_PNGS := $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
 
-doc/hs_outstage_layout.png: build/layout/hs_outstage.gds layout/png.py
+layout-png: $(LAYOUT_PNGS)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 1200
 
 test:
@@ -91,7 +93,7 @@ crossings: all
 	exit $$status
 
 # The datasheet of the last sign-off run, which must be of this tree
-datasheet: doc/hs_outstage_layout.png
+datasheet: $(LAYOUT_PNGS)
 	$(PYTHON) -m hamstack.datasheet build/signoff/hamstack doc/datasheet.md
 
 clean:

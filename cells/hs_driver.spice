@@ -1,4 +1,4 @@
-* hs_driver: hamstack modulator driver, leaves wired with estimated wire loads and route resistances
+* hs_driver: hamstack modulator driver, leaves wired with estimated route loads and resistances
 
 .subckt hs_driver VCC GND INP INN OUTP OUTN IREF SW1 SW0
 
@@ -17,11 +17,11 @@ xout VCC GNDO SWP SWN TAIL OUTP OUTN VX3 VX2 VKA hs_outstage
 * Floorplan: the GND pad beside hs_outstage and hs_tail, which carry the tail; hs_lvlshift,
 * hs_predrv and hs_bias farther along the supply edge. Drops are at the largest currents.
 rr_vpd VPD VPDR 0.18      $ 200 um of 20 um TopMetal1, 10 sq; 22 mA, 4.0 mV
-rr_tail TAIL TAILM 0.036  $ 20 um of 10 um TopMetal1, 2 sq; 44 mA, 1.6 mV
+rr_tail TAIL TAILM 0.036  $ 20 um of 10 um TopMetal1, 2 sq; 49 mA, 1.8 mV
 rr_vbns VBN VBNS 4.4      $ 200 um of 4 um Metal3, 50 sq; the followers' sinks, 0.3 mV
 rr_vbnt VBN VBNT 2.2      $ 50 um of 2 um Metal3, 25 sq; QT's base current only
 rr_vbp VBP VBPP 6.6       $ 150 um of 2 um Metal3, 75 sq; Q3's base current, 0.2 mV
-rg_tail GNDT GND 0.036    $ 20 um of 10 um TopMetal1; 44 mA, 1.6 mV
+rg_tail GNDT GND 0.036    $ 20 um of 10 um TopMetal1; 49 mA, 1.8 mV
 rg_out GNDO GND 0.072     $ 40 um of 10 um TopMetal1; keep-alive sinks, 2 mA
 rg_shift GNDL GND 0.09    $ 100 um of 20 um TopMetal1; 16 mA, 1.4 mV
 rg_pre GNDP GND 0.135     $ 150 um of 20 um TopMetal1; 6 mA, 0.8 mV
@@ -30,10 +30,9 @@ rg_bias GNDB GND 0.135    $ 150 um of 20 um TopMetal1; about 10 mA, 1.4 mV
 
 * WIRE LOADS
 * Metal-to-substrate estimates at about 0.1 fF/um for the upper metals, from the
-* floorplan distances given beside each net. hs_outstage is drawn, so its own
-* wiring (the output plates, the TAIL strap, the bias lines along both stacks)
-* comes from its extraction, and only the routes outside it are estimated here.
-* The output pads sit on the stage's output plates; their 50 fF is the testbench's.
+* floorplan distances given beside each net. Every leaf is drawn, so the wiring inside
+* a block comes from its extraction, and only the routes between blocks are estimated
+* here. The output pads sit on the stage's output plates; their 50 fF is the testbench's.
 cw_inp INP GND 8f      $ 60 um from the input pad to the terminations
 cw_inn INN GND 8f
 cw_pdp PDP GND 3f      $ 25 um, pre-driver collectors to follower bases
