@@ -297,27 +297,27 @@ C {lab_pin.sym} -20 2380 0 0 {name=l158 lab=VBP}
 C {lab_pin.sym} 20 2410 0 1 {name=l159 lab=nBE}
 C {lab_pin.sym} 20 2380 0 1 {name=l160 lab=GND}
 T {replica of the pre-driver tail Q3, Nx=1 at 1 mA, Q3's density} -60 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2380 0 0 {name=RB0 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 2380 0 0 {name=RB0 w=10e-6 l=1.218e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2350 0 1 {name=l161 lab=nBE}
 C {lab_pin.sym} 420 2410 0 1 {name=l162 lab=nBE1}
 T {R7's geometry; six in series give 6 x R7} 360 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 2380 0 0 {name=RB1 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 2380 0 0 {name=RB1 w=10e-6 l=1.218e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 2350 0 1 {name=l163 lab=nBE1}
 C {lab_pin.sym} 840 2410 0 1 {name=l164 lab=nBE2}
 T {as RB0} 780 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2380 0 0 {name=RB2 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 2380 0 0 {name=RB2 w=10e-6 l=1.218e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2350 0 1 {name=l165 lab=nBE2}
 C {lab_pin.sym} 1260 2410 0 1 {name=l166 lab=nBE3}
 T {as RB0} 1200 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 2380 0 0 {name=RB3 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 2380 0 0 {name=RB3 w=10e-6 l=1.218e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 2350 0 1 {name=l167 lab=nBE3}
 C {lab_pin.sym} 1680 2410 0 1 {name=l168 lab=nBE4}
 T {as RB0} 1620 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 2380 0 0 {name=RB4 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 2380 0 0 {name=RB4 w=10e-6 l=1.218e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 2350 0 1 {name=l169 lab=nBE4}
 C {lab_pin.sym} 2100 2410 0 1 {name=l170 lab=nBE5}
 T {as RB0} 2040 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 2380 0 0 {name=RB5 w=8e-6 l=0.921e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2520 2380 0 0 {name=RB5 w=10e-6 l=1.218e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 2350 0 1 {name=l171 lab=nBE5}
 C {lab_pin.sym} 2520 2410 0 1 {name=l172 lab=GND}
 T {as RB0} 2460 2430 0 0 0.2 0.2 {}

@@ -29,25 +29,25 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=EP}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=GND}
 T {Nx=8, 1 mA per unit} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=8u l=0.642u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=12u l=1.097u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l13 lab=EP}
 C {lab_pin.sym} 900 30 0 1 {name=l14 lab=GND}
-T {29.6 ohm, 8 mA from VBN} 840 50 0 0 0.2 0.2 {}
+T {29.6 ohm, 8 mA from VBN; 12 um wide so that its head contacts carry 8.3 mA at 79 % of their rating} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=nCN}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=VBN}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=EN}
 C {lab_pin.sym} 1220 0 0 1 {name=l18 lab=GND}
 T {Nx=8, 1 mA per unit} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R2 w=8u l=0.642u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R2 w=12u l=1.097u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l19 lab=EN}
 C {lab_pin.sym} 1500 30 0 1 {name=l20 lab=GND}
 T {29.6 ohm, 8 mA from VBN} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RCP w=12u l=0.4u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RCP w=13.79u l=0.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l21 lab=SWP}
 C {lab_pin.sym} 1800 30 0 1 {name=l22 lab=nCP}
-T {14.5 ohm, 0.12 V at 8 mA: Q3 stays under 1.45 V at the fast, wcs-passive cold crossing at 4.7 V, where VPD is highest} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RCN w=12u l=0.4u model=rppd body=GND spiceprefix=X b=0 m=1}
+T {14.5 ohm at the kit's least rppd length, 0.12 V at 8 mA: Q3 stays under 1.45 V at the fast, wcs-passive cold crossing at 4.7 V, where VPD is highest} 1740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RCN w=13.79u l=0.5u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=l23 lab=SWN}
 C {lab_pin.sym} 2100 30 0 1 {name=l24 lab=nCN}
 T {as RCP, for Q4} 2040 50 0 0 0.2 0.2 {}

@@ -54,10 +54,10 @@ C {lab_pin.sym} 880 260 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 920 290 0 1 {name=l23 lab=ES}
 C {lab_pin.sym} 920 260 0 1 {name=l24 lab=GND}
 T {Nx=6, 1 mA per unit, the density that QB in hs_bias copies} 840 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R7 w=8u l=0.921u model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R7 w=10u l=1.218u model=rppd body=GND spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l25 lab=ES}
 C {lab_pin.sym} 1200 290 0 1 {name=l26 lab=GND}
-T {38.7 ohm, 6.2 mA at 4.3 V (tt) from VBP, which follows 1/R5 and VCC} 1140 310 0 0 0.2 0.2 {}
+T {38.7 ohm, 6.2 mA at 4.3 V (tt) from VBP, which follows 1/R5 and VCC; 10 um wide so that its head contacts carry 7.3 mA (fast_cold, 4.7 V) within their rating} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C1 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l27 lab=E1}
 C {lab_pin.sym} 0 550 0 1 {name=l28 lab=E2}
