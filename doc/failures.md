@@ -222,6 +222,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - A 1 us ramp at slow_cold, the worst corner of the 100 ns one (the `ramp` deck with `tramp` at 1 us in a scratch copy, `signoff sim signoff/hamstack.toml ramp --corner slow_cold`): QB peaked at 2.75 V at 586 ns, with VCC at 2.76 V, and the loop then ran before the ramp's end. The tail was within 1 % at the ramp's end, and the worst MOS device stayed at 71.8 % of its rating.
 - Result: open. The rows `ramp_vce_peak` and `ramp_mos_stress` stand in `signoff/pending` with these figures. A start-up for this loop needs an amplifier that acts from about 1.5 V, or a clamp that is off by construction once the loop runs, and each must keep the driver's operating points convergent.
 
+## Resistors that the kit cannot draw within their ratings (hs_lvlshift, hs_predrv)
+- Seen: drawing the pre-driver and the level shifter found three resistors that the schematics had sized by value alone. RCP and RCN (12 um by 0.4 um) are under the kit's least rppd length of 0.5 um (Rppd.e), which the KLayout deck flags and Magic's PCell clamps, so LVS would refuse them. The level shifter's sink resistors R1 and R2 (8 um by 0.642 um, 8.3 mA) put their heads' 23 contacts at up to 120 % of the SG13G2 Process Specification's rating, and the pre-driver's R7 (8 um by 0.921 um) 106 % at fast_cold and 4.7 V, where its tail is 7.3 mA.
+- Cause: the head of an rppd carries one row of contacts across its width, so its current rating is set by the width, not the value.
+- Fix: RCP and RCN 13.79 um by 0.5 um, R1 and R2 12 um by 1.097 um (79 % of the contacts' rating), R7 10 um by 1.218 um, each the same value at tt. QB's six emitter units in hs_bias copy R7, so they took the same geometry. `ac` and `swing` at slow_hot on the schematics gave 10.23 GHz and 1.35 % (`signoff sim`, as before the change 10.24 GHz and 1.35 %).
+
 ## Testbench failures
 - With the setting pins tied to VCC, the `swing` bench stopped with "Transient op failed, timestep too small" on the sweep's first point at fast_wcs_hot_4v3 (4.3 V) and slow_bcs_hot_4v7 (4.7 V). Its balancing operating point sat at the default setting and the sweep's first point at both pins tied, the largest jump of the reference current, taken together with closing the hold resistors. The balancing point now sits at the sweep's first setting, and 1 Tohm node shunts (`rshunt`, at most 5 pA a node) let every later jump find its point.
 - Two `make all` runs at once in two work trees of one machine can stop in `layout/npn13g2.py` with FileNotFoundError: the kit's PCell library writes and removes a fixed file in /tmp when it is imported. A second run passes. CI builds once.
