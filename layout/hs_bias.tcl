@@ -17,10 +17,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# cuts from Via<from> up to Via<to>; 5 is TopVia1
+# cuts from Via<from> up to Via<to>; 5 is TopVia1, which TopMetal1 must enclose
+# by 0.42 um
 proc stack {x1 y1 x2 y2 from to} {
     for {set k $from} {$k <= $to} {incr k} {
         rect via$k $x1 $y1 $x2 $y2
+    }
+    if {$to == 5} {
+        rect m6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
     }
 }
 
@@ -341,8 +345,8 @@ foreach {name nf x} $pm_row {
     if {[string match P* $name]} {
         mos_bar $x $y_r0 $nf 1.38 0
         set r [expr {$ring($nf) - 0.16}]
-        rect m1 [expr {$x - $r}] [expr {$y_r0 - 3.8}] [expr {$x + $r}] [expr {$y_r0 - 3.05}]
-        stack [expr {$x - $r + 0.1}] [expr {$y_r0 - 3.8}] [expr {$x + $r - 0.1}] [expr {$y_r0 - 3.25}] 1 2
+        rect m1 [expr {$x - 0.4}] [expr {$y_r0 - 3.8}] [expr {$x + 0.4}] [expr {$y_r0 - 3.05}]
+        stack [expr {$x - 0.4}] [expr {$y_r0 - 3.8}] [expr {$x + 0.4}] [expr {$y_r0 - 3.25}] 1 2
         rect m3 [expr {$x - $r}] [expr {$y_r0 - 3.8}] [expr {$x + $r}] [expr {$y_r0 - 0.3}]
         stack [expr {$x - $r + 0.1}] [expr {$y_r0 - 3.7}] [expr {$x + $r - 0.1}] [expr {$y_r0 - 0.4}] 3 5
     }
@@ -476,7 +480,7 @@ set row_r_top [expr {$chan_bottom(3) - 1.0}]
 set x [expr {$x0 + 1.0}]
 foreach {name key top_net bot_net rw gap} {
     RT1 rt1 VPD VTERM 4.0 0  RT2 rt2 VTERM GND 4.0 0  RSR1 rsr1 nES1 GND 0 0  RS0 r0 nES0 GND 0 0
-    R0 r0 nE0 GND 0 0  RC0 rc0 nD0 IREF 0 0  RHC rhc VPD nHC 0 0  RHE rhe VBN GND 0 0
+    R0 r0 nE0 GND 0 0  RC0 rc0 nD0 IREF 0 0  RHC rhc VPD nHC 0 0  RHE rhe VBN GND 0 0.5
     RFB rfb VPD nFB 0 1.6  RPB rpb VBP GND 0 0  RKT rkt nKT VKA 0 0
 } {
     set x [expr {$x + $gap}]
@@ -643,6 +647,10 @@ foreach a $runs {
     foreach b $runs {
         lassign $a na ax1 ax2 ay1 ay2
         lassign $b nb bx1 bx2 by1 by2
+        if {$na eq $nb && ($ax1 >= $bx2 || $bx1 >= $ax2) && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21
+                && $ay1 < $by2 && $by1 < $ay2} {
+            puts stderr "risers of $na too close near $ax1 $ay1"
+        }
         if {$na < $nb && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
             puts stderr "risers of $na and $nb collide near $ax1 $ay1"
         }
