@@ -65,9 +65,10 @@ proc riser {channel net x1 x2 y1 y2 {pad via3}} {
     lappend risers [list $channel $net $x1 $x2 $y1 $y2 $pad]
 }
 
+# Metal3 and Metal4 at 2 mA/um: widths for the nets above 0.8 mA
 array set track_width {
-    VCC 2.0 GND 3.0 VPD 4.0 VTERM 4.0 VTREP 2.0 NB 1.2 n2 1.0 n1 1.0 NR 1.0
-    nT2 1.6 nR2C 1.2 nR1 1.2
+    VCC 4.0 GND 3.0 VPD 6.0 VTERM 4.0 VTREP 3.5 NB 1.2 n2 1.0 n1 1.0 NR 1.0
+    nT2 2.0 VX2 2.0 VX3 1.0 nS3 1.0 nS3b 1.0 nS3c 1.0 nR2C 1.2 nR1 1.2
 }
 proc track_w {net} {
     global track_width
@@ -135,10 +136,10 @@ proc npn10 {ox oy ch_up ch_down terms} {
         switch $term {
             tie {
                 npn_tie $ox $oy
-                pad_riser $ch_down $net [npn_b $ox $oy 0.5 1.3]
+                pad_riser $ch_down $net [npn_b $ox $oy 0.2 1.8]
             }
             C {pad_riser $ch_up $net [npn_c $ox $oy 8.0 8.8]}
-            B {pad_riser $ch_down $net [npn_b $ox $oy 0.5 1.3]}
+            B {pad_riser $ch_down $net [npn_b $ox $oy 0.2 1.8]}
             E_down {pad_riser $ch_down $net [npn_e $ox $oy 4.0 4.8]}
         }
     }
@@ -238,7 +239,7 @@ set nmos1 [generate sg13_hv_nmos w 5 l 1 nf 1 guard 0 conn_gates 1 viagate 0]
 set nmosl2 [generate sg13_hv_nmos w 5 l 2 nf 1 guard 0 conn_gates 1 viagate 0]
 
 # FLOORPLAN
-set x0 52.0
+set x0 60.0
 set pitch10 23.35
 set y_r0 -18.0
 set y_f [expr {$y_r0 - 10.5}]
@@ -253,7 +254,7 @@ set chan_top(3) [expr {$y_n - 5.0}]
 set chan_bottom(0) [expr {$y_r0 + 5.0}]
 set chan_bottom(1) [expr {$y_x + 3.1}]
 set chan_bottom(2) [expr {$y_n + 4.9}]
-set chan_bottom(3) [expr {$chan_top(3) - 50.0}]
+set chan_bottom(3) [expr {$chan_top(3) - 56.0}]
 
 proc ox10 {k} {
     global x0 pitch10
@@ -479,8 +480,35 @@ proc res_place {name key x ytop top_net bot_net {rw 0}} {
 set row_r_top [expr {$chan_bottom(3) - 1.0}]
 set x [expr {$x0 + 1.0}]
 foreach {name key top_net bot_net rw gap} {
-    RT1 rt1 VPD VTERM 4.0 0  RT2 rt2 VTERM GND 4.0 0  RSR1 rsr1 nES1 GND 0 0  RS0 r0 nES0 GND 0 0
-    R0 r0 nE0 GND 0 0  RC0 rc0 nD0 IREF 0 0  RHC rhc VPD nHC 0 0  RHE rhe VBN GND 0 0.5
+    RT1 rt1 VPD VTERM 4.0 0  RT2 rt2 VTERM GND 4.0 0
+} {
+    set x [expr {$x + $gap}]
+    res_place $name $key $x $row_r_top $top_net $bot_net $rw
+    set x [expr {$x + $width($res($key)) + 1.6}]
+}
+
+# VBN GROUND
+# R0, RS0 and RSR1 stand on one Metal3 strap, 2.4 um tall, that meets the
+# block's ground at RS0 alone, so the sinks' copies of VBN see Q0's ground.
+# RSR1 returns 1 mA over 4.6 um (1.9 squares at 88 mohm, 0.17 mV) and R0 0.2 mA
+# over 3.6 um (0.03 mV): Q0's, S0's and SR1's grounds lie within 0.2 mV.
+set vbn_bot [expr {$row_r_top - $height($res(r0))}]
+set strap_x1 $x
+foreach {name key top_net} {RSR1 rsr1 nES1 RS0 r0 nES0 R0 r0 nE0} {
+    set cell $res($key)
+    set cx [expr {$x + $width($cell) / 2.0}]
+    set cy [expr {$vbn_bot + $height($cell) / 2.0}]
+    place $cell $name $cx $cy
+    res_riser 3 $top_net $cell $cx $cy top
+    res_head $cell $cx $cy bottom
+    set vbn_x($name) $cx
+    set x [expr {$x + $width($cell) + 1.6}]
+}
+rect m3 $strap_x1 [expr {$vbn_bot - 2.0}] [expr {$x - 1.6}] [expr {$vbn_bot + 0.375}]
+riser 4 GND [expr {$vbn_x(RS0) - 1.0}] [expr {$vbn_x(RS0) + 1.0}] [expr {$vbn_bot - 2.0}] [expr {$vbn_bot - 0.6}]
+
+foreach {name key top_net bot_net rw gap} {
+    RC0 rc0 nD0 IREF 0 0  RHC rhc VPD nHC 0 0  RHE rhe VBN GND 0 0.5
     RFB rfb VPD nFB 0 1.6  RPB rpb VBP GND 0 0  RKT rkt nKT VKA 0 0
 } {
     set x [expr {$x + $gap}]
@@ -565,7 +593,7 @@ foreach {name key top_net bot_net rw} {
 
 set row_r_bottom [expr {$row_r_top - $rt_h - 0.6}]
 set chan_top(4) [expr {$row_r_bottom - 0.6}]
-set chan_bottom(4) [expr {$chan_top(4) - 32.0}]
+set chan_bottom(4) [expr {$chan_top(4) - 38.0}]
 
 # DECOUPLING
 # Two rows of capacitors under the resistors. Bottom plates share one Metal5
@@ -696,7 +724,7 @@ set spine_nets [lsort -unique -command {apply {{a b} {
 
 set sx 1.0
 foreach net $spine_nets {
-    set w [expr {min(max([track_w $net], 0.8), 4.0)}]
+    set w [expr {min(max([track_w $net], 0.8), 6.0)}]
     set spine_x($net) [list $sx [expr {$sx + $w}]]
     set sx [expr {$sx + $w + 0.6}]
 }
@@ -705,8 +733,8 @@ if {$sx > $x0 - 1.0} {
 }
 
 # power spines reach their TopMetal1 and Metal5 straps
-set vpd_y1 [expr {$y_f - 2.5}]
-set vpd_y2 [expr {$y_f + 2.5}]
+set vpd_y1 [expr {$y_f - 7.5}]
+set vpd_y2 [expr {$y_f + 4.5}]
 set spine_reach(VCC) [list $vcc_y1 $vcc_y2]
 set spine_reach(VPD) [list $vpd_y1 $vpd_y2]
 set spine_reach(GND) $gnd_band(2)
@@ -719,12 +747,12 @@ foreach net $spine_nets {
         rect via3 $s1 $t1 $s2 $t2
         lappend ys $t1 $t2
         lassign $span($ch,$net) a b
-        set span($ch,$net) [list [expr {min($a, $s1)}] [expr {max($b, $s2)}]]
+        set span($ch,$net) [list [expr {min($a, $s1 - 0.3)}] [expr {max($b, $s2 + 0.3)}]]
     }
     if {[info exists spine_reach($net)]} {
         lappend ys {*}$spine_reach($net)
     }
-    rect m4 $s1 [tcl::mathfunc::min {*}$ys] $s2 [tcl::mathfunc::max {*}$ys]
+    rect m4 $s1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $s2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 lassign $spine_x(VCC) s1 s2
 stack $s1 [expr {$vcc_y1 + 0.5}] $s2 [expr {$vcc_y2 - 0.5}] 4 5
@@ -736,6 +764,24 @@ foreach k {1 2} {
     rect m5 $s1 $b1 [expr {$x0 + 2.0}] $b2
     rect via4 $s1 [expr {$b1 + 0.5}] $s2 [expr {$b2 - 0.5}]
 }
+
+# GROUND STRAP
+# TopMetal1 over channel 4's ground track, 9 um wide, with a stack at every
+# ground riser. The block's 12 mA of ground current, at most, crosses 11 squares
+# to the GND pin (0.2 ohm at 18 mohm, 2.4 mV).
+lassign $ty(4,GND) g1 g2
+set gnd_y1 [expr {$g1 - 3.0}]
+set gnd_y2 [expr {$g2 + 3.0}]
+foreach r $risers {
+    lassign $r ch net x1 x2
+    if {$ch == 4 && $net eq "GND"} {
+        stack $x1 $g1 $x2 $g2 4 5
+    }
+}
+lassign $spine_x(GND) s1 s2
+stack $s1 $g1 $s2 $g2 4 5
+set gnd_x2 [lindex $span(4,GND) 1]
+rect m6 0 $gnd_y1 $gnd_x2 $gnd_y2
 
 foreach key [array names span] {
     lassign [split $key ,] ch net
@@ -761,7 +807,7 @@ proc spine_pin {name} {
     pin $name m4 $s1 $t1 $s2 $t2
 }
 pin VCC m6 0 $vcc_y1 4 $vcc_y2
-spine_pin GND
+pin GND m6 0 $gnd_y1 4 $gnd_y2
 spine_pin IREF
 pin VPD m6 0 $vpd_y1 4 $vpd_y2
 foreach name {VTERM VBN VX3 VX2 VKA VBP} {
