@@ -67,7 +67,7 @@ proc riser {channel net x1 x2 y1 y2 {pad via3}} {
 
 # Metal3 and Metal4 at 2 mA/um: widths for the nets above 0.8 mA
 array set track_width {
-    VCC 4.0 GND 3.0 VPD 6.0 VTERM 4.0 VTREP 3.5 NB 1.2 n2 1.0 n1 1.0 NR 1.0
+    VCC 4.0 GND 3.0 VPD 6.0 VTERM 4.0 VTREP 4.5 NB 1.2 n2 1.0 n1 1.0 NR 1.0
     nT2 2.0 VX2 2.0 VX3 1.0 nS3 1.0 nS3b 1.0 nS3c 1.0 nR2C 1.2 nR1 1.2
 }
 proc track_w {net} {
@@ -244,7 +244,7 @@ set pitch10 23.35
 set y_r0 -18.0
 set y_f [expr {$y_r0 - 10.5}]
 set y_x -48.0
-set y_n -80.0
+set y_n -81.0
 
 # channel tops
 set chan_top(0) 0.0
@@ -584,7 +584,7 @@ res_riser 4 GND $rb $arr_x $rb_last bottom
 set x [expr {$arr_x + 4.0 + 1.6}]
 foreach {name key top_net bot_net rw} {
     R3A r3a VCC VX3 0  R3B r3b VX3 nS3 0  RXB rxb nS3c VTREP 0  R2A r2a VCC VX2 0
-    R2B r2b VX2 nT2 0  RMT rmt nT2 nMB 0  RMB rmb nMB VTREP 0  RK rk VTREP GND 0
+    R2B r2b VX2 nT2 0  RMT rmt nT2 nMB 0  RMB rmb nMB VTREP 0  RK rk VTREP GND 5.0
     RS rs VCC NB 0  RV rv NR GND 0
 } {
     res_place $name $key $x $row_r_top $top_net $bot_net $rw
@@ -806,10 +806,10 @@ proc spine_pin {name} {
     lassign $ty([lindex $seen($name) 0],$name) t1 t2
     pin $name m4 $s1 $t1 $s2 $t2
 }
-pin VCC m6 0 $vcc_y1 4 $vcc_y2
-pin GND m6 0 $gnd_y1 4 $gnd_y2
+pin VCC m6 [expr {$rfc_x - 2.0}] $vcc_y1 [expr {$rfc_x + 2.0}] $vcc_y2
+pin GND m6 [expr {$vbn_x(RS0) - 2.0}] $gnd_y1 [expr {$vbn_x(RS0) + 2.0}] $gnd_y2
 spine_pin IREF
-pin VPD m6 0 $vpd_y1 4 $vpd_y2
+pin VPD m6 [expr {$rfc_x - 2.0}] $vpd_y1 [expr {$rfc_x + 2.0}] $vpd_y2
 foreach name {VTERM VBN VX3 VX2 VKA VBP} {
     spine_pin $name
 }
