@@ -275,11 +275,14 @@ foreach k {1 3 5} {
     npn10 [ox10 $k] $y_f 0 1 {B NB}
 }
 
-# Followers' collectors, for 32 mA, the largest over corners (10.7 mA each)
-#   Via1 and Via2   2 rows of 45 cuts a device at 0.4 mA = 36 mA: 30%
-# Emitters, the same 10.7 mA each, stacked to the VPD strap on TopMetal1
-#   Via2 to Via4    3 rows of 45 cuts at 0.4 mA = 54 mA: 20%
-#   TopVia1         1 row of 22 cuts at 1.4 mA = 31 mA: 35%
+# Ratings are the SG13G2 Process Specification's (11 years at 105 C), for the
+# follower's 32 mA, the largest over corners, 10.7 mA a device.
+# Collectors, widened on Metal1 and taken up to the nFC plate:
+#   Via1 and Via2   90 cuts a device at 0.4 mA = 36 mA: 30%
+# Emitters, stacked from their Metal2 strip to the VPD strap:
+#   Via2 to Via4    117 cuts a device at 0.4 mA = 46.8 mA: 23%
+#   TopVia1         44 cuts at 1.4 mA = 61.6 mA: 17%
+#   the PCell's own emitter Via1, 80 a device = 32 mA: 33%
 foreach k {1 3 5} {
     set ox [ox10 $k]
     set u1 [expr {$ox - 0.925}]
@@ -290,12 +293,12 @@ foreach k {1 3 5} {
 }
 
 # RFC
-# rppd 40 x 5.578 um above QF1, for 32 mA:
-#   contacts  117 a head at 0.3 mA = 35.1 mA: 91%
-#   Via1      97 a head at 0.4 mA = 38.8 mA: 82%
-#   body      40 um of width at 1.2 mA/um = 48 mA: 67%
-# Via2 to Via4 on each head, 2 rows of 97 cuts at 0.4 mA = 78 mA: 41%; TopVia1
-# on the VCC head, 47 cuts at 1.4 mA = 66 mA: 48%.
+# rppd 40 x 5.578 um above QF1, for 32 mA. The PCell's head has one row of
+# contacts, which sets the margin:
+#   contacts        117 a head at 0.3 mA = 35.1 mA: 91%
+#   Via1, Via2      97 a head at 0.4 mA = 38.8 mA: 82%
+#   body            40 um of width at 1.2 mA/um = 48 mA: 67%
+#   VCC head        Via3 and Via4 249 cuts = 99.6 mA: 32%; TopVia1 94 = 132 mA: 24%
 set rfc_x [expr {[ox10 3] + 8.325}]
 place $res(rfc) RFC $rfc_x $y_r0
 set rfc_hw [expr {$width($res(rfc)) / 2.0 - 0.07}]
@@ -306,9 +309,10 @@ rect via2 [expr {$rfc_x - $rfc_hw}] [expr {$rfc_top - 0.375}] [expr {$rfc_x + $r
 rect m3 [expr {$rfc_x - $rfc_hw}] [expr {$rfc_top - 0.375}] [expr {$rfc_x + $rfc_hw}] [expr {$rfc_top + 1.8}]
 stack [expr {$rfc_x - $rfc_hw}] [expr {$rfc_top + 0.2}] [expr {$rfc_x + $rfc_hw}] [expr {$rfc_top + 1.8}] 3 5
 
-# nFC plate, Metal3 from the follower collectors to the RFC head. Sideways it
-# carries one follower's 10.7 mA at most, over 5.9 um of Metal3 (11.8 mA, 91%),
-# with Metal4 over it outside RFC.
+# nFC plate, Metal3 from the follower collectors to RFC's lower head, with Metal4
+# over it outside RFC. Sideways it carries one follower's 10.7 mA at most, over
+# 4.35 um of Metal3 and 3.5 um of Metal4 (15.7 mA): 68%. It stops 4.4 um under
+# the PMOS row, whose source straps are on Metal3 too.
 set nfc_x1 [expr {[ox10 1] - 0.925}]
 set nfc_x2 [expr {[ox10 5] + 17.575}]
 set nfc_y2 [expr {$y_r0 - 4.4}]
@@ -341,7 +345,8 @@ foreach {name nf cell} [list P0 8 $pmos8 P1 32 $pmos32 P2 10 $pmos10 PA 8 $pmos8
 }
 set pm_end [expr {$x + $ring(2) + 0.8}]
 
-# sources and rings to the VCC bus
+# Sources and rings to the VCC bus. The ring takes one short Metal1 tie: a
+# longer one beside the bottom gate bar breaks M1.e.
 foreach {name nf x} $pm_row {
     if {[string match P* $name]} {
         mos_bar $x $y_r0 $nf 1.38 0
@@ -373,7 +378,9 @@ foreach {name drain gate} {MA1A nAD nBC MA2A nBO VTP MA2B nBO VTP MA1B nAD nBC} 
 }
 
 # VCC BUS
-# TopMetal1 over RFC's head and the PMOS sources, 9 um wide for 37 mA (27%)
+# TopMetal1 over RFC's head and the PMOS sources, 9 um wide for 40 mA (30%).
+# The VCC pin sits over RFC, which draws 32 mA of it; the 6 mA of the resistors
+# on channel 3 cross 12 squares to the VCC spine (0.22 ohm, 1.3 mV).
 set vcc_y1 [expr {$y_r0 - 4.0}]
 set vcc_y2 [expr {$y_r0 + 5.0}]
 rect m6 0 $vcc_y1 $pm_end $vcc_y2
@@ -489,9 +496,11 @@ foreach {name key top_net bot_net rw gap} {
 
 # VBN GROUND
 # R0, RS0 and RSR1 stand on one Metal3 strap, 2.4 um tall, that meets the
-# block's ground at RS0 alone, so the sinks' copies of VBN see Q0's ground.
-# RSR1 returns 1 mA over 4.6 um (1.9 squares at 88 mohm, 0.17 mV) and R0 0.2 mA
-# over 3.6 um (0.03 mV): Q0's, S0's and SR1's grounds lie within 0.2 mV.
+# block's ground only at the GND pin, under RS0, so the sinks' copies of VBN see
+# Q0's ground. RSR1 returns 1 mA over 4.6 um (1.9 squares at 88 mohm, 0.17 mV)
+# and R0 0.2 mA over 3.6 um (0.03 mV). The strap reaches the pin on TopMetal1,
+# 11 um wide and 37 um long (3.4 squares at 18 mohm, 0.09 mV at 1.4 mA), so
+# Q0's, S0's and SR1's grounds lie within 0.3 mV of the pin.
 set vbn_bot [expr {$row_r_top - $height($res(r0))}]
 set strap_x1 $x
 foreach {name key top_net} {RSR1 rsr1 nES1 RS0 r0 nES0 R0 r0 nE0} {
@@ -504,7 +513,9 @@ foreach {name key top_net} {RSR1 rsr1 nES1 RS0 r0 nES0 R0 r0 nE0} {
     set vbn_x($name) $cx
     set x [expr {$x + $width($cell) + 1.6}]
 }
-rect m3 $strap_x1 [expr {$vbn_bot - 2.0}] [expr {$x - 1.6}] [expr {$vbn_bot + 0.375}]
+set strap_x2 [expr {$x - 1.6}]
+rect m3 $strap_x1 [expr {$vbn_bot - 2.0}] $strap_x2 [expr {$vbn_bot + 0.375}]
+stack [expr {$strap_x1 + 0.3}] [expr {$vbn_bot - 1.9}] [expr {$strap_x2 - 0.3}] [expr {$vbn_bot - 0.9}] 3 5
 riser 4 GND [expr {$vbn_x(RS0) - 1.0}] [expr {$vbn_x(RS0) + 1.0}] [expr {$vbn_bot - 2.0}] [expr {$vbn_bot - 0.6}]
 
 foreach {name key top_net bot_net rw gap} {
@@ -767,8 +778,9 @@ foreach k {1 2} {
 
 # GROUND STRAP
 # TopMetal1 over channel 4's ground track, 9 um wide, with a stack at every
-# ground riser. The block's 12 mA of ground current, at most, crosses 11 squares
-# to the GND pin (0.2 ohm at 18 mohm, 2.4 mV).
+# ground riser, and the GND pin over the VBN strap's finger. Of the block's
+# 15 mA of ground current at most, RK's 7.2 mA and RV's 1.2 mA come from the far
+# end, 113 and 125 um away: 2.0 mV at RV over 14 squares at 18 mohm.
 lassign $ty(4,GND) g1 g2
 set gnd_y1 [expr {$g1 - 3.0}]
 set gnd_y2 [expr {$g2 + 3.0}]
@@ -782,6 +794,7 @@ lassign $spine_x(GND) s1 s2
 stack $s1 $g1 $s2 $g2 4 5
 set gnd_x2 [lindex $span(4,GND) 1]
 rect m6 0 $gnd_y1 $gnd_x2 $gnd_y2
+rect m6 $strap_x1 $gnd_y2 $strap_x2 [expr {$vbn_bot - 0.45}]
 
 foreach key [array names span] {
     lassign [split $key ,] ch net
@@ -791,7 +804,11 @@ foreach key [array names span] {
 }
 
 # VPD STRAP
-# TopMetal1 over the follower emitters to the VPD pin at the left edge
+# TopMetal1 over the follower emitters, 12 um wide for 32 mA (18%). The VPD pin
+# sits over QF1, so the 22 mA of the pre-driver and the level shifter leave
+# where the followers meet. QF0 and QF2 reach it over 46.7 um, 3.9 squares at
+# 18 mohm (0.07 ohm, 0.75 mV at 10.7 mA); the block's own VPD loads, 7.4 mA,
+# leave on the VPD spine 10 squares away (0.18 ohm, 1.3 mV).
 rect m6 0 $vpd_y1 $nfc_x2 $vpd_y2
 
 # PINS
