@@ -670,7 +670,7 @@ foreach ch [lsort [array names chans]] {
         set y [expr {$y - $w - 0.6}]
     }
     if {$y < $chan_bottom($ch)} {
-        puts stderr "channel $ch overflows by [expr {$chan_bottom($ch) - $y}] um"
+        error "channel $ch overflows by [expr {$chan_bottom($ch) - $y}] um"
     }
     set chans($ch) $ordered
 }
@@ -688,10 +688,10 @@ foreach a $runs {
         lassign $b nb bx1 bx2 by1 by2
         if {$na eq $nb && ($ax1 >= $bx2 || $bx1 >= $ax2) && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21
                 && $ay1 < $by2 && $by1 < $ay2} {
-            puts stderr "risers of $na too close near $ax1 $ay1"
+            error "risers of $na too close near $ax1 $ay1"
         }
         if {$na < $nb && $ax1 < $bx2 + 0.21 && $bx1 < $ax2 + 0.21 && $ay1 < $by2 + 0.21 && $by1 < $ay2 + 0.21} {
-            puts stderr "risers of $na and $nb collide near $ax1 $ay1"
+            error "risers of $na and $nb collide near $ax1 $ay1"
         }
     }
 }
@@ -722,16 +722,12 @@ set spine_nets {}
 foreach ch [lsort [array names chans]] {
     foreach net $chans($ch) {
         lappend seen($net) $ch
-        if {[llength $seen($net)] == 2 || ($net in {GND VCC VPD IREF VTERM VBN VX3 VX2 VKA VBP}
-                && [llength $seen($net)] == 1)} {
+        set is_pin [expr {$net in {GND VCC VPD IREF VTERM VBN VX3 VX2 VKA VBP}}]
+        if {($is_pin || [llength $seen($net)] > 1) && $net ni $spine_nets} {
             lappend spine_nets $net
         }
     }
 }
-set spine_nets [lsort -unique -command {apply {{a b} {
-    global spine_first
-    return [expr {$spine_first($a) - $spine_first($b)}]
-}}} [lmap n $spine_nets {set spine_first($n) [lsearch $spine_nets $n]; set n}]]
 
 set sx 1.0
 foreach net $spine_nets {
@@ -740,7 +736,7 @@ foreach net $spine_nets {
     set sx [expr {$sx + $w + 0.6}]
 }
 if {$sx > $x0 - 1.0} {
-    puts stderr "spines reach $sx, past the rows at $x0"
+    error "spines reach $sx, past the rows at $x0"
 }
 
 # power spines reach their TopMetal1 and Metal5 straps
