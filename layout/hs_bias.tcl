@@ -217,8 +217,8 @@ proc res_riser {channel net cell cx cy end {rw 0}} {
 
 # DEVICES
 # Resistors get bar 0 (CntB.h1) and no guard ring; cap_cmim gets no guard, which
-# would make it a cap_rfcmim. The 55 um capacitors are past the generator's own
-# 30 um limit, which only its dialog keeps.
+# would make it a cap_rfcmim. The generator clamps a capacitor to 30 um a side
+# unless wmax and lmax are raised, which the 55 um ones need.
 foreach {name w l} {
     r0 2 11.303  rc0 2 3.8  rhc 2 15.161  rhe 1 42.291  rkt 1 15.206  rs 2 22.53
     rv 4 12.36  rfc 40 5.578  rt1 10 3.579  rt2 8 15.127  rsr1 4 4.353  rk 10 3.45
@@ -262,8 +262,8 @@ proc ox10 {k} {
 }
 
 # VPD FOLLOWER AND ITS STRING
-# D1 QF0 D2 QF1 D3 QF2 side by side, each follower beside the diode whose Vbe it
-# copies.
+# D1 QF0 D2 QF1 D3 QF2: the followers interleaved with the string's diodes,
+# whose Vbe they copy, so that both sit on one thermal and doping gradient.
 set rowf {D1 QF0 D2 QF1 D3 QF2}
 for {set k 0} {$k < 6} {incr k} {
     place npn13g2_nx10 [lindex $rowf $k] [ox10 $k] $y_f
@@ -399,7 +399,7 @@ npn10 [ox10 3] $y_x 1 2 {tie nS3b E_down nS3c}
 npn10 [ox10 5] $y_x 1 2 {tie nS3c E_down VTREP}
 
 # VBN REFERENCE, VT REPLICA AND THEIR MOS
-# QR1 DR2 QR2 and SR1 side by side; S0, Q0, D0 and QH share VBN beside them
+# QR1 DR2 QR2 and SR1 side by side, then S0, Q0, D0 and QH around VBN
 set x [expr {$x0 + 3.35}]
 foreach {name cell step} {QR1 npn13g2_nx1 6.7 DR2 npn13g2_nx1 6.7 QR2 npn13g2_nx1 10.05
         SR1 npn13g2_nx5 17.45 S0 npn13g2_nx1 6.7 Q0 npn13g2_nx1 6.7 D0 npn13g2_nx1 6.7
