@@ -378,9 +378,9 @@ foreach {name drain gate} {MA1A nAD nBC MA2A nBO VTP MA2B nBO VTP MA1B nAD nBC} 
 }
 
 # VCC BUS
-# TopMetal1 over RFC's head and the PMOS sources, 9 um wide for 40 mA (30%).
-# The VCC pin sits over RFC, which draws 32 mA of it; the 6 mA of the resistors
-# on channel 3 cross 12 squares to the VCC spine (0.22 ohm, 1.3 mV).
+# TopMetal1 over RFC's head and the PMOS sources, 9 um wide for 38 mA (28%).
+# The VCC pin sits over RFC, which draws 32 mA of it; the 4.3 mA of the
+# resistors on channel 3 cross 12 squares to the VCC spine (0.22 ohm, 0.95 mV).
 set vcc_y1 [expr {$y_r0 - 4.0}]
 set vcc_y2 [expr {$y_r0 + 5.0}]
 rect m6 0 $vcc_y1 $pm_end $vcc_y2
@@ -775,8 +775,8 @@ foreach k {1 2} {
 # GROUND STRAP
 # TopMetal1 over channel 4's ground track, 9 um wide, with a stack at every
 # ground riser, and the GND pin over the VBN strap's finger. Of the block's
-# 15 mA of ground current at most, RK's 7.2 mA and RV's 1.2 mA come from the far
-# end, 113 and 125 um away: 2.0 mV at RV over 14 squares at 18 mohm.
+# 16 mA of ground current at most, RK's 8 mA and RV's 1.2 mA come from the far
+# end, 113 and 125 um away: 2.2 mV at RV over 14 squares at 18 mohm.
 lassign $ty(4,GND) g1 g2
 set gnd_y1 [expr {$g1 - 3.0}]
 set gnd_y2 [expr {$g2 + 3.0}]
