@@ -223,7 +223,7 @@ foreach {name w l} {
     r0 2 11.303  rc0 2 3.8  rhc 2 15.161  rhe 1 42.291  rkt 1 15.206  rs 2 22.53
     rv 4 12.36  rfc 40 5.578  rt1 10 3.579  rt2 8 15.127  rsr1 4 4.353  rk 10 3.45
     r3a 4 20.418  r3b 20 20  rxb 1 15.21  r2a 2 12.601  r2b 20 5.725  rmt 2 6.312
-    rmb 2 9.374  rb 8 0.921  rcb 1.045 1.335  rt 1 50  rfb 2 8  rpb 1 40
+    rmb 2 9.374  rb 10 1.218  rcb 1.045 1.335  rt 1 50  rfb 2 8  rpb 1 40
 } {
     set res($name) [generate rppd w $w l $l guard 0 bar 0]
 }
