@@ -63,7 +63,7 @@ proc pair {cell name_n name_p u y {turn ""}} {
 set rterm [generate rppd w 10 l 1.655 guard 0 bar 0]
 set rload [generate rppd w 10 l 1.335 guard 0 bar 0]
 set rdeg [generate rppd w 10 l 0.5 guard 0 bar 0]
-set rtail [generate rppd w 8 l 0.921 guard 0 bar 0]
+set rtail [generate rppd w 10 l 1.218 guard 0 bar 0]
 set cdeg [generate cap_cmim w 21.6 l 21.6 guard 0]
 
 # RATINGS
@@ -181,13 +181,14 @@ rect m2 -1.2 [expr {$q3_c2 + 0.7}] 1.2 $ce_y1
 rect m3 -1.2 [expr {$q3_c2 + 0.5}] 1.2 [expr {$ce_y1 + 0.2}]
 
 # R7 below Q3, its top head on ES; the emitter strip reaches it on a Metal2 plate
-# over the base strip. The kit's head for w = 8 um has 23 contacts and 19 Via1
-# cuts, 6.9 and 7.6 mA. The tail at fast_cold holds the contacts at 106% and
-# Via1 at 96% (94% and 85% at the typical corner), the body at 76%.
-set r7_y [expr {$q3_y - 3.48 - 0.89}]
+# over the base strip. The kit's head for w = 10 um has 29 contacts and 24 Via1
+# cuts, 8.7 and 9.6 mA. The largest tail, 7.3 mA at fast_cold and 4.7 V, holds
+# the contacts at 84%, Via1 at 76% and the body at 61%.
+set r7_half 1.219
+set r7_y [expr {$q3_y - 3.3 - $r7_half}]
 getcell $rtail child 0 0 parent 0 $r7_y
 identify R7
-rect m2 -3.93 [expr {$r7_y + 0.515}] 3.93 [expr {$q3_y - 0.785}]
+rect m2 -4.93 [expr {$r7_y + $r7_half - 0.555}] 4.93 [expr {$q3_y - 0.785}]
 
 # VBP at the base strip's right end
 set bottom -37.2
@@ -197,13 +198,13 @@ rect via2 9.0 [expr {$q3_y - 1.34}] 9.8 [expr {$q3_y - 0.94}]
 rect m3 9.0 $bottom 9.8 [expr {$q3_y - 0.94}]
 
 # GND
-# R7's lower head goes down on a Metal2 pad with 80 Via2 cuts (23%), a Metal3
-# strap 7.9 um wide (47%) and stacks to the TopMetal1 bus below C1: Via3 and Via4
+# R7's lower head goes down on a Metal2 pad with 100 Via2 cuts (18%), a Metal3
+# strap 9.9 um wide (37%) and stacks to the TopMetal1 bus below C1: Via3 and Via4
 # 132 cuts each (14%), TopVia1 38 cuts (14%).
-set r7_low [expr {$r7_y - 0.885}]
-rect m2 -3.93 [expr {$r7_low - 2.1}] 3.93 [expr {$r7_low + 0.37}]
-rect via2 -3.83 [expr {$r7_low - 2.0}] 3.83 [expr {$r7_low + 0.37}]
-rect m3 -3.93 -33.4 3.93 [expr {$r7_low + 0.37}]
+set r7_low [expr {$r7_y - $r7_half + 0.185}]
+rect m2 -4.93 [expr {$r7_low - 2.1}] 4.93 [expr {$r7_low + 0.37}]
+rect via2 -4.83 [expr {$r7_low - 2.0}] 4.83 [expr {$r7_low + 0.37}]
+rect m3 -4.93 -33.4 4.93 [expr {$r7_low + 0.37}]
 rect m3 -8.2 $bottom 8.2 -33.4
 foreach layer {via3 via4 via5} {
     rect $layer -8.0 -36.3 8.0 -34.2
