@@ -49,7 +49,13 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/hs_*.tcl
 NPN_NX := 1 4 5 6 8 10
 NPN_GDS := $(NPN_NX:%=build/layout/npn13g2_nx%.gds)
 
-layout: netlists $(LAYOUTS)
+# hs_tail and hs_bias are simulated from their extraction with each MOS transistor's
+# fingers merged back into one device: Magic gives every gate as a device of its own, and
+# hs_tail's 800 fingers made one eye run take 20 minutes.
+MERGED := hs_tail hs_bias
+PEX := $(MERGED:%=build/pex/%.spice)
+
+layout: netlists $(LAYOUTS) $(PEX)
 
 # one npn13G2 PCell variant a file, from the kit's KLayout PCell
 build/layout/npn13g2_nx%.gds: layout/npn13g2.py
@@ -63,6 +69,11 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(NPN_GDS)
 	@! grep -q "problems occurred" build/layout/$*.log || { grep "problems occurred" build/layout/$*.log >&2; exit 1; }
 	@test -s build/layout/$*_magic.gds || { tail build/layout/$*.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*_magic.gds $@ $*
+
+build/pex/%.spice: build/layout/%.gds build/cells/%.spice layout/fingers.py
+	@mkdir -p build/pex
+	signoff extract layout/extract.toml $*
+	$(PYTHON_EXE) layout/fingers.py build/extracted/$*.spice $@
 
 LAYOUT_PNGS := $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
 
