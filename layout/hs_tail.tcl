@@ -87,9 +87,11 @@ proc head {x y half last} {
 }
 
 # TAIL MIRROR
-# One row of output devices with MR spread through it, and one row of cascodes
-# above with MRC over MR. The output row shares diffusion from end to end: every
-# part has an even finger count and sources at its ends.
+# One row of output devices with MR spread through it in four parts, at 1/8,
+# 3/8, 5/8 and 7/8 of the row, and one row of cascodes above with MRC over MR.
+# The output row shares diffusion from end to end, dummies included: every part
+# has an even finger count and sources at its ends. MR's width sets the fingers
+# of each part, 10 um apiece.
 set mr_w 80
 set mr_nf [expr {int($mr_w / 40)}]
 set m_pitch 1.38
@@ -197,7 +199,13 @@ foreach x [list $dummy_left $dummy_right] {
 }
 
 # OUTPUT ROW STRAPS
-# lower half of every strip to GND, upper half to CASC or REF
+# Lower half of every strip to GND, upper half to CASC or REF. A strip serves
+# two fingers, 0.33 mA of the 49 mA held at most (largest setting, bcs passives,
+# 4.7 V). Ratings from the SG13G2 Process Specification, section 2.15:
+#   contacts  30 at 0.3 mA, 9.0 mA            4%
+#   via1      24 at 0.4 mA, 9.6 mA            3%
+#   Metal2    0.2 um strip, 0.6 mA; it carries the far half's 0.19 mA, 31%
+#   via2      10 (CASC) and 11 (GND) at 0.4 mA, 4 mA    8%
 for {set c 0} {$c <= $m_cols} {incr c} {
     if {$net($c) eq "GND"} {
         column via2 [m_col $c] -4.9 -0.6
@@ -207,7 +215,8 @@ for {set c 0} {$c <= $m_cols} {incr c} {
 }
 
 # CASCODE ROW STRAPS
-# lower half to CASC, upper half to TAIL
+# Lower half to CASC, upper half to TAIL. A strip serves two fingers, 0.25 mA:
+# 44 contacts and 36 via1 (2%), the Metal2 strip's 0.13 mA (22%), 16 via2 (4%).
 foreach {x nf} $mc_parts {
     set j 0
     foreach cx [strips $x $nf 0.5] {
@@ -246,7 +255,8 @@ foreach x $mr_x {c1 c2} $mr_cols {
 
 # CASC
 # Metal3 over the output row's upper half, the gap and the cascodes' lower half,
-# so that the current crosses straight up; Metal4 joins the parts.
+# so that the current crosses straight up, 49 mA over 374 um of width (0.13
+# mA/um against 2 mA/um); Metal4 joins the parts.
 set spans {}
 set left $mc_left
 foreach x $mr_x {
@@ -287,8 +297,11 @@ foreach x [list $dummy_left $dummy_right] {
 }
 
 # TAIL
-# Metal3 to Metal5 over the cascodes' upper half, TopMetal1 and TopMetal2 over
-# the whole row to the pin at the top
+# Metal3 to Metal5 over the cascodes' upper half, then TopMetal1 and TopMetal2
+# over the whole row to the pin at the top centre. Each side brings 24.5 mA to
+# the pin on 13.6 um of TopMetal1 (204 mA, 12%) and of TopMetal2 (218 mA);
+# 3,500 TopVia1 at 1.4 mA. From a row end to the pin, 13.8 squares at 6.8
+# mohm/sq in parallel drop 1.2 mV.
 set tail_top 28.6
 foreach {x1 x2} $spans {
     rect m3 $x1 15.0 $x2 22.3
@@ -301,7 +314,14 @@ rect via5 [expr {$mc_left + 0.4}] 15.4 [expr {$mc_right - 0.4}] 21.9
 rect via6 $mc_left 15.0 $mc_right $tail_top
 
 # GND
-# substrate tie under the output row, then Metal3 to TopMetal2
+# Substrate tie under the output row, then Metal3 to TopMetal2. Every source of
+# the row, MR's too, lands on this one strap. From a row end to the GND pin in
+# the middle, 7.5 squares of TopMetal2 at 11 mohm/sq (83 mohm), 67 mohm with
+# TopMetal1 and Metal3-5 under it. Even if half the tail, 24.5 mA, ran the
+# whole way it would drop 1.6 mV, under the 2.5 mV (0.25 %) allowed between
+# the output sources and MR's; spread along the row it drops 0.8 mV at the end,
+# and MR's parts sample the strap where the output sources do. Rated: 6.8 um of
+# TopMetal1 (102 mA) and 28.6 um of TopMetal2 (458 mA).
 rect psd $m_left -6.6 $m_right -5.7
 rect psc [expr {$m_left + 0.1}] -6.5 [expr {$m_right - 0.1}] -5.8
 rect m1 $m_left -6.6 $m_right -5.7
