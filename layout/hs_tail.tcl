@@ -54,6 +54,15 @@ proc column {layer x y1 y2 {half 0.1}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# Via1, Metal2 and Via2 on one half of a strip. Only the half that a strip's
+# strap sits over has Metal2, so that neighbouring source and drain strips face
+# each other on Metal1 alone.
+proc strap {x y1 y2} {
+    column via1 $x $y1 $y2
+    column m2 $x [expr {$y1 - 0.1}] [expr {$y2 + 0.1}]
+    column via2 $x $y1 $y2
+}
+
 # source and drain strips of a MOS part by its centre, finger count and length
 proc strips {x nf l} {
     set pitch [expr {$l + 0.38}]
@@ -97,7 +106,7 @@ set mr_nf [expr {int($mr_w / 40)}]
 set m_pitch 1.38
 set m_dev [dict create]
 foreach nf [list 2 38 74 76 $mr_nf] {
-    dict set m_dev $nf [generate sg13_lv_nmos w 10 l 1 nf $nf guard 0 topc 1 botc 0]
+    dict set m_dev $nf [generate sg13_lv_nmos w 10 l 1 nf $nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
 }
 set m_row [list dummy 2 m 38 mr $mr_nf m 74 mr $mr_nf m 76 mr $mr_nf m 74 mr $mr_nf m 38 dummy 2]
 set m_cols 0
@@ -142,9 +151,9 @@ set mc_y 14.5
 set mrc_y [expr {$mc_y + 2.5}]
 set mc_dev [dict create]
 foreach nf {2 28 114 116} {
-    dict set mc_dev $nf [generate sg13_lv_nmos w 15 l 0.5 nf $nf guard 0 topc 0 botc 1]
+    dict set mc_dev $nf [generate sg13_lv_nmos w 15 l 0.5 nf $nf guard 0 topc 0 botc 1 viasrc 0 viadrn 0]
 }
-set mrc [generate sg13_lv_nmos w 20 l 0.5 nf 2 guard 0 topc 0 botc 1]
+set mrc [generate sg13_lv_nmos w 20 l 0.5 nf 2 guard 0 topc 0 botc 1 viasrc 0 viadrn 0]
 set gap 2.03
 set bounds [list {}]
 foreach x $mr_x {
@@ -202,35 +211,35 @@ foreach x [list $dummy_left $dummy_right] {
 # Lower half of every strip to GND, upper half to CASC or REF. A strip serves
 # two fingers, 0.33 mA of the 49 mA held at most (largest setting, bcs passives,
 # 4.7 V). Ratings from the SG13G2 Process Specification, section 2.15:
-#   contacts  30 at 0.3 mA, 9.0 mA            4%
-#   via1      24 at 0.4 mA, 9.6 mA            3%
-#   Metal2    0.2 um strip, 0.6 mA; it carries the far half's 0.19 mA, 31%
-#   via2      10 (CASC) and 11 (GND) at 0.4 mA, 4 mA    8%
+#   contacts  30 at 0.3 mA, 9.0 mA                          4%
+#   Metal1    0.26 um strip, 0.36 mA; the far half's 0.18 mA   50%
+#   via1, 2   10 (CASC) and 11 (GND) each at 0.4 mA, 4 mA   8%
 for {set c 0} {$c <= $m_cols} {incr c} {
     if {$net($c) eq "GND"} {
-        column via2 [m_col $c] -4.9 -0.6
+        strap [m_col $c] -4.9 -0.6
     } else {
-        column via2 [m_col $c] 0.6 4.7
+        strap [m_col $c] 0.6 4.7
     }
 }
 
 # CASCODE ROW STRAPS
 # Lower half to CASC, upper half to TAIL. A strip serves two fingers, 0.25 mA:
-# 44 contacts and 36 via1 (2%), the Metal2 strip's 0.13 mA (22%), 16 via2 (4%).
+# 44 contacts (2%), the Metal1 strip's far half 0.13 mA (37%), 16 via1 and
+# via2 (4%).
 foreach {x nf} $mc_parts {
     set j 0
     foreach cx [strips $x $nf 0.5] {
         if {$j % 2 == 0} {
-            column via2 $cx 7.3 14.0
+            strap $cx 7.3 14.0
         } else {
-            column via2 $cx 15.1 21.9
+            strap $cx 15.1 21.9
         }
         incr j
     }
 }
 foreach x [list $dummy_left $dummy_right] {
     foreach cx [strips $x 2 0.5] {
-        column via2 $cx 7.3 14.0
+        strap $cx 7.3 14.0
     }
 }
 
@@ -241,14 +250,14 @@ foreach x [list $dummy_left $dummy_right] {
 set island 1.8
 foreach x $mr_x {c1 c2} $mr_cols {
     for {set c $c1} {$c <= $c2} {incr c 2} {
-        column via2 [m_col $c] 0.6 4.7
+        strap [m_col $c] 0.6 4.7
     }
     rect m3 [expr {[m_col $c1] - 0.15}] 0.5 [expr {[m_col $c2] + 0.15}] 4.8
     column m3 $x 0.5 14.2 0.15
-    column via2 $x 7.3 14.0
+    strap $x 7.3 14.0
     foreach dx {-0.88 0.88} {
         column m3 [expr {$x + $dx}] 5.1 14.2 0.15
-        column via2 [expr {$x + $dx}] 7.3 14.0
+        strap [expr {$x + $dx}] 7.3 14.0
         column via2 [expr {$x + $dx}] 5.15 5.55
     }
 }
@@ -337,14 +346,15 @@ rect via6 $m_left -7.2 $m_right -0.4
 
 # R1 at the right end, with GATE and FEED jumped over the dummies
 set r1 [generate rppd w 4 l 2.81 guard 0 bar 0]
-set r1_x 219.5
+set r1_x [expr {$m_right + 3.9}]
+set feed_x [expr {$m_right + 7.4}]
 set r1_y 7.0
 place $r1 R1 $r1_x $r1_y
 rect via2 [expr {$gate_x2 - 0.8}] 5.15 [expr {$gate_x2 - 0.1}] 5.55
 rect m3 [expr {$gate_x2 - 0.9}] 5.1 [expr {$r1_x + 1.6}] 5.6
 rect via2 [expr {$r1_x - 1.5}] [expr {$r1_y - 1.8}] [expr {$r1_x + 1.5}] [expr {$r1_y - 1.5}]
-rect m2 $feed_x2 5.85 223.3 6.25
-rect m2 [expr {$r1_x - 1.93}] 5.85 223.3 [expr {$r1_y + 1.83}]
+rect m2 $feed_x2 5.85 [expr {$feed_x + 0.3}] 6.25
+rect m2 [expr {$r1_x - 1.93}] 5.85 [expr {$feed_x + 0.3}] [expr {$r1_y + 1.83}]
 
 # REFERENCE DEVICES
 # Every MOS of the swing reference has its activ top on one line, its gate bar
@@ -629,10 +639,10 @@ head $rd_npd $rj1_y 0.3 m3
 rect m3 [expr {$rd_npd - 0.3}] [lindex $t_npd 0] [expr {$rd_npd + 0.3}] $rj1_y
 track_via $t_npd $rd_npd
 head $rd_feed $rj1_y 0.3 m4
-rect m4 [expr {$rd_feed - 0.3}] [expr {$rj1_y - 0.4}] 223.3 [expr {$rj1_y + 0.4}]
-rect m3 222.7 [expr {$rj1_y - 0.4}] 223.3 [expr {$r1_y + 1.8}]
-rect via3 222.8 [expr {$rj1_y - 0.3}] 223.2 [expr {$rj1_y + 0.3}]
-rect via2 222.8 6.0 223.2 [expr {$r1_y + 1.7}]
+rect m4 [expr {$rd_feed - 0.3}] [expr {$rj1_y - 0.4}] [expr {$feed_x + 0.3}] [expr {$rj1_y + 0.4}]
+rect m3 [expr {$feed_x - 0.3}] [expr {$rj1_y - 0.4}] [expr {$feed_x + 0.3}] [expr {$r1_y + 1.8}]
+rect via3 [expr {$feed_x - 0.2}] [expr {$rj1_y - 0.3}] [expr {$feed_x + 0.2}] [expr {$rj1_y + 0.3}]
+rect via2 [expr {$feed_x - 0.2}] 6.0 [expr {$feed_x + 0.2}] [expr {$r1_y + 1.7}]
 
 # VSET string, in rows that turn at their ends: RA1 to RA14 from VCC, RB1 to
 # RB17 and the trim RB18 to GND
@@ -713,9 +723,10 @@ head $rr_vref $rr_y 0.3 m3
 rect m3 [expr {$trunk_x - 0.3}] [expr {$rr_y - 0.3}] $rr_vref [expr {$rr_y + 0.3}]
 set rr_gnd [lindex $rr(12) 1]
 head $rr_gnd $rr_y 0.3 m4
-rect m4 [expr {min($rr_gnd, 213.0) - 0.4}] [expr {$rr_y - 0.4}] [expr {max($rr_gnd, 213.0) + 0.4}] [expr {$rr_y + 0.4}]
-rect via3 212.7 [expr {$rr_y - 0.3}] 213.3 [expr {$rr_y + 0.3}]
-rect m3 212.7 [expr {$rr_y - 0.4}] 213.3 -7.0
+set riser [expr {$m_right - 2.6}]
+rect m4 [expr {min($rr_gnd, $riser) - 0.4}] [expr {$rr_y - 0.4}] [expr {max($rr_gnd, $riser) + 0.4}] [expr {$rr_y + 0.4}]
+rect via3 [expr {$riser - 0.3}] [expr {$rr_y - 0.3}] [expr {$riser + 0.3}] [expr {$rr_y + 0.3}]
+rect m3 [expr {$riser - 0.3}] [expr {$rr_y - 0.4}] [expr {$riser + 0.3}] -7.0
 
 # VREF trunk: RJ0, RJ1, R_ref, MF's source and MI2's gate
 rect m3 [expr {$trunk_x - 0.3}] [expr {$rr_y - 0.3}] [expr {$trunk_x + 0.3}] [expr {$rj0_y + 0.3}]
