@@ -101,7 +101,7 @@ proc head {x y half last} {
 # The output row shares diffusion from end to end, dummies included: every part
 # has an even finger count and sources at its ends. MR's width sets the fingers
 # of each part, 10 um apiece.
-set mr_w 80
+set mr_w 80                         ;# MR, 8 x 10u
 set mr_nf [expr {int($mr_w / 40)}]
 set m_pitch 1.38
 set m_dev [dict create]
@@ -571,7 +571,7 @@ rect m3 [expr {$qt_x - 0.9}] $bottom [expr {$qt_x + 0.9}] [expr {$qt_y - 1.8}]
 # VSET string in four rows and R_ref below. Rows are placed by their ends, and
 # R_ref by its left end and its bottom edge, so that another device there grows
 # the row outwards.
-set rref {rppd w 13.9 l 10.43}
+set rref {rppd w 13.9 l 10.43}      ;# R_ref's segment, one load segment of hs_outstage
 set res_x 40.0
 proc resistor {args} {
     set cell [generate {*}$args guard 0 bar 0]
