@@ -357,8 +357,8 @@ rect m2 $feed_x2 5.85 [expr {$feed_x + 0.3}] 6.25
 rect m2 [expr {$r1_x - 1.93}] 5.85 [expr {$feed_x + 0.3}] [expr {$r1_y + 1.83}]
 
 # REFERENCE DEVICES
-# Every MOS of the swing reference has its activ top on one line, its gate bar
-# above it, its sources on one half and its drains on the other.
+# Every MOS of the swing reference has the top of its active area on one line,
+# its gate bar above it, its sources on one half and its drains on the other.
 set ref_top -11.3
 proc mos {cell name x nf l w {orient ""}} {
     global ref_top
@@ -410,7 +410,8 @@ set mi [generate sg13_hv_nmos w 10 l 2 nf 2 guard 0 topc 1 botc 0]
 set cc [generate cap_cmim w 25 l 25 guard 0]
 
 # ROUTING TRACKS
-# Metal4 runs across, Metal3 up and down
+# Metal4 runs across and Metal3 up and down, but for nAO, which runs across on
+# Metal3 above the gate bars where nothing rises through it.
 set t_vset {-9.0 -8.0}
 set t_vref {-10.3 -9.5}
 set t_npg {-14.5 -13.0}
@@ -455,7 +456,6 @@ foreach via {via1 via2 via3} {
     rect $via [expr {$mp1_x - 26.4}] -10.0 [expr {$mp1_x - 25.2}] -9.6
 }
 rect m4 [expr {$mp1_x - 26.5}] [lindex $t_vcc 0] [expr {$mp1_x - 25.1}] -9.5
-
 
 # FOLLOWER
 set mf_x -52.0
@@ -545,7 +545,7 @@ rect m4 [expr {$vref_x - 0.5}] [expr {$ref_top + 0.23}] [expr {$vref_x + 0.5}] [
 # nAT: both sources to QT's collector
 rect m3 $mi1_x1 [expr {$ref_top - 10}] $mi2_x2 [expr {$ref_top - 5.3}]
 
-# QT AND ITS EMITTER RESISTOR'S NODE
+# QT
 set qt_x 22.0
 set qt_y -18.0
 place npn13g2_nx1 QT $qt_x $qt_y
