@@ -49,11 +49,10 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/hs_*.tcl
 NPN_NX := 1 4 5 6 8 10
 NPN_GDS := $(NPN_NX:%=build/layout/npn13g2_nx%.gds)
 
-# hs_tail and hs_bias are simulated from their extraction with each MOS transistor's
-# fingers merged back into one device: Magic gives every gate as a device of its own, and
-# hs_tail's 800 fingers made one eye run take 20 minutes.
-MERGED := hs_tail hs_bias
-PEX := $(MERGED:%=build/pex/%.spice)
+# Every block is simulated from Magic's extraction reduced by layout/reduce.py: each MOS
+# transistor's fingers merged back into one device, and each floating net's capacitance
+# folded onto its neighbours. Unreduced, one eye run took several times as long.
+PEX := $(patsubst build/layout/%.gds,build/pex/%.spice,$(LAYOUTS))
 
 layout: netlists $(LAYOUTS) $(PEX)
 
@@ -70,10 +69,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(NPN_GDS)
 	@test -s build/layout/$*_magic.gds || { tail build/layout/$*.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*_magic.gds $@ $*
 
-build/pex/%.spice: build/layout/%.gds build/cells/%.spice layout/fingers.py
+build/pex/%.spice: build/layout/%.gds build/cells/%.spice layout/reduce.py
 	@mkdir -p build/pex
 	signoff extract layout/extract.toml $*
-	$(PYTHON_EXE) layout/fingers.py build/extracted/$*.spice $@
+	$(PYTHON_EXE) layout/reduce.py build/extracted/$*.spice $@
 
 LAYOUT_PNGS := $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
 

@@ -25,10 +25,50 @@ def logical_lines(text):
     return lines
 
 
+def eliminate_floating(lines):
+    """Kron-reduce the capacitance of every floating net onto the nets around it."""
+    floating = {line.split()[1] for line in lines if line.startswith("Rfloat")}
+    capacitance = {}
+    kept = []
+    for line in lines:
+        words = line.split()
+        if line.startswith("Rfloat"):
+            continue
+        if words and words[0].upper().startswith("C") and len(words) == 4:
+            pair = tuple(sorted(words[1:3]))
+            capacitance[pair] = capacitance.get(pair, 0.0) + value(words[3])
+            continue
+        if floating.intersection(words[1:]):
+            sys.exit(f"reduce: {words[0]} has a terminal on a floating net")
+        kept.append(line)
+
+    # A floating net holds no charge of its own, so its star of capacitors is exactly a mesh
+    # between its neighbours, each pair getting Ca Cb / (sum of the star).
+    for net in sorted(floating):
+        star = {}
+        for pair in [pair for pair in capacitance if net in pair]:
+            other = pair[0] if pair[1] == net else pair[1]
+            if other != net:
+                star[other] = star.get(other, 0.0) + capacitance[pair]
+            del capacitance[pair]
+        total = sum(star.values())
+        neighbours = sorted(star)
+        for index, first in enumerate(neighbours):
+            for second in neighbours[index + 1:]:
+                pair = (first, second)
+                capacitance[pair] = capacitance.get(pair, 0.0) + star[first] * star[second] / total
+
+    end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    capacitors = [f"C{index} {first} {second} {farads:.6g}" for index, ((first, second), farads)
+                  in enumerate(sorted(capacitance.items())) if farads > 0]
+    return kept[:end] + capacitors + kept[end:], len(floating)
+
+
 def main():
     source, output = sys.argv[1:3]
     with open(source) as handle:
         lines = logical_lines(handle.read())
+    lines, floating = eliminate_floating(lines)
 
     # Magic gives each gate of a multi-finger transistor as a device of its own. The fingers
     # of one transistor share all four nets and their length, so they become one device
@@ -75,7 +115,8 @@ def main():
                       f"pd={totals['pd']:.6g} {others}".rstrip())
 
     with open(output, "w") as handle:
-        handle.write(f"* merged by layout/fingers.py from {source}: {count} MOS fingers into {len(groups)} devices\n")
+        handle.write(f"* reduced by layout/reduce.py from {source}: {count} MOS fingers merged into {len(groups)} "
+                     f"devices, {floating} floating nets folded into the capacitance between their neighbours\n")
         handle.write("\n".join(merged) + "\n")
 
 
