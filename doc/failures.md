@@ -227,6 +227,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the head of an rppd carries one row of contacts across its width, so its current rating is set by the width, not the value.
 - Fix: RCP and RCN 13.79 um by 0.5 um, R1 and R2 12 um by 1.097 um (79 % of the contacts' rating), R7 10 um by 1.218 um, each the same value at tt. QB's six emitter units in hs_bias copy R7, so they took the same geometry. `ac` and `swing` at slow_hot on the schematics gave 10.23 GHz and 1.35 % (`signoff sim`, as before the change 10.24 GHz and 1.35 %).
 
+## Eye runs five to twenty times as long from the extractions (all leaves)
+- Seen: with hs_predrv and hs_bias extracted, one eye run at slow_hot took 150 s against 54 s on the schematics, with the same 15,057 time points (the deck run by hand on one thread). With hs_tail extracted too it took over 15 minutes under the load of the other runs, and a 3 ns slice of it 36 s.
+- Cause: Magic gives every gate of a multi-finger transistor as a device of its own, so hs_tail's twenty mirror devices became 792 PSP instances and hs_bias's ten MOS 79. Each block's extraction also holds floating nets (96 in all, about 10 to 30 % of its capacitance) that reach the circuit only through small capacitors and a 1e15 ohm tie, and in the 3 ns slice they alone cost three quarters of the time (36 s with them, 9 s without).
+- Fix: `layout/reduce.py` merges the fingers of each transistor (same model, nets and length) back into one device with ng fingers, as the schematic has it, and folds each floating net's capacitors into the capacitance between its neighbours (Ca Cb over the sum of its star), which is exact for a net that holds no charge. signoff's pex check reads the result through `extracted`, matches it to the schematic and compares its capacitance with Magic's. The 3 ns slice then took 12 s. `ac` at slow_hot gave 10.21 GHz with all five leaves reduced, against 10.22 GHz with hs_tail a schematic and the other extractions unreduced.
+
 ## Testbench failures
 - With the setting pins tied to VCC, the `swing` bench stopped with "Transient op failed, timestep too small" on the sweep's first point at fast_wcs_hot_4v3 (4.3 V) and slow_bcs_hot_4v7 (4.7 V). Its balancing operating point sat at the default setting and the sweep's first point at both pins tied, the largest jump of the reference current, taken together with closing the hold resistors. The balancing point now sits at the sweep's first setting, and 1 Tohm node shunts (`rshunt`, at most 5 pA a node) let every later jump find its point.
 - Two `make all` runs at once in two work trees of one machine can stop in `layout/npn13g2.py` with FileNotFoundError: the kit's PCell library writes and removes a fixed file in /tmp when it is imported. A second run passes. CI builds once.
