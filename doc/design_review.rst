@@ -260,6 +260,16 @@ specification. The findings that the swing settings answer are below.
        the top cascode at 0.508 V at fast_wcs_cold_4v3 with its swing 5 % high.
      - ``make crossings``, rows ``stack_on_state`` and ``stack_on_state_max`` at every crossing
        (``doc/crossings.md``); the runs with the swing 5 % high in ``doc/failures.md``.
+   * - R4-5
+     - Once all five leaves are drawn, a circuit fault planted in a schematic alone breaks
+       LVS or changes nothing that is simulated, so no circuit fault would be caught.
+     - high
+     - Each circuit fault is one patch to both the schematic and the block's Magic script
+       (the level shifter's followers at Nx=1, the tail mirror's reference at 160 um, R_ref
+       as rsil), so that LVS matches and the extraction carries it. One layout fault, the
+       pre-driver's PDN strap drawn the long way round the block on Metal1, passes LVS and
+       is caught by a simulation row.
+     - The fault entries of ``signoff/hamstack.toml``, @R45RUN@.
    * - R4-7
      - An HV PMOS mirror feeding the tail's input at about 0.8 V would see 3.9 V from drain to
        source at 4.7 V, over its 3.6 V rating, and no row read MOS voltages.

@@ -114,10 +114,13 @@ def main():
                       f"ng={len(fingers)} as={totals['as']:.6g} ad={totals['ad']:.6g} ps={totals['ps']:.6g} "
                       f"pd={totals['pd']:.6g} {others}".rstrip())
 
+    # Magic's title line stays first, since it names the netlist as an extraction
+    title, body = merged[0], merged[1:]
     with open(output, "w") as handle:
+        handle.write(title + "\n")
         handle.write(f"* reduced by layout/reduce.py from {source}: {count} MOS fingers merged into {len(groups)} "
                      f"devices, {floating} floating nets folded into the capacitance between their neighbours\n")
-        handle.write("\n".join(merged) + "\n")
+        handle.write("\n".join(body) + "\n")
 
 
 if __name__ == "__main__":
