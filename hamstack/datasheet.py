@@ -209,7 +209,7 @@ def bench_cells(run, bench, where):
 def read_configuration(root, name):
     root = Path(root)
     path = root / "signoff" / f"{name}.toml"
-    merged = {"corner": [], "spec": [], "bench": []}
+    merged = {"corner": [], "spec": [], "bench": [], "cells": []}
 
     # included files first, so that rows keep the order of the run's report
     def load(current):
@@ -222,8 +222,9 @@ def read_configuration(root, name):
         included = data.get("include", [])
         for item in [included] if isinstance(included, str) else included:
             load(root / item)
-        for key in merged:
+        for key in ("corner", "spec", "bench"):
             merged[key] += data.get(key, [])
+        merged["cells"] += data.get("library", {}).get("cells", [])
 
     load(path)
     if not merged["corner"] or not merged["spec"]:
@@ -392,7 +393,10 @@ def netlist_label(run, places, kinds, what):
         if unknown:
             raise DatasheetError(f"bench {bench} at {where} has {', '.join(unknown)}, which the run's netlists lack")
         extracted = [cell for cell in cells if kinds[cell] == "extracted"]
-        labels.add(f"extracted {', '.join(extracted)}" if extracted else f"schematic {', '.join(cells)}")
+        if extracted and len(extracted) == len(cells):
+            labels.add("all extracted")
+        else:
+            labels.add(f"extracted {', '.join(extracted)}" if extracted else f"schematic {', '.join(cells)}")
     if len(labels) != 1:
         raise DatasheetError(f"{what} comes from different netlists at different corners: {sorted(labels)}")
     return labels.pop()
@@ -775,9 +779,13 @@ def generate(run, target, root):
     check_model_rows(configuration, values, models)
     stacks = stacks_of(configuration)
     design = setting_design(root, configuration)
-    layout = root / "doc" / "hs_outstage_layout.png"
-    if not layout.is_file():
-        raise DatasheetError(f"{layout}: no such file (make layout-png draws it)")
+    if not configuration["cells"]:
+        raise DatasheetError("the configuration lists no cells, so the layout section has nothing to show")
+    layouts = {}
+    for cell in configuration["cells"]:
+        layouts[cell] = root / "doc" / f"{cell}_layout.png"
+        if not layouts[cell].is_file():
+            raise DatasheetError(f"{layouts[cell]}: no such file (make layout-png draws it)")
 
     run_name = f"the sign-off run of commit {commit}"
     eye_rows = [value for value in values if value.row == "eye_height" and value.sample is None]
@@ -788,6 +796,19 @@ def generate(run, target, root):
     schematic = sorted(cell for cell, kind in kinds.items() if kind == "schematic")
     if not extracted:
         raise DatasheetError("no netlist of the run is extracted, so no figure comes from the layout")
+    drawn = "all five leaves extracted" if not schematic else f"extracted {', '.join(extracted)}"
+    if schematic:
+        netlists = (f"{spoken(extracted)} simulated from their extracted layouts, as the run's netlists show, and "
+                    f"{spoken(schematic)} from their schematics with estimated wire loads")
+    else:
+        netlists = (f"every leaf ({spoken(extracted)}) is simulated from its extracted layout, as the run's "
+                    f"netlists show, and only the routes between the blocks are estimated")
+    layout_rows = []
+    for cell in configuration["cells"]:
+        area, wiring = report["figures"].get(f"{cell}.area_um2"), report["figures"].get(f"{cell}.wiring_fF")
+        if area is None or wiring is None:
+            raise DatasheetError(f"the run's report gives no area or wiring capacitance of {cell}")
+        layout_rows.append([cell, f"`layout/{cell}.tcl`", f"{area:.0f}", f"{wiring:.0f}"])
     settings, swings = settings_tables(run, configuration, design, kinds, run_name)
     nominals = {corner["name"]: [value * corner["vdd"] / NOMINAL_VCC for value in design]
                 for corner in configuration["corner"]}
@@ -825,11 +846,11 @@ def generate(run, target, root):
         bode_plot(tt, plot_path("bode_tt.png"), "Differential gain at tt, measured and fitted")
 
         link = os.path.relpath(plots, target.parent)
-        layout_link = os.path.relpath(layout, target.parent)
+        layout_links = "\n\n".join(f"![{cell}]({os.path.relpath(path, target.parent)})" for cell, path in layouts.items())
         if worst_eye.corner != "tt":
             eye_worst = (f"![Extracted eye at {worst_eye.corner}]({link}/eye_{worst_eye.corner}.png)\n\n"
                          f"The eye at {worst_eye.corner}, the corner with the least eye height "
-                         f"({worst_eye.value:.4g} V), from the `eye` bench of {run_name}, extracted hs_outstage.")
+                         f"({worst_eye.value:.4g} V), from the `eye` bench of {run_name}, {drawn}.")
         else:
             eye_worst = "tt is also the corner with the least eye height."
 
@@ -855,21 +876,19 @@ def generate(run, target, root):
                              [[corner["name"], corner["process"],
                                ", ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt")),
                                f"{corner['vdd']:g}", f"{corner['temp']:g}"] for corner in configuration["corner"]]),
-            "results_intro": (f"Every figure below is from {run_name}. In that run {spoken(extracted)} "
-                              f"is simulated from its extracted layout, as the run's netlist of it shows, and "
-                              f"{spoken(schematic)} from their schematics with estimated wire loads. The "
-                              f"column \"from\" gives the source of each row. \"extracted hs_outstage\" means "
-                              f"the whole driver with that cell extracted. A dash marks a corner where the row "
+            "results_intro": (f"Every figure below is from {run_name}. In that run {netlists}. The "
+                              f"column \"from\" gives the source of each row, \"all extracted\" the whole driver "
+                              f"with every leaf from its extraction. A dash marks a corner where the row "
                               f"does not apply."),
             "results_table": results_table,
             "results_notes": "\n".join(f"- {note}" for note in results_notes),
             "eye_tt_png": f"{link}/eye_tt.png",
-            "eye_tt_caption": (f"The eye at tt from the `eye` bench of {run_name}, extracted hs_outstage. The "
+            "eye_tt_caption": (f"The eye at tt from the `eye` bench of {run_name}, {drawn}. The "
                                f"crossings sit at 0.5 and 1.5 UI, and the grey line marks the sampling phase of "
                                f"the height figure."),
             "eye_worst": eye_worst,
             "step_png": f"{link}/step_tt.png",
-            "step_caption": f"The step at tt from the `step` bench of {run_name}, extracted hs_outstage.",
+            "step_caption": f"The step at tt from the `step` bench of {run_name}, {drawn}.",
             "settings_pins": table(
                 ["SW1", "SW0", "setting", "ideal swing at 4.5 V"],
                 [[*pins, name, f"{value:.2f} V"] for pins, name, value in zip(SETTING_PINS, SETTING_NAMES, design)]),
@@ -886,8 +905,8 @@ def generate(run, target, root):
                  for index, level in enumerate(LEVEL_NAMES)]
                 + [["model, worst level", *(f"{models[corner]['figures']['vce_peak_v']:.3f}" for corner in corners)]]),
             "stress_png": f"{link}/vce_4v7.png",
-            "stress_caption": (f"Peak Vce in volts from the `eye` bench at 4.7 V of {run_name}, extracted "
-                               f"hs_outstage, against the limit of {vce_limit:g} V. The model's line is from the "
+            "stress_caption": (f"Peak Vce in volts from the `eye` bench at 4.7 V of {run_name}, {drawn}, "
+                               f"against the limit of {vce_limit:g} V. The model's line is from the "
                                f"model bench of the same run."),
             "budget_table": corner_table(corners, models, [
                 ("ideal swing (V)", "ideal_swing_v", volts),
@@ -920,7 +939,8 @@ def generate(run, target, root):
                 ("output noise, rms (mV)", "noise_rms_mv", general),
                 ("random jitter estimate, rms (ps)", "rj_estimate_ps", general),
             ]) + f"\n\nFrom the model bench of {run_name} (model, from `.noise` of the whole driver).",
-            "layout_png": layout_link,
+            "layout_pngs": layout_links,
+            "layout_table": table(["block", "script", "area (um2)", "extracted wiring capacitance (fF)"], layout_rows),
             "levels_table": levels,
             "levels_caption": (f"Operating point of the whole driver at zero differential input, from the `ac` "
                                f"bench of {run_name}, {levels_label}, at each corner's own supply."),

@@ -458,7 +458,10 @@ def test_settings_table_with_a_missing_figure_fails(generated):
 
 
 # WHOLE DATASHEET
-E2E_CONFIGURATION = f"""[[corner]]
+E2E_CONFIGURATION = f"""[library]
+cells = ["hs_outstage"]
+
+[[corner]]
 name = "tt"
 process = "tt"
 vdd = 4.5
@@ -577,6 +580,7 @@ def e2e_report(root):
     inputs = {name: hashlib.sha256((root / name).read_bytes()).hexdigest()
               for name in ("signoff/hamstack.toml", "benches/swing.sp")}
     return {"name": "hamstack", "version": "1", "verdict": "PASS", "inputs": inputs,
+            "figures": {"hs_outstage.area_um2": 7084.2, "hs_outstage.wiring_fF": 487.8},
             "checks": {"spec": {"items": items, "notes": []}}}
 
 
@@ -622,6 +626,8 @@ def test_datasheet_of_a_synthetic_run(generated):
     assert f"From the `swing` bench of the sign-off run of commit {commit}, extracted hs_outstage," in text
     assert text.index("## Results") < text.index("## Swing settings") < text.index("## Device stress")
     assert "| VX3 (V) | 3.287 | 3.086 |" in text
+    assert "| hs_outstage | `layout/hs_outstage.tcl` | 7084 | 488 |" in text
+    assert "![hs_outstage](../tree/doc/hs_outstage_layout.png)" in text
     assert "| least static swing over the settings (mV) | 532.4 | 503.8 |" in text
     assert "| peak Vce of any npn13G2 (V) | 1.348 | 1.405 |" in text
 
@@ -719,3 +725,12 @@ def test_row_at_a_supply_outside_its_list_fails(generated):
     run, configuration, passed = headroom_run(generated, HEADROOM_VALUES.replace("tt vdd=4.7", "tt vdd=4.5"))
     with pytest.raises(DatasheetError, match="is at 'tt vdd=4.5', not at"):
         results(configuration, read_values(run / "spec" / "values.csv"), passed, run, netlist_kinds(run))
+
+
+def test_datasheet_needs_the_layout_figures(generated):
+    root, run, target = e2e_run(generated)
+    report = json.loads((run / "report.json").read_text())
+    del report["figures"]["hs_outstage.wiring_fF"]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="no area or wiring capacitance of hs_outstage"):
+        generate(run, target, root)
