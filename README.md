@@ -34,17 +34,24 @@ main curves. `make datasheet` writes it from the last sign-off run.
 |---|---|
 | hs_predrv | 50 ohm input terminations, degenerated npn pair with 0.7 pF across the degeneration, 41.7 ohm loads, a tail of Nx=6 biased from VBP |
 | hs_lvlshift | two npn followers (Nx=8) with 8 mA degenerated sinks |
-| hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (13.9 um wide). Drawn in Magic and simulated from its extraction. |
+| hs_outstage | switching pair and two cascodes a side (each 2 x Nx=10), dividers with k3 = 0.53 and k2 = 0.21, 1 mA HV NMOS keep-alive sinks, 4 x 200 ohm rppd loads a side (13.9 um wide) |
 | hs_tail | the swing reference: an error amplifier that forces a fixed share of VCC across 12 load segments, an HV PMOS mirror and the LV NMOS cascode mirror (37.5:1) into TAIL. A pin tied to VCC injects a current into the reference, so the tail carries less. |
 | hs_bias | VPD follower, VTERM, VBN with a beta helper, VKA, the two strings for VX3 and VX2, and VBP, the pre-driver's tail reference: a replica whose collector an error amplifier holds at VCC/3 across rppd of the loads' kind |
 
 Both swings are ratios of like resistors times VCC. The output tail follows 1/R' of the loads
 through the swing reference, and the pre-driver's tail follows 1/R of its loads through VBP, so
 neither swing moves with the rppd corner or temperature, and each follows VCC by its own ratio.
-The pre-driver's nominal is 500 mVpp at 4.3 V (523 mVpp at 4.5 V; 532.5 mVpp at tt in the run below). `cells/hs_driver.spice` wires the
-blocks with wire-load estimates and with the resistance of each route that carries current
-between them (VPD, TAIL, VBN, VBP and each block's GND return), each with its metal, width and
-length, so that every bench sees the drops that a capacitance-only extraction cannot.
+The pre-driver's nominal is 500 mVpp at 4.3 V (523 mVpp at 4.5 V; @PREDRV_TT@ mVpp at tt in the run below).
+
+Every leaf is drawn by one short Magic script in `layout/` and simulated from its extraction.
+`cells/hs_driver.spice` wires the blocks with estimates of the routes between them: their
+capacitance, and the resistance of each route that carries current (VPD, TAIL, VBN, VBP and each
+block's GND return), each with its metal, width and length, so that every bench sees the drops
+that a capacitance-only extraction cannot.
+
+| block | area (um2) | extracted wiring capacitance (fF) |
+|---|---|---|
+@LAYOUT_ROWS@
 
 ## Pins of hs_driver
 
