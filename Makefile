@@ -79,7 +79,7 @@ LAYOUT_PNGS := $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
 layout-png: $(LAYOUT_PNGS)
 
 doc/%_layout.png: build/layout/%.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@ 1200
+	$(PYTHON_EXE) layout/png.py $< $@ 800
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -32,7 +32,7 @@ TEMPLATE = Path(__file__).with_name("datasheet.md.in")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>\d+))?(?P<condition>(?: [A-Za-z_]\w*=\S+)*)")
 LIMIT_TEXT = re.compile(r"\((at (?:least|most) [^()]*)\)")
-EXTRACTED = re.compile(r"\*\s*(\S+), extracted by Magic\s*$")
+EXTRACTED = re.compile(r"\*\s*(\S+), extracted by (?:Magic|the project)\s*$")
 SCHEMATIC = re.compile(r"\*\s*(\S+)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 LEVEL_NAMES = ("top", "middle", "pair")
@@ -118,6 +118,20 @@ def check_inputs(report, root):
         if digest != recorded:
             raise DatasheetError(f"input {name} has changed since the run (sha256 {digest[:12]}, "
                                  f"the run read {recorded[:12]}), so the run is not of this tree")
+
+
+def block_figures(run, cell, root):
+    """Area, wiring capacitance and verdict of a drawn block, from its own configuration's run beside this one."""
+    path = Path(run).parent / cell / "report.json"
+    block = read_json(path)
+    figures = block.get("figures", {})
+    area, wiring = figures.get(f"{cell}.area_um2"), figures.get(f"{cell}.wiring_fF")
+    if area is None or wiring is None:
+        raise DatasheetError(f"{path} gives no area or wiring capacitance of {cell}")
+    if not block.get("inputs"):
+        raise DatasheetError(f"{path} lists no inputs, so the run cannot be tied to a tree")
+    check_inputs(block, root)
+    return area, wiring, block.get("verdict", "none recorded")
 
 
 def describe(root):
@@ -805,10 +819,8 @@ def generate(run, target, root):
                     f"netlists show, and only the routes between the blocks are estimated")
     layout_rows = []
     for cell in configuration["cells"]:
-        area, wiring = report["figures"].get(f"{cell}.area_um2"), report["figures"].get(f"{cell}.wiring_fF")
-        if area is None or wiring is None:
-            raise DatasheetError(f"the run's report gives no area or wiring capacitance of {cell}")
-        layout_rows.append([cell, f"`layout/{cell}.tcl`", f"{area:.0f}", f"{wiring:.0f}"])
+        area, wiring, verdict = block_figures(run, cell, root)
+        layout_rows.append([cell, f"`layout/{cell}.tcl`", f"{area:.0f}", f"{wiring:.0f}", verdict])
     settings, swings = settings_tables(run, configuration, design, kinds, run_name)
     nominals = {corner["name"]: [value * corner["vdd"] / NOMINAL_VCC for value in design]
                 for corner in configuration["corner"]}
@@ -940,7 +952,8 @@ def generate(run, target, root):
                 ("random jitter estimate, rms (ps)", "rj_estimate_ps", general),
             ]) + f"\n\nFrom the model bench of {run_name} (model, from `.noise` of the whole driver).",
             "layout_pngs": layout_links,
-            "layout_table": table(["block", "script", "area (um2)", "extracted wiring capacitance (fF)"], layout_rows),
+            "layout_table": table(["block", "script", "area (um2)", "wiring capacitance as simulated (fF)",
+                                   "verdict of its configuration"], layout_rows),
             "levels_table": levels,
             "levels_caption": (f"Operating point of the whole driver at zero differential input, from the `ac` "
                                f"bench of {run_name}, {levels_label}, at each corner's own supply."),

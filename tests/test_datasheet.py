@@ -580,7 +580,6 @@ def e2e_report(root):
     inputs = {name: hashlib.sha256((root / name).read_bytes()).hexdigest()
               for name in ("signoff/hamstack.toml", "benches/swing.sp")}
     return {"name": "hamstack", "version": "1", "verdict": "PASS", "inputs": inputs,
-            "figures": {"hs_outstage.area_um2": 7084.2, "hs_outstage.wiring_fF": 487.8},
             "checks": {"spec": {"items": items, "notes": []}}}
 
 
@@ -600,6 +599,10 @@ def e2e_run(folder):
     write_levels(run)
     write_ramp(run, {"tt": (1.3481, 25.52), "slow_hot": (1.4048, 37.03)})
     (run / "report.json").write_text(json.dumps(e2e_report(root)))
+    block = {**e2e_report(root), "name": "hs_outstage",
+             "figures": {"hs_outstage.area_um2": 7084.2, "hs_outstage.wiring_fF": 487.8}}
+    (folder / "hs_outstage").mkdir()
+    (folder / "hs_outstage" / "report.json").write_text(json.dumps(block))
     for corner in ("tt", "slow_hot"):
         shutil.copytree(MODELS / corner, run / "spec" / "model" / corner)
     write_waves(run)
@@ -626,7 +629,7 @@ def test_datasheet_of_a_synthetic_run(generated):
     assert f"From the `swing` bench of the sign-off run of commit {commit}, extracted hs_outstage," in text
     assert text.index("## Results") < text.index("## Swing settings") < text.index("## Device stress")
     assert "| VX3 (V) | 3.287 | 3.086 |" in text
-    assert "| hs_outstage | `layout/hs_outstage.tcl` | 7084 | 488 |" in text
+    assert "| hs_outstage | `layout/hs_outstage.tcl` | 7084 | 488 | PASS |" in text
     assert "![hs_outstage](../tree/doc/hs_outstage_layout.png)" in text
     assert "| least static swing over the settings (mV) | 532.4 | 503.8 |" in text
     assert "| peak Vce of any npn13G2 (V) | 1.348 | 1.405 |" in text
@@ -729,8 +732,19 @@ def test_row_at_a_supply_outside_its_list_fails(generated):
 
 def test_datasheet_needs_the_layout_figures(generated):
     root, run, target = e2e_run(generated)
-    report = json.loads((run / "report.json").read_text())
+    path = run.parent / "hs_outstage" / "report.json"
+    report = json.loads(path.read_text())
     del report["figures"]["hs_outstage.wiring_fF"]
-    (run / "report.json").write_text(json.dumps(report))
+    path.write_text(json.dumps(report))
     with pytest.raises(DatasheetError, match="no area or wiring capacitance of hs_outstage"):
+        generate(run, target, root)
+
+
+def test_datasheet_needs_the_block_run_of_this_tree(generated):
+    root, run, target = e2e_run(generated)
+    path = run.parent / "hs_outstage" / "report.json"
+    report = json.loads(path.read_text())
+    report["inputs"]["benches/swing.sp"] = "0" * 64
+    path.write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="benches/swing.sp has changed since the run"):
         generate(run, target, root)

@@ -41,7 +41,7 @@ main curves. `make datasheet` writes it from the last sign-off run.
 Both swings are ratios of like resistors times VCC. The output tail follows 1/R' of the loads
 through the swing reference, and the pre-driver's tail follows 1/R of its loads through VBP, so
 neither swing moves with the rppd corner or temperature, and each follows VCC by its own ratio.
-The pre-driver's nominal is 500 mVpp at 4.3 V (523 mVpp at 4.5 V; @PREDRV_TT@ mVpp at tt in the run below).
+The pre-driver's nominal is 500 mVpp at 4.3 V (523 mVpp at 4.5 V; 535.0 mVpp at tt in the run below).
 
 Every leaf is drawn by one short Magic script in `layout/` and simulated from its extraction.
 `cells/hs_driver.spice` wires the blocks with estimates of the routes between them: their
@@ -49,9 +49,17 @@ capacitance, and the resistance of each route that carries current (VPD, TAIL, V
 block's GND return), each with its metal, width and length, so that every bench sees the drops
 that a capacitance-only extraction cannot.
 
-| block | area (um2) | extracted wiring capacitance (fF) |
+| block | area (um2) | wiring capacitance as simulated (fF) |
 |---|---|---|
-@LAYOUT_ROWS@
+| hs_predrv | 1590 | 96 |
+| hs_lvlshift | 929 | 59 |
+| hs_outstage | 7090 | 363 |
+| hs_tail | 31425 | 3195 |
+| hs_bias | 122664 | 2126 |
+
+The figures are those of each block's own configuration in the run named under Results. The
+capacitance is that of the netlist that the benches simulate: Magic's extraction with each
+floating net folded onto its neighbours (`layout/reduce.py`).
 
 ## Pins of hs_driver
 
@@ -73,10 +81,10 @@ No pin drives a MOS gate. With 10 nF per side the coupling time constant is 1 us
 
 | SW1 | SW0 | setting | ideal swing at 4.5 V | supply power at tt |
 |---|---|---|---|---|
-| open | open | 3 (default, largest) | 3.60 V | 363.1 mW |
-| open | tied to VCC | 2 | 3.30 V | 348.4 mW |
-| tied to VCC | open | 1 | 3.00 V | 333.7 mW |
-| tied to VCC | tied to VCC | 0 (smallest) | 2.70 V | 318.9 mW |
+| open | open | 3 (default, largest) | 3.60 V | 363.0 mW |
+| open | tied to VCC | 2 | 3.30 V | 348.3 mW |
+| tied to VCC | open | 1 | 3.00 V | 333.6 mW |
+| tied to VCC | tied to VCC | 0 (smallest) | 2.70 V | 318.8 mW |
 
 The ideal swing is 2 x TAIL x R', and each setting's nominal follows VCC by its own ratio. A
 pin tied to VCC injects (VCC - VREF) over its own rppd into the swing reference, one twelfth of
@@ -88,55 +96,67 @@ bench's mean of the two bit levels at tt, from the run named under Results.
 ## Results
 
 Every figure in the first table is from one `signoff run signoff/hamstack.toml` of commit
-245ff4e, at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with hs_outstage
-extracted from its layout and the other four leaves as schematics with wire loads and route
-resistances. That run's verdict was SIGNOFF OPEN: every row held except the two power-up rows
-listed in `signoff/pending`. signoff prints "met on the schematic" because four leaves are
-schematics; in every run hs_outstage came from its extraction. The worst figure of each row is
-given with its corner. A row marked "at 4.7 V" reruns every corner at that supply. Every row is
-at the default setting, the largest, unless it names another. The datasheet gives every row of
-the run at every corner.
+c376c54, at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with every leaf
+simulated from its extracted layout and the routes between the blocks estimated. That run's
+verdict was SIGNOFF OPEN: every row held except the two power-up rows listed in
+`signoff/pending`. The worst figure of each row is given with its corner. A row marked "at
+4.7 V" reruns every corner at that supply. Every row is at the default setting, the largest,
+unless it names another. The datasheet gives every row of the run at every corner.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.092 V | slow_hot | met |
-| the same, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.416 V | tt sample 8 | met |
-| peak Vce of any npn13G2, at 4.7 V | at most 1.5 V | 1.407 V | slow_cold | met |
-| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.137 V | slow_cold | met |
-| small-signal -3 dB bandwidth | at least 9 GHz | 10.24 GHz | slow_hot | met |
-| step overshoot | at most 10 % | 0.38 % | fast_cold | met |
-| supply power, PRBS7 | at most 600 mW | 363.6 mW | tt | met |
-| deterministic jitter, PRBS15, model (stretch) | at most 0.12 UI | 0.018 UI | slow_hot | met |
-| eye height at tt (stretch) | at least 3.2 V | 3.424 V | tt | met |
-| model eye against the transistors | at most 10 % | 0.83 % | tt | met |
-| TAIL at the data crossings | at least 0.43 V | 0.520 V | slow_hot | met |
-| static swing of the four settings against their nominals | at most 5 % | 1.35 % | slow_hot | met |
+| differential eye height, PRBS7 at 14 Gb/s | at least 2.8 V | 3.096 V | slow_hot | met |
+| the same, 10 seeded mismatch samples, no trim | at least 2.8 V | 3.401 V | tt sample 7 | met |
+| peak Vce of any npn13G2, at 4.7 V | at most 1.5 V | 1.405 V | slow_cold | met |
+| spread of peak Vce across the three stacked devices | at most 0.25 V | 0.136 V | slow_cold | met |
+| small-signal -3 dB bandwidth | at least 9 GHz | 10.21 GHz | slow_hot | met |
+| the same, all five leaves drawn (project row) | at least 9.5 GHz | 10.21 GHz | slow_hot | met |
+| step overshoot | at most 10 % | 0.34 % | fast_cold | met |
+| supply power, PRBS7 | at most 600 mW | 363.4 mW | tt | met |
+| deterministic jitter, PRBS15, model (stretch) | at most 0.12 UI | 0.018 UI | fast_cold | met |
+| eye height at tt (stretch) | at least 3.2 V | 3.429 V | tt | met |
+| model eye against the transistors | at most 10 % | 0.79 % | tt | met |
+| TAIL at the data crossings | at least 0.43 V | 0.523 V | slow_hot | met |
+| static swing of the four settings against their nominals | at most 5 % | 1.32 % | slow_hot | met |
 | largest step between settings over the least | at most 1.5 | 1.013 | slow_hot | met |
-| pre-driver's static swing against its nominal, every setting | at most 5 % | 2.71 % | slow_cold | met |
-| QT, the swing reference's npn tail, least Vce, 4.3 to 4.7 V | at least 0.5 V | 0.751 V | slow_hot, 4.3 V | met |
+| pre-driver's static swing against its nominal, every setting | at most 5 % | 3.20 % | slow_cold | met |
+| QT, the swing reference's npn tail, least Vce, 4.3 to 4.7 V | at least 0.5 V | 0.752 V | slow_hot, 4.3 V | met |
 | the reference's MOS, least Vds beyond Vdsat, 4.3 to 4.7 V | at least 0.1 V | 0.386 V | slow_hot, 4.3 V | met |
-| eye at the smallest setting against its ideal swing | at least 85 % | 91.5 % | slow_hot | met |
+| eye at the smallest setting against its ideal swing | at least 85 % | 91.7 % | slow_hot | met |
 | peak Vce at the smallest setting, at 4.7 V | at most 1.5 V | 1.400 V | slow_cold | met |
-| peak Vce of any npn13G2 over a 100 ns supply ramp to 4.7 V | at most 1.5 V | 4.700 V (QB) | every corner | open, pending |
-| MOS voltage against its rating over the ramp | at most 100 % | 119.1 % (MA1) | fast_hot | open, pending |
-| tail settled to 1 % after the ramp | at most 1000 ns | 61.5 ns | slow_cold | met |
+| peak Vce of any npn13G2 over a 100 ns supply ramp to 4.7 V | at most 1.5 V | 4.701 V (QB) | every corner | open, pending |
+| MOS voltage against its rating over the ramp | at most 100 % | 116.5 % (MA1) | fast_hot | open, pending |
+| tail settled to 1 % after the ramp | at most 1000 ns | 59.1 ns | slow_cold | met |
 
 The two open rows are one fault: the VBP loop that sets the pre-driver's tail starts about
 50 ns after the supply ramp, so its replica QB sits at the full supply until then
-(`doc/failures.md`). Until then QBF, the loop's follower, reaches 2.62 V and the pre-driver's
-tail Q3, which has no base drive, 1.82 V (slow_cold). Every other npn13G2 stays at most 1.48 V
-through the ramp (the VPD follower at fast_hot, at the ramp's end). The drawn
-stage's own configuration, `signoff/hs_outstage.toml`, run at commit 922b927, whose circuits
-are those of the run above, gave SIGNOFF PASS: DRC and LVS clean, and 1.407 V peak Vce on its six stacked devices at 4.7 V (slow_cold).
+(`doc/failures.md`). Until then QBF, the loop's follower, and the pre-driver's tail Q3, which
+has no base drive, are over the row too, as the failure note gives.
 
-Every planted fault is caught in the run above.
+Each drawn leaf has its own configuration of kind analog, with DRC, LVS, extraction and one
+locked row on that block alone, run by the same CI run as the table (commit c376c54):
+
+| configuration | row | limit | worst figure | verdict |
+|---|---|---|---|---|
+| `signoff/hs_predrv.toml` | bandwidth, pre-driver extracted | at least 9 GHz | 11.43 GHz, slow_hot | PASS |
+| `signoff/hs_lvlshift.toml` | bandwidth, level shifter extracted | at least 9 GHz | 11.45 GHz, slow_hot | PASS |
+| `signoff/hs_outstage.toml` | peak Vce of the six stacked devices at 4.7 V | at most 1.5 V | 1.407 V, slow_cold | PASS |
+| `signoff/hs_tail.toml` | eye height, tail extracted | at least 2.8 V | 3.165 V, slow_hot | PASS |
+| `signoff/hs_bias.toml` | peak Vce of any npn13G2 at 4.7 V, bias cell extracted | at most 1.5 V | 1.401 V, slow_cold | PASS |
+
+The block rows run the whole driver with that block from its extraction and the other four
+leaves as schematics, since a configuration supplies only its own cell.
+
+Every planted fault is caught in the runs above. Each circuit fault is one patch to both the
+schematic and the block's Magic script, so that LVS matches and the extraction carries it.
 
 | fault | slip | caught by |
 |---|---|---|
-| `follower_nx_default` | the level shifter's followers left at the symbol's default Nx=1 | bandwidth, 6.454 GHz at slow_hot |
-| `tail_reference_wide_eye` | the tail mirror's reference device pasted from its cascode at 160 um | eye height, 1.365 V at slow_cold |
-| `tail_reference_wide_model` | the same slip, judged by the model's own row | the model's eye, 1.352 V at slow_cold |
-| `reference_rsil` | the twelve segments of R_ref drawn as rsil, sized to 200 ohm each at tt | swing accuracy, 30.2 % at fast_cold |
+| `follower_nx_default` | the level shifter's followers left at the symbol's default Nx=1, in schematic and layout | bandwidth, 6.38 GHz at slow_hot |
+| `tail_reference_wide_eye` | the tail mirror's reference device pasted from its cascode at 160 um, in schematic and layout | eye height, 1.669 V at slow_hot |
+| `tail_reference_wide_model` | the same slip, judged by the model's own row | the model's eye, 1.678 V at slow_hot |
+| `reference_rsil` | the twelve segments of R_ref drawn as rsil, sized to 200 ohm each at tt, in schematic and layout | swing accuracy, 30.2 % at fast_cold |
+| `collector_long_route` | the pre-driver's PDN strap drawn the long way round the block on Metal1 (layout only; LVS still matches) | bandwidth, 7.56 GHz at slow_hot |
 | `load_head_open` | the Via2 row at the output head of one load segment a side left out | LVS |
 
 ### Crossings
@@ -158,8 +178,10 @@ fast_wcs_cold_4v3.
 
 ## Running it
 
-`make` netlists the five leaf schematics with xschem, draws hs_outstage with Magic and writes
-the stimuli. The driver runs at typical with
+`make` netlists the five leaf schematics with xschem, draws the five leaves with Magic, takes
+Magic's extraction of each through `signoff extract` and reduces it with `layout/reduce.py` (the
+MOS fingers merged, floating nets folded onto their neighbours), and writes the stimuli. The
+driver runs at typical with
 
     make && signoff sim signoff/hamstack.toml eye --corner tt
 
@@ -167,16 +189,16 @@ and the tests of the measurement code run with
 
     make test
 
-`make signoff` runs both configurations, `signoff/hamstack.toml` (the whole driver, every
-bench at every corner, and the planted faults) and `signoff/hs_outstage.toml` (the drawn
-stage's DRC, LVS and stress row), and prints `signoff/pending`. `.ci/run` installs what it
-needs, runs `make test` and the same sign-off, and fails unless both verdicts are PASS or OPEN.
-The project needs the `signoff` command of this machine to judge its benches, and only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-listed in `signoff/pending`. `make crossings` runs every row at the crossings of the
-specification's ranges and records them in `doc/crossings.md`; `make datasheet` writes
-`doc/datasheet.md` from the last sign-off run, and fails unless every input of that run still
-has the hash that the run recorded.
+`make signoff` runs every configuration in `signoff/`: `signoff/hamstack.toml` (the whole
+driver, every bench at every corner, and the planted faults) and one for each drawn leaf (its
+DRC, LVS, extraction and locked row), and prints `signoff/pending`. `.ci/run` installs what it
+needs, runs `make test` and the same sign-off, and fails unless every verdict is PASS or OPEN.
+The project needs the `signoff` command of this machine to judge its benches and to extract its
+layouts, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is listed in `signoff/pending`. `make crossings` runs every row at the
+crossings of the specification's ranges and records them in `doc/crossings.md`; `make
+datasheet` writes `doc/datasheet.md` from the last sign-off run, and fails unless every input of
+that run still has the hash that the run recorded.
 
 The leaf cells are xschem schematics in `cells/`, and `cells/hs_driver.spice` wires them. The
 benches in `benches/` are plain ngspice decks whose post scripts run the Python package

@@ -234,6 +234,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 ## Testbench failures
 - With the setting pins tied to VCC, the `swing` bench stopped with "Transient op failed, timestep too small" on the sweep's first point at fast_wcs_hot_4v3 (4.3 V) and slow_bcs_hot_4v7 (4.7 V). Its balancing operating point sat at the default setting and the sweep's first point at both pins tied, the largest jump of the reference current, taken together with closing the hold resistors. The balancing point now sits at the sweep's first setting, and 1 Tohm node shunts (`rshunt`, at most 5 pA a node) let every later jump find its point.
+- Once hs_tail was extracted, the `swing` bench printed no reference margin: it read vds and vdss of MI1, MI2, ML1, ML2, MF, MP1 and MP2 by their instance names, and an extraction numbers its devices. The deck now writes ngspice's `show` table of every MOS device at each of its eight points, and the post finds the reference's devices by their gate and channel nets. On the schematics it gave the same 0.386 V at slow_hot as the named probes had.
+- In hs_tail's cascode row the end dummies first abutted the row with their nets on CASC, and LVS did not drop them as shorted dummies. They now stand 1 um off the row with every terminal on GND.
 - Two `make all` runs at once in two work trees of one machine can stop in `layout/npn13g2.py` with FileNotFoundError: the kit's PCell library writes and removes a fixed file in /tmp when it is imported. A second run passes. CI builds once.
 - The `ac` deck first printed nothing. In an ngspice `let`, `>` and `<` are taken as redirections, so the operating-point check wrote to a file named `1.1)`. The check now uses `gt` and `lt`.
 - In ngspice a control loop variable named `temp` breaks `option temp`, so the bias testbenches use `celsius`.
