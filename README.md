@@ -96,7 +96,8 @@ bench's mean of the two bit levels at tt, from the run named under Results.
 ## Results
 
 Every figure in the first table is from one `signoff run signoff/hamstack.toml` of commit
-c376c54, at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with every leaf
+c376c54 (later commits changed the documents and the descriptions at the top of four fault
+patches), at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with every leaf
 simulated from its extracted layout and the routes between the blocks estimated. That run's
 verdict was SIGNOFF OPEN: every row held except the two power-up rows listed in
 `signoff/pending`. The worst figure of each row is given with its corner. A row marked "at
