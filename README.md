@@ -59,7 +59,10 @@ that a capacitance-only extraction cannot.
 
 The figures are those of each block's own configuration in the run named under Results. The
 capacitance is that of the netlist that the benches simulate: Magic's extraction with each
-floating net folded onto its neighbours (`layout/reduce.py`).
+floating net folded onto its neighbours (`layout/reduce.py`). On the signal nets between the
+blocks, which set the bandwidth, the simulated netlists carry 6.6 fF on each of PDP and PDN in
+hs_predrv and 3.2 fF in hs_lvlshift, and 9.5 fF on each of SWP and SWN in hs_lvlshift and 9.2 fF
+in hs_outstage, each the total of its capacitors to every other net.
 
 ## Pins of hs_driver
 
