@@ -43,7 +43,7 @@ through the swing reference, and the pre-driver's tail follows 1/R of its loads 
 neither swing moves with the rppd corner or temperature, and each follows VCC by its own ratio.
 The pre-driver's nominal is 500 mVpp at 4.3 V (523 mVpp at 4.5 V; 535.0 mVpp at tt in the run below).
 
-Every leaf is drawn by one short Magic script in `layout/` and simulated from its extraction.
+Every leaf is drawn by one Magic script in `layout/` and simulated from its extraction.
 `cells/hs_driver.spice` wires the blocks with estimates of the routes between them: their
 capacitance, and the resistance of each route that carries current (VPD, TAIL, VBN, VBP and each
 block's GND return), each with its metal, width and length, so that every bench sees the drops
@@ -62,7 +62,9 @@ capacitance is that of the netlist that the benches simulate: Magic's extraction
 floating net folded onto its neighbours (`layout/reduce.py`). On the signal nets between the
 blocks, which set the bandwidth, the simulated netlists carry 6.6 fF on each of PDP and PDN in
 hs_predrv and 3.2 fF in hs_lvlshift, and 9.5 fF on each of SWP and SWN in hs_lvlshift and 9.2 fF
-in hs_outstage, each the total of its capacitors to every other net.
+in hs_outstage, each the total of its capacitors to every other net. hs_bias is a first cut:
+its devices stand in rows with routing channels between them and its decoupling capacitors in
+rows of their own, which leaves much of its area empty.
 
 ## Pins of hs_driver
 
