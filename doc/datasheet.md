@@ -378,7 +378,7 @@ From the model bench of the sign-off run of commit c376c54 (model, from `.noise`
 
 ## Layout
 
-Each leaf is drawn by one short Magic script, `make layout` builds all five, and every bench
+Each leaf is drawn by one Magic script, `make layout` builds all five, and every bench
 simulates each of them from its extraction. The npn13G2 devices are the kit's KLayout PCell at
 their Nx, read into Magic as fixed cells, and the MOS, rppd and cap_cmim devices are Magic's own
 PCells. Each script gives every rating of the SG13G2 Process Specification, and every drop in a
