@@ -172,15 +172,12 @@ The specification's ranges allow ten corners that no locked corner covers: slow 
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
 includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
 corners and records the table in `doc/crossings.md`, failures too. CI does not run it. The
-record is of commit 922b927, whose circuits are those of the run above (later commits changed
-a deck's comment and the documents). Every row held at all
-fifteen corners except the two power-up rows, which fail at every corner for the fault above.
-The swing accuracy at the slow, bcs-passive hot crossings, 6.13 % before the pre-driver's tail
-followed its loads, is now 2.40 % at slow_bcs_hot_4v3, and its pending row is gone
-(`doc/failures.md` gives the budget). The tightest other figures are TAIL at the data crossings
-(0.437 V against 0.43 V) and the pre-driver's swing (3.83 % against 5 %), both at the slow,
-bcs-passive hot crossings, and the stack's on-state Vce (0.519 V against 0.5 V) at
-fast_wcs_cold_4v3.
+record is of commit c376c54, the tree of the run above, with every leaf extracted. Every row
+held at all fifteen corners except the two power-up rows, which fail at every corner for the
+fault above. The tightest other figures are TAIL at the data crossings (0.437 V against
+0.43 V) and the swing accuracy (2.37 % against 5 %), both at slow_bcs_hot_4v3, the pre-driver's
+swing (3.73 % against 5 %) and the stack's on-state Vce (0.521 V against 0.5 V), both at
+fast_wcs_cold_4v3, and the peak Vce at 4.7 V (1.412 V at slow_bcs_cold_4v3).
 
 ## Running it
 
