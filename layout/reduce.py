@@ -11,7 +11,7 @@ NUMBER = re.compile(r"^([-+0-9.eE]+)([fpnum]?)$")
 def value(text):
     match = NUMBER.match(text)
     if not match:
-        sys.exit(f"fingers: cannot read the value {text!r}")
+        sys.exit(f"reduce: cannot read the value {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
@@ -84,7 +84,7 @@ def main():
         drain, gate, source_net, bulk, model = words[1:6]
         parameters = dict(word.split("=", 1) for word in words[6:])
         if "ng" in parameters or "m" in parameters and value(parameters["m"]) != 1:
-            sys.exit(f"fingers: {words[0]} already has ng or m, which this merge does not read")
+            sys.exit(f"reduce: {words[0]} already has ng or m, which this merge does not read")
         channel = tuple(sorted((drain, source_net)))
         key = (model, gate, bulk, channel, parameters["l"])
         groups.setdefault(key, []).append((words[0], drain, source_net, parameters))
