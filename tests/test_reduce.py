@@ -46,7 +46,7 @@ def test_fingers_merge_and_floating_nets_fold(generated):
     assert lines[0] == "* cell, extracted by Magic"
     assert "3 MOS fingers merged into 2 devices, 1 floating nets folded" in lines[1]
 
-    # X1 is drawn source first, so its ad and pd (3 pm2 and 8 um) lie on X0's source net S
+    # X1 is drawn source first, so its ad and pd (3 um2 and 8 um) lie on X0's source net S
     merged = next(line for line in lines if line.startswith("X0 "))
     assert "w=1e-05 l=1u ng=2 as=5e-12 ad=2e-12 ps=1.4e-05 pd=8e-06" in merged
     assert not any(line.startswith("X1 ") for line in lines)
