@@ -72,7 +72,7 @@ rows of their own, which leaves much of its area empty.
 |---|---|---|---|
 | VCC | supply | 4.3 to 4.7 V, 4.5 V nominal | the only supply |
 | GND | supply | 0 V | substrate |
-| INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V). Must be AC coupled with at least 10 nF per side, the coupling that every figure was taken at, because the input common mode is set on chip. A DC-coupled CML source saturates the pre-driver. |
+| INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V). Must be AC coupled with at least 10 nF per side, because the input common mode is set on chip; that is the coupling that every figure was taken at but the power-up ramp's, which holds the pins at VTERM. A DC-coupled CML source saturates the pre-driver. |
 | OUTP, OUTN | output | 3.6 Vpp differential ideal at the default setting, 4.5 V | 50 ohm per side to VCC; OUTP follows INP |
 | IREF | input | 200 uA, sunk | bias reference, static |
 | SW1 | input | tied to VCC or open | swing setting, static; tied, two steps down; open, it rests near 0.55 x VCC and carries no current |
@@ -134,10 +134,12 @@ unless it names another. The datasheet gives every row of the run at every corne
 | MOS voltage against its rating over the ramp | at most 100 % | 116.5 % (MA1) | fast_hot | open, pending |
 | tail settled to 1 % after the ramp | at most 1000 ns | 59.1 ns | slow_cold | met |
 
-The two open rows are one fault: the VBP loop that sets the pre-driver's tail starts about
-50 ns after the supply ramp, so its replica QB sits at the full supply until then
-(`doc/failures.md`). Until then QBF, the loop's follower, and the pre-driver's tail Q3, which
-has no base drive, are over the row too, as the failure note gives.
+With the pins held at VTERM the two open rows are one fault: the VBP loop that sets the
+pre-driver's tail starts about 50 ns after the supply ramp, so its replica QB sits at the full
+supply until then (`doc/failures.md`). Until then QBF, the loop's follower, and the pre-driver's
+tail Q3, which has no base drive, are over the row too, as the failure note gives. With
+AC-coupled pins and a source common mode away from VTERM, the pre-driver's input pair also fails
+the row until the couplers charge.
 
 Each drawn leaf has its own configuration of kind analog, with DRC, LVS, extraction and one
 locked row on that block alone, run by the same CI run as the table (commit c376c54):

@@ -32,7 +32,7 @@ and none sees more than 1.5 V from collector to emitter at a 4.7 V supply.
 |---|---|---|---|
 | VCC | supply | 4.3 to 4.7 V, 4.5 V nominal | the only supply |
 | GND | supply | 0 V | substrate |
-| INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V), AC coupled with at least 10 nF per side, the coupling of every figure here |
+| INP, INN | input | 500 mVpp differential | 50 ohm per side to VTERM on chip (about 2.0 V), AC coupled with at least 10 nF per side, the coupling of every figure here but the power-up ramp's, which holds the pins at VTERM |
 | OUTP, OUTN | output | 3.6 Vpp differential ideal at the default setting, 4.5 V | 50 ohm per side to VCC, OUTP follows INP |
 | IREF | input | 200 uA, sunk | bias reference, static |
 | SW1 | input | tied to VCC or open | swing setting, static; tied, two steps down; open, it rests near 0.55 x VCC |
@@ -241,14 +241,19 @@ Peak Vce in volts from the `eye` bench at 4.7 V of the sign-off run of commit c3
 
 ## Power-up
 
-The supply and IREF ramp together from 0 V to 4.7 V, with the input held at one bit level and
-both setting pins open. Every npn13G2 and MOS device of the driver is read over the whole run.
+The supply and IREF ramp together from 0 V to 4.7 V, with the input held at one bit level on
+pins that follow VTERM (couplers shorted) and both setting pins open. Every npn13G2 and MOS
+device of the driver is read over the whole run.
 
 The VBP loop of the pre-driver's reference starts late: its amplifier cannot act below about
 2.3 V, so its replica QB carries nothing and sits at the full supply until about 50 ns after the
 ramp, with the loop amplifier's input MA1 over its rating, and its follower QBF and the
 pre-driver's tail Q3 above 1.5 V until then. That fault stands open in
-`signoff/pending`. The tail settles well inside 1 us.
+`signoff/pending`. With the documented AC coupling and a source whose common mode is away from
+VTERM, the couplers start uncharged and hold the pins at the source's level until they charge
+through the terminations, microseconds after the ramp. In that case the pre-driver's input pair
+Q1 and Q2 (a source well below VTERM) or QH (a source near VTERM) also fails the row, and QB
+stays above 1.5 V until then. The tail settles well inside 1 us.
 
 |  | tt | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
