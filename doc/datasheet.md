@@ -252,8 +252,8 @@ pre-driver's tail Q3 above 1.5 V until then. That fault stands open in
 `signoff/pending`. With the documented AC coupling and a source whose common mode is away from
 VTERM, the couplers start uncharged and hold the pins at the source's level until they charge
 through the terminations, microseconds after the ramp. In that case the pre-driver's input pair
-Q1 and Q2 (a source well below VTERM) or QH (a source near VTERM) also fails the row, and QB
-stays above 1.5 V until then. The tail settles well inside 1 us.
+Q1 and Q2 (a source well below VTERM) or the beta helper QH (a source near VTERM) also exceeds
+1.5 V, and QB stays above 1.5 V until then. The tail settles well inside 1 us.
 
 |  | tt | slow_cold | slow_hot | fast_hot | fast_cold |
 | --- | --- | --- | --- | --- | --- |
