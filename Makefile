@@ -54,7 +54,10 @@ NPN_GDS := $(NPN_NX:%=build/layout/npn13g2_nx%.gds)
 # folded onto its neighbours. Unreduced, one eye run took several times as long.
 PEX := $(patsubst build/layout/%.gds,build/pex/%.spice,$(LAYOUTS))
 
-layout: netlists $(LAYOUTS) $(PEX)
+# LU.b of every point of N+ Activ, which the kit's deck checks only per shape
+LATCHUP := $(patsubst build/layout/%.gds,build/layout/%.latchup,$(LAYOUTS))
+
+layout: netlists $(LAYOUTS) $(LATCHUP) $(PEX)
 
 # one npn13G2 PCell variant a file, from the kit's KLayout PCell
 build/layout/npn13g2_nx%.gds: layout/npn13g2.py
@@ -68,6 +71,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py $(NPN_GDS)
 	@! grep -q "problems occurred" build/layout/$*.log || { grep "problems occurred" build/layout/$*.log >&2; exit 1; }
 	@test -s build/layout/$*_magic.gds || { tail build/layout/$*.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*_magic.gds $@ $*
+
+build/layout/%.latchup: build/layout/%.gds layout/latchup.py
+	$(PYTHON_EXE) layout/latchup.py $< > $@.tmp || { cat $@.tmp >&2; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@ && cat $@
 
 build/pex/%.spice: build/layout/%.gds build/cells/%.spice layout/reduce.py
 	@mkdir -p build/pex

@@ -296,13 +296,28 @@ foreach x $mr_x {
 }
 rect m5 [expr {[lindex $mr_x 0] - 0.5}] 9.0 [expr {[lindex $mr_x end] + 0.5}] 11.0
 
-# cascode dummies to GND on Metal5
+# SUBSTRATE TIE ABOVE THE CASCODES
+# The GND tie under the output row reaches 20 um up to y = 14.3, short of the
+# cascodes' tops at 22.1 and MRC's at 27.1. This tie runs the row's length
+# above MRC, so that every point of both rows' N+ lies within 16.7 um of one
+# of the two (LU.b, 20 um). Its Metal1 goes to GND at the row's ends, through
+# a via stack onto the end dummies' Metal5.
+set tie_y1 27.7
+set tie_y2 [expr {$tie_y1 + 0.6}]
+rect psd [expr {$dummy_left - 1.2}] $tie_y1 [expr {$dummy_right + 1.2}] $tie_y2
+rect psc [expr {$dummy_left - 1.1}] [expr {$tie_y1 + 0.1}] [expr {$dummy_right + 1.1}] [expr {$tie_y2 - 0.1}]
+rect m1 [expr {$dummy_left - 1.2}] $tie_y1 [expr {$dummy_right + 1.2}] $tie_y2
+
+# cascode dummies to GND on Metal5, which rises on to the tie above
 foreach x [list $dummy_left $dummy_right] {
     rect m3 [expr {$x - 1.2}] 7.2 [expr {$x + 1.2}] 14.0
     rect m4 [expr {$x - 1.2}] 7.2 [expr {$x + 1.2}] 14.0
-    rect m5 [expr {$x - 1.2}] -0.4 [expr {$x + 1.2}] 14.0
+    rect m5 [expr {$x - 1.2}] -0.4 [expr {$x + 1.2}] $tie_y2
     rect via3 [expr {$x - 1.0}] 7.4 [expr {$x + 1.0}] 13.8
     rect via4 [expr {$x - 1.0}] 7.4 [expr {$x + 1.0}] 13.8
+    foreach via {via1 via2 via3 via4} {
+        rect $via [expr {$x - 1.0}] [expr {$tie_y1 + 0.1}] [expr {$x + 1.0}] [expr {$tie_y2 - 0.1}]
+    }
 }
 
 # TAIL
@@ -462,6 +477,21 @@ set mf_x -52.0
 set mf_cols [mos $mf MF $mf_x 20 0.5 20]
 lassign [halves $mf_cols 20] mf_x1 mf_x2
 gate_bar [expr {[lindex $mf_cols 0] + 0.2}] [expr {[lindex $mf_cols end] - 0.2}]
+# Substrate tie under MF and up its right side, which keeps every point of its
+# N+ within 12.7 um of a tie, this one or the output row's (LU.b, 20 um). It
+# stands 0.33 um clear of MF's ThickGateOx (TGO.b, 0.27 um), and goes to GND
+# up a via stack into the Metal5 that takes CC's bottom plate to GND.
+set mf_tie_y [expr {$ref_top - 20 - 0.6}]
+set mf_tie_x [expr {$mf_x + 9.6}]
+rect psd [expr {$mf_x - 9.0}] [expr {$mf_tie_y - 0.6}] [expr {$mf_tie_x + 0.6}] $mf_tie_y
+rect psc [expr {$mf_x - 8.9}] [expr {$mf_tie_y - 0.5}] [expr {$mf_tie_x + 0.5}] [expr {$mf_tie_y - 0.1}]
+rect psd $mf_tie_x $mf_tie_y [expr {$mf_tie_x + 0.6}] -19.4
+rect psc [expr {$mf_tie_x + 0.1}] [expr {$mf_tie_y - 0.5}] [expr {$mf_tie_x + 0.5}] -19.5
+rect m1 [expr {$mf_x - 9.0}] [expr {$mf_tie_y - 0.6}] [expr {$mf_tie_x + 0.6}] $mf_tie_y
+rect m1 $mf_tie_x $mf_tie_y [expr {$mf_tie_x + 0.6}] -19.4
+foreach via {via1 via2 via3 via4} {
+    rect $via [expr {$mf_tie_x + 0.1}] -20.4 [expr {$mf_tie_x + 0.5}] -19.5
+}
 
 # nPG: MP1's drains, both MP gates and MF's drains; nPD: MP2's drains
 track m4 $t_npg [expr {$mp1_x1 + 1}] [expr {$mf_x2 - 0.5}]

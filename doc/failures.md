@@ -227,6 +227,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - Cause: the head of an rppd carries one row of contacts across its width, so its current rating is set by the width, not the value.
 - Fix: RCP and RCN 13.79 um by 0.5 um, R1 and R2 12 um by 1.097 um (79 % of the contacts' rating), R7 10 um by 1.218 um, each the same value at tt. QB's six emitter units in hs_bias copy R7, so they took the same geometry. `ac` and `swing` at slow_hot on the schematics gave 10.23 GHz and 1.35 % (`signoff sim`, as before the change 10.24 GHz and 1.35 %).
 
+## N+ Activ over 20 um from a substrate tie (hs_tail layout)
+- Seen: `layout/latchup.py` on hs_tail's GDS of commit a1539ea found twelve areas of N+ Activ farther than 20 um from a substrate tie (LU.b): the upper 7.8 um of every cascode-row part and dummy, the upper 12.8 um of each MRC, and the lower 4.7 um of MF. signoff's drc check passed the same GDS.
+- Cause: the only ties were the GND strip under the output row, which reaches up to y = 14.3 um, and the kit's DRC deck marks an N+ shape only when no part of it lies within 20 um of a tie, so every one of these shapes passed it.
+- Fix: a tie along the top of the cascode row, above MRC, taken to GND through the end dummies' Metal5, and a tie under MF and up its side into the Metal5 that grounds CC's bottom plate. Every point of the block's N+ then lies within 16.71 um of a tie, and `make layout` runs `layout/latchup.py` on every leaf.
+
 ## Eye runs five to twenty times as long from the extractions (all leaves)
 - Seen: with hs_predrv and hs_bias extracted, one eye run at slow_hot took 150 s against 54 s on the schematics, with the same 15,057 time points (the deck run by hand on one thread). With hs_tail extracted too it took over 15 minutes under the load of the other runs, and a 3 ns slice of it 36 s.
 - Cause: Magic gives every gate of a multi-finger transistor as a device of its own, so hs_tail's twenty mirror devices became 792 PSP instances and hs_bias's ten MOS 79. Each block's extraction also holds floating nets (96 in all, about 10 to 30 % of its capacitance) that reach the circuit only through small capacitors and a 1e15 ohm tie, and in the 3 ns slice they alone cost three quarters of the time (36 s with them, 9 s without).
