@@ -270,7 +270,7 @@ specification. The findings that the swing settings answer are below.
        pre-driver's PDN strap drawn the long way round the block on Metal1, passes LVS and
        is caught by a simulation row.
      - The fault entries of ``signoff/hamstack.toml``, each caught in the sign-off run of commit
-       c376c54 with every leaf extracted (``README.md``, Results).
+       070a362 with every leaf extracted (``README.md``, Results).
    * - R4-7
      - An HV PMOS mirror feeding the tail's input at about 0.8 V would see 3.9 V from drain to
        source at 4.7 V, over its 3.6 V rating, and no row read MOS voltages.

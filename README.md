@@ -101,8 +101,7 @@ bench's mean of the two bit levels at tt, from the run named under Results.
 ## Results
 
 Every figure in the first table is from one `signoff run signoff/hamstack.toml` of commit
-c376c54 (later commits changed the documents and the descriptions at the top of four fault
-patches), at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with every leaf
+070a362, at the five corners tt, slow_cold, slow_hot, fast_hot and fast_cold, with every leaf
 simulated from its extracted layout and the routes between the blocks estimated. That run's
 verdict was SIGNOFF OPEN: every row held except the two power-up rows listed in
 `signoff/pending`. The worst figure of each row is given with its corner. A row marked "at
@@ -121,7 +120,7 @@ unless it names another. The datasheet gives every row of the run at every corne
 | supply power, PRBS7 | at most 600 mW | 363.4 mW | tt | met |
 | deterministic jitter, PRBS15, model (stretch) | at most 0.12 UI | 0.018 UI | fast_cold | met |
 | eye height at tt (stretch) | at least 3.2 V | 3.429 V | tt | met |
-| model eye against the transistors | at most 10 % | 0.79 % | tt | met |
+| model eye against the transistors | at most 10 % | 0.78 % | tt | met |
 | TAIL at the data crossings | at least 0.43 V | 0.523 V | slow_hot | met |
 | static swing of the four settings against their nominals | at most 5 % | 1.32 % | slow_hot | met |
 | largest step between settings over the least | at most 1.5 | 1.013 | slow_hot | met |
@@ -142,7 +141,7 @@ AC-coupled pins and a source common mode away from VTERM, the pre-driver's input
 the row until the couplers charge.
 
 Each drawn leaf has its own configuration of kind analog, with DRC, LVS, extraction and one
-locked row on that block alone, run by the same CI run as the table (commit c376c54):
+locked row on that block alone, run by the same CI run as the table (commit 070a362):
 
 | configuration | row | limit | worst figure | verdict |
 |---|---|---|---|---|
@@ -174,7 +173,8 @@ The specification's ranges allow ten corners that no locked corner covers: slow 
 wcs passives, each at -20 C and 85 C and at 4.3 V and 4.7 V. `crossings/crossings.toml`
 includes `signoff/hamstack.toml` and adds them, so `make crossings` runs every row at fifteen
 corners and records the table in `doc/crossings.md`, failures too. CI does not run it. The
-record is of commit c376c54, the tree of the run above, with every leaf extracted. Every row
+record is of commit c376c54, with every leaf extracted, and was not rerun on the tree of the
+run above, whose hs_tail has two more substrate ties. Every row
 held at all fifteen corners except the two power-up rows, which fail at every corner for the
 fault above. The tightest other figures are TAIL at the data crossings (0.437 V against
 0.43 V) and the swing accuracy (2.37 % against 5 %), both at slow_bcs_hot_4v3, the pre-driver's
