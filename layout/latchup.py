@@ -4,8 +4,9 @@ substrate tie (SG13G2 Layout Rules, section 7.2).
 The kit's DRC deck, which signoff's drc check runs, marks an N+ Activ shape only
 when no part of it comes within 20 um of a tie, so a long device with a tie at one
 end passes it. This check grows the ties by 20 um and fails on any N+ left outside.
-The growth cuts each corner at 45 degrees, so a point off a tie's corner is held
-to 20 um along the diagonal's two legs: this errs only towards failing.
+The growth cuts each corner at 45 degrees, so a point beyond a tie's corner passes
+only if its distances across and along the tie add up to 20 um at most: this errs
+only towards failing.
 
 usage: latchup.py GDS   prints the largest distance and exits 1 on a violation
 """

@@ -185,10 +185,10 @@ fast_wcs_cold_4v3, and the peak Vce at 4.7 V (1.412 V at slow_bcs_cold_4v3).
 
 `make` netlists the five leaf schematics with xschem, draws the five leaves with Magic, stops
 if any point of a leaf's N+ Activ in PWell lies over 20 um from a substrate tie
-(`layout/latchup.py`: the kit's DRC deck, which signoff runs, tests LU.b only shape by shape), takes
-Magic's extraction of each through `signoff extract` and reduces it with `layout/reduce.py` (the
-MOS fingers merged, floating nets folded onto their neighbours), and writes the stimuli. The
-driver runs at typical with
+(`layout/latchup.py`: the kit's DRC deck, which signoff runs, tests LU.b only shape by
+shape), takes Magic's extraction of each through `signoff extract` and reduces it with
+`layout/reduce.py` (the MOS fingers merged, floating nets folded onto their neighbours), and
+writes the stimuli. The driver runs at typical with
 
     make && signoff sim signoff/hamstack.toml eye --corner tt
 
