@@ -22,6 +22,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# substrate tie: pSD diffusion, its contacts 0.1 um inside, Metal1 over the whole
+proc tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
 proc tag {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name c $layer
@@ -304,9 +311,7 @@ rect m5 [expr {[lindex $mr_x 0] - 0.5}] 9.0 [expr {[lindex $mr_x end] + 0.5}] 11
 # a via stack onto the end dummies' Metal5.
 set tie_y1 27.7
 set tie_y2 [expr {$tie_y1 + 0.6}]
-rect psd [expr {$dummy_left - 1.2}] $tie_y1 [expr {$dummy_right + 1.2}] $tie_y2
-rect psc [expr {$dummy_left - 1.1}] [expr {$tie_y1 + 0.1}] [expr {$dummy_right + 1.1}] [expr {$tie_y2 - 0.1}]
-rect m1 [expr {$dummy_left - 1.2}] $tie_y1 [expr {$dummy_right + 1.2}] $tie_y2
+tie [expr {$dummy_left - 1.2}] $tie_y1 [expr {$dummy_right + 1.2}] $tie_y2
 
 # cascode dummies to GND on Metal5, which rises on to the tie above
 foreach x [list $dummy_left $dummy_right] {
@@ -346,9 +351,7 @@ rect via6 $mc_left 15.0 $mc_right $tail_top
 # the output sources and MR's; spread along the row it drops 0.8 mV at the end,
 # and MR's parts sample the strap where the output sources do. Rated: 6.8 um of
 # TopMetal1 (102 mA) and 28.6 um of TopMetal2 (458 mA).
-rect psd $m_left -6.6 $m_right -5.7
-rect psc [expr {$m_left + 0.1}] -6.5 [expr {$m_right - 0.1}] -5.8
-rect m1 $m_left -6.6 $m_right -5.7
+tie $m_left -6.6 $m_right -5.7
 rect via1 [expr {$m_left + 0.1}] -6.5 [expr {$m_right - 0.1}] -5.8
 rect via2 [expr {$m_left + 0.1}] -6.5 [expr {$m_right - 0.1}] -5.8
 rect m3 $m_left -7.2 $m_right -0.4
@@ -483,12 +486,8 @@ gate_bar [expr {[lindex $mf_cols 0] + 0.2}] [expr {[lindex $mf_cols end] - 0.2}]
 # up a via stack into the Metal5 that takes CC's bottom plate to GND.
 set mf_tie_y [expr {$ref_top - 20 - 0.6}]
 set mf_tie_x [expr {$mf_x + 9.6}]
-rect psd [expr {$mf_x - 9.0}] [expr {$mf_tie_y - 0.6}] [expr {$mf_tie_x + 0.6}] $mf_tie_y
-rect psc [expr {$mf_x - 8.9}] [expr {$mf_tie_y - 0.5}] [expr {$mf_tie_x + 0.5}] [expr {$mf_tie_y - 0.1}]
-rect psd $mf_tie_x $mf_tie_y [expr {$mf_tie_x + 0.6}] -19.4
-rect psc [expr {$mf_tie_x + 0.1}] [expr {$mf_tie_y - 0.5}] [expr {$mf_tie_x + 0.5}] -19.5
-rect m1 [expr {$mf_x - 9.0}] [expr {$mf_tie_y - 0.6}] [expr {$mf_tie_x + 0.6}] $mf_tie_y
-rect m1 $mf_tie_x $mf_tie_y [expr {$mf_tie_x + 0.6}] -19.4
+tie [expr {$mf_x - 9.0}] [expr {$mf_tie_y - 0.6}] [expr {$mf_tie_x + 0.6}] $mf_tie_y
+tie $mf_tie_x [expr {$mf_tie_y - 0.6}] [expr {$mf_tie_x + 0.6}] -19.4
 foreach via {via1 via2 via3 via4} {
     rect $via [expr {$mf_tie_x + 0.1}] -20.4 [expr {$mf_tie_x + 0.5}] -19.5
 }

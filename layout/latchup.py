@@ -52,8 +52,7 @@ def main():
     n_active = (activ - psd - region(layout, top, NSD_BLOCK)) & pwell
     ties = activ & psd & pwell
     if n_active.is_empty():
-        print(f"{name}: LU.b: no N+ Activ in PWell")
-        return
+        sys.exit(f"latchup: {path} holds no N+ Activ in PWell, so there is nothing to check")
 
     limit = int(round(LU_B / layout.dbu))
     far = reach(n_active, ties, limit).merged()
